@@ -1,0 +1,23 @@
+* ============================================================================
+* bias.sp  Resistor-and-inductor predistortion bias for Q1
+* ============================================================================
+* N1 = 32, N2 = 2, R1 = 8.0 kΩ, R2 = 101 kΩ, so R1·N1 = α·R2·N2 with α = 1.27.
+* R1's drop under the rectified base current holds Q1's operating point.
+
+.subckt bias iref chk bias_off gnd
+
+* Q2, diode connected through R2; node B is iref
+xq2a iref nb2 gnd gnd npn13G2 Nx=1
+xq2b iref nb2 gnd gnd npn13G2 Nx=1
+
+* R2, R1 in one material and width to track
+xr2 iref nb2 gnd rppd w=0.5u l=49u b=3
+xr1 iref chk gnd rppd w=0.5u l=15.5u
+
+* node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees
+xcb iref gnd cap_cmim w=115u l=115u
+
+* clamp for low gain and power-down; Iref then sinks here at about 10 mV
+xmclamp iref bias_off gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=14.7u pd=10.4u
+
+.ends bias
