@@ -1,0 +1,78 @@
+=============
+Design review
+=============
+
+1. Method
+=========
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements, the plan and the locked limits. They worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, mode changes, budgets and CPU time) with a linearised hybrid-π of the PDK's VBIC npn13G2 and Q = 10 coils, and reported only faults that they could show. A second reading of the plan raised three more cases, which were checked by the shortest simulation that would show each. Changes that the first simulations forced on the plan were reviewed once more in the same way. No limit was eased.
+
+2. Findings on the plan
+=======================
+
+The table lists each finding with its failing case, severity, fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q1's rb, re and collector shot noise sit behind the external Cbe and reach the source scaled by (ωCbe·Rs)², 7.2 for 4 pF. NF 4.1 dB at tt and 6 dB at slow_hot against 3.5 dB.
+     - high
+     - Cbe of 2 pF, noise budgeted with the (ωCbe·Rs)² terms, N1 chosen at slow_hot.
+     - noise bench at every corner (row nf_hg); Q1's noise listing at slow_hot in the design notes, section 2.
+   * - 2
+     - The gain budget left out the Miller capacitance Cμ(1 + gm·Zc) of 5 to 8 pF. S21 near 11 dB at slow_hot with 4 pF of Cbe.
+     - high
+     - Miller counted in the effective fT, Cbe 2 pF, Lc 5.5 nH.
+     - sparam bench at every corner (row s21_hg).
+   * - 3
+     - With an 8 nH Lc the collector swings to 1.8 V under the -20 dBm TX tone at fast_cold, above the 1.6 V Vce limit.
+     - medium
+     - Lc of 5.5 nH, and the collector feed of finding 11.
+     - bias_hold bench prints vce_peak_v at every corner (row vce_peak of the project's own).
+   * - 4
+     - The hold budget took β as 290, while the PDK gives about 2700 at fast_cold, so R1 of 1.5 kΩ holds only 0.13 to 0.35 VT. Shift 6.4 to 8 % at fast_cold against 5 %.
+     - high
+     - Hold factor computed with the PDK's β at every corner, R1 of 8 kΩ, α of 1.27, node B decoupled by 20 pF, fast_cold named the bias-hold corner.
+     - bias_hold bench at every corner (row bias_hold); the function bench waits five restart time constants.
+   * - 5
+     - In low gain the off amplifier's output network loads rfout with 17 to 21 Ω near the band. Low-gain S21 -15.3 to -19.9 dB against -15 to -9 dB.
+     - high
+     - Series switch Mso between Cout and rfout, open in low gain and power-down.
+     - sparam bench in both modes at every corner (rows s21_lg, k_lg).
+   * - 6
+     - Switch gates on one shared net couple rfin to rfout. K of -0.3 near 1.6 GHz in high gain at fast_cold.
+     - high
+     - Every switch gate has its own 10 kΩ resistor, and hg_on and lg_on are bypassed by 2 pF where they enter the attenuator.
+     - sparam bench at fast_cold (row k_hg), on the extracted core once it is drawn.
+   * - 7
+     - S11 and S22 are near 1 at 0.1 to 0.9 GHz, so 3 fF of direct pin coupling takes K below 1.
+     - medium
+     - 2 kΩ shunt at rfout, pins on opposite sides of the core, 2 fF of pin coupling in the schematic's wire loads.
+     - sparam bench from 0.1 GHz at every corner, on the extracted core once it is drawn.
+   * - 8
+     - The low-gain spread was budgeted from rppd, but it came from the MIM spread of the output network.
+     - low
+     - Budget revised to ±1 dB once Mso isolates the output network.
+     - sparam bench at every corner (row s21_lg).
+   * - 9
+     - Every binding row can pass on the schematic with no layout, while the extracted core may have enough pin coupling to take K below 1 and fail DRC or LVS.
+     - high
+     - A second configuration, of kind analog, for the drawn lna_core, with every binding row but IIP3 on the extracted netlist and the lumped coils. Not built yet.
+     - listed in signoff/pending (layout, analog) until the core is drawn.
+   * - 10
+     - rfin has no DC path in high gain behind a duplexer that is open at DC. The base's step at the return to high gain lifts rfin through Cin, and Msi loses gate drive.
+     - medium
+     - 10 kΩ rppd from rfin to gnd in the core (F - 1 of 0.006 at slow_hot).
+     - function bench with a 20 pF series capacitor between the source and rfin; see section 3.
+   * - 11
+     - The 50 Ω output match was neither budgeted nor measured. An output that looks into about 10 Ω costs 2.6 dB of gain while S21 can still pass.
+     - medium
+     - Cout of 1 pF with Lc of 5.5 nH; S22 printed by the sparam bench and held to -8 dB at every corner.
+     - sparam bench (row s22_hg of the project's own).
