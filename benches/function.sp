@@ -3,8 +3,9 @@ LNA whole-circuit function bench
 * function.sp  Mode pin cycled high, low, high with a 2.14 GHz tone
 * ============================================================================
 * The whole circuit runs as transistors, mode decoder included. hg falls at
-* 300 ns and rises at 550 ns; the gain is read over the last 100 ns (214
-* cycles), 350 ns after the return to high gain. A 20 pF series capacitor
+* 300 ns and rises at 500 ns; the gain is read over the last 100 ns (214
+* cycles), 400 ns after the return to high gain, where the bias restart
+* has settled within 0.1 % at every corner. A 20 pF series capacitor
 * stands in for a duplexer that is open at DC, so rfin keeps only its own
 * DC return.
 
@@ -14,7 +15,7 @@ LNA whole-circuit function bench
 * mode pins through 1 kΩ with 1 ns edges
 ven   en_in  0      {vdd}
 ren   en_in  en     1k
-vhg   hg_in  0      pulse({vdd} 0 300n 1n 1n 249n 2)
+vhg   hg_in  0      pulse({vdd} 0 300n 1n 1n 199n 2)
 rhg   hg_in  hg     1k
 
 * -40 dBm available from 50 Ω is 6.32 mV peak EMF

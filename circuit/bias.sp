@@ -14,8 +14,11 @@ xq2b iref nb2 gnd gnd npn13G2 Nx=1
 xr2 iref nb2 gnd rppd w=0.5u l=49u b=3
 xr1 iref chk gnd rppd w=0.5u l=15.5u
 
-* node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees
-xcb iref gnd cap_cmim w=115u l=115u
+* node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees;
+* three units because one MIM may not exceed 5625 um2 (MIM.g)
+xcba iref gnd cap_cmim w=66.4u l=66.4u
+xcbb iref gnd cap_cmim w=66.4u l=66.4u
+xcbc iref gnd cap_cmim w=66.4u l=66.4u
 
 * clamp for low gain and power-down; Iref then sinks here at about 10 mV
 xmclamp iref bias_off gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=14.7u pd=10.4u

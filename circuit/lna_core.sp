@@ -23,14 +23,17 @@ xatt rfin rfout lna_in lna_out hg_on lg_on gnd attenuator
 * Cin blocks the base bias; 5 pF is -j15 Ω, taken up in Lb
 xcin lna_in lb_in cap_cmim w=57.7u l=57.7u
 
-* Cout with Lc forms the high-pass output match to 50 Ω
-xcout coll lna_out cap_cmim w=25.8u l=25.8u
+* Cout, 1.2 pF, with Lc forms the high-pass output match to 50 Ω
+xcout coll lna_out cap_cmim w=28.3u l=28.3u
 
 * Collector feed, 60 Ω, drops 0.38 V so that Vce peaks near 1.3 V under the
 * TX tone at fast_cold. Weak avalanche at a higher Vce feeds Q1's base
 * through R1 and walks the bias (5.4% with 40 Ω, 4.1% with 60 Ω).
 xrc vcc cfeed gnd rppd w=10u l=2.0u
-xcfeed cfeed gnd cap_cmim w=115u l=115u
+* 20 pF bypass as three units, within the MIM area limit
+xcfeeda cfeed gnd cap_cmim w=66.4u l=66.4u
+xcfeedb cfeed gnd cap_cmim w=66.4u l=66.4u
+xcfeedc cfeed gnd cap_cmim w=66.4u l=66.4u
 
 * DC return for rfin, so that Msi keeps its gate drive behind an open duplexer
 xrin rfin gnd gnd rppd w=0.5u l=19.6u
@@ -43,13 +46,18 @@ xrout rfout gnd gnd rppd w=1u l=7.6u
 * ----------------------------------------------------------------------------
 * From planned routes: about 0.1 fF/um for Metal3 to Metal5 over substrate
 * and about 1 fF for every via stack.
-cw_rfin   rfin   gnd 40f
-cw_rfout  rfout  gnd 40f
-cw_base   base   gnd 30f
-cw_emit   emit   gnd 25f
-cw_coll   coll   gnd 30f
-cw_nodeb  iref   gnd 10f
+cw_rfin   rfin    gnd   40f
+cw_rfout  rfout   gnd   40f
+cw_base   base    gnd   30f
+cw_emit   emit    gnd   25f
+cw_coll   coll    gnd   30f
+cw_nodeb  iref    gnd   10f
+cw_lbin   lb_in   gnd   40f
+cw_chk    chk     gnd   40f
+cw_cfeed  cfeed   gnd   40f
+cw_lnain  lna_in  gnd   20f
+cw_lnaout lna_out gnd   20f
 * rfin and rfout on opposite edges, 150 um apart
-cw_pins   rfin   rfout 2f
+cw_pins   rfin    rfout 2f
 
 .ends lna_core

@@ -34,7 +34,7 @@ The table lists each finding with its failing case, severity, fix and the test o
    * - 3
      - With an 8 nH Lc the collector swings to 1.8 V under the -20 dBm TX tone at fast_cold, above the 1.6 V Vce limit.
      - medium
-     - Lc of 5.5 nH, and the collector feed of finding 11.
+     - Lc of 5.5 nH, and the collector feed of finding 12.
      - bias_hold bench prints vce_peak_v at every corner (row vce_peak of the project's own).
    * - 4
      - The hold budget took β as 290, while the PDK gives about 2700 at fast_cold, so R1 of 1.5 kΩ holds only 0.13 to 0.35 VT. Shift 6.4 to 8 % at fast_cold against 5 %.
@@ -76,3 +76,55 @@ The table lists each finding with its failing case, severity, fix and the test o
      - medium
      - Cout of 1 pF with Lc of 5.5 nH; S22 printed by the sparam bench and held to -8 dB at every corner.
      - sparam bench (row s22_hg of the project's own).
+
+3. Findings on the changes
+==========================
+
+The first simulations changed the plan in two places: a collector feed resistor and a DC return at rfin. The changed circuit was then reviewed as in section 1, by hand and by short simulations of the schematic at one corner each. The table lists what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With Lc fed from vcc, the -20 dBm TX tone at fast_cold moved the collector current by 14 %, and by 5.4 % with a 40 Ω feed. Weak avalanche near the collector peak feeds Q1's base through R1 (design notes, section 1.1).
+     - high
+     - 60 Ω rppd collector feed from vcc to cfeed, bypassed by 20 pF, which drops 0.38 V. The shift is 4.1 % at fast_cold.
+     - bias_hold bench at every corner (rows bias_hold and vce_peak).
+   * - 13
+     - A 2 pF duplexer that is open at DC, slow_cold, mode cycled from low back to high gain. Without a DC return at rfin the tone gain after the cycle was 13.6 dB against 14.4 dB with one.
+     - medium
+     - Finding 10's 10 kΩ return.
+     - function bench, which feeds rfin through a series capacitor.
+   * - 14
+     - Each 20 pF bypass (node B and cfeed) was one MIM of 115 µm by 115 µm, over the PDK's largest single MIM of 5625 µm² (MIM.g), so the drawn core would fail DRC.
+     - high
+     - Three MIM units of 66.4 µm by 66.4 µm at each node.
+     - DRC of the drawn core, not built yet (signoff/pending: layout).
+   * - 15
+     - TX tone at -15 dBm, the top of the model's sweep. At fast_cold the collector current rises 7 % and Vce peaks at 1.67 V. At slow_cold Q1 saturates and the current falls 3.5 %. The hold equation alone predicts a rise at every corner.
+     - medium
+     - The model must carry an avalanche base-current term and a saturation limit fitted to block runs, and the datasheet must state that Vce passes 1.6 V above about -17 dBm at fast_cold. No row is at -15 dBm.
+     - the model's TX sweep, not built yet (signoff/pending: model).
+   * - 16
+     - In power-down and low gain the clamp still sinks Iref, 0.51 mA or 0.61 mW at tt, while the plan said power-down draws only leakage.
+     - low
+     - The transceiver must switch Iref off in power-down; the README's pin table says so.
+     - no bench; stated in the pin table.
+   * - 17
+     - lb_in, chk, cfeed, lna_in and lna_out had no estimated wire load. With 40, 40, 40, 20 and 20 fF, S22 at fast_cold moved from -9.8 to -9.5 dB.
+     - low
+     - Wire loads added, and Cout raised from 1.0 to 1.2 pF, which gives S22 of -10.8 dB at fast_cold.
+     - sparam bench at every corner (row s22_hg).
+   * - 18
+     - The bias restart after low gain has a dead time of 114 to 153 ns, and settles within 0.1 % only 304 to 356 ns after hg rises. A wait of five R1 time constants is too short.
+     - low
+     - The function bench reads its window 400 ns after hg rises.
+     - function bench at every corner (row function).
+
+The reviewers found sound: the Iref pin's headroom to vcc (0.19 V at slow_cold against 0.15 V), Rollett K in both modes from 10 MHz to 20 GHz (least 1.48 at 3.2 GHz at fast_cold), the Lc and cfeed resonance near 0.48 GHz, the Q2 and R2 loop (phase margin 81° at tt and 63° at fast_cold, broken at Q2's collector), the break-before-make mode decoder, and the state of about 4.5 ns in which both paths are partly on when leaving high gain (least K 1.13 at tt). The input 1 dB compression point is about -14 dBm at slow_cold, which no row bounds. IIP3, mismatch, K in power-down, supply and bond-wire impedance, and start-up from a vcc ramp were not reviewed.

@@ -32,7 +32,7 @@ The IP has the pins below.
 | rfout | output    | RF output, 50 Ω, to the mixer                        |
 | hg    | input     | gain mode, high for high gain                        |
 | en    | input     | enable, low for power-down                           |
-| iref  | input     | bias reference current, 0.5 mA                       |
+| iref  | input     | bias reference current, 0.5 mA; switched off by the transceiver in power-down, since the bias clamp sinks it |
 | vcc   | supply    | 1.14 to 1.26 V                                       |
 | gnd   | supply    | ground                                               |
 
