@@ -38,24 +38,24 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` on the schematic transistors with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit b921caf, on the schematic transistors with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
 
 | Row                                       | Limit          | Worst       | Corner     | Status            |
 |-------------------------------------------|----------------|-------------|------------|-------------------|
-| High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.2 dB     | slow_hot   | met, schematic    |
-| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 2.97 dB     | slow_hot   | met, schematic    |
-| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -11.2 dB    | slow_hot   | met, schematic    |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 4.1 %       | fast_cold  | met, schematic    |
-| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -1.2 dBm    | slow_hot   | met, schematic    |
+| High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.1 dB     | slow_hot   | met, schematic    |
+| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.00 dB     | slow_hot   | met, schematic    |
+| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -12.1 dB    | slow_hot   | met, schematic    |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.7 %       | fast_cold  | met, schematic    |
+| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.9 dBm    | slow_hot   | met, schematic    |
 | Supply power with Iref, 20 samples        | 10 mW max      | 8.62 mW     | tt         | met, schematic    |
-| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.48        | fast_cold  | met, schematic    |
+| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.50        | fast_cold  | met, schematic    |
 | Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.4 dB    | slow_hot   | met, schematic    |
 | Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, schematic    |
-| Whole-circuit tone gain after mode cycle  | 11 dB min      | 14.1 dB     | slow_hot   | met, schematic    |
-| High-gain S22, 2.11 to 2.17 GHz (own row) | -8 dB max      | -9.1 dB     | fast_cold  | met, schematic    |
-| Vce peak under the TX tone (own row)      | 1.6 V max      | 1.33 V      | fast_cold  | met, schematic    |
-| IIP3, stretch                             | -5 dBm min     | -1.2 dBm    | slow_hot   | met, schematic    |
-| Gain step, stretch                        | 24 dB min      | 26.6 dB     | slow_hot   | met, schematic    |
+| Whole-circuit tone gain after mode cycle  | 11 dB min      | 14.0 dB     | slow_hot   | met, schematic    |
+| High-gain S22, 2.11 to 2.17 GHz (own row) | -8 dB max      | -10.8 dB    | fast_cold  | met, schematic    |
+| Vce peak under the TX tone (own row)      | 1.6 V max      | 1.30 V      | fast_cold  | met, schematic    |
+| IIP3, stretch                             | -5 dBm min     | -0.9 dBm    | slow_hot   | met, schematic    |
+| Gain step, stretch                        | 24 dB min      | 26.5 dB     | slow_hot   | met, schematic    |
 
 The model, the mode decoder's RTL and flow, and the layout are not built yet. signoff/pending lists them with every other open item.
 
