@@ -15,11 +15,12 @@ xdut rfin rfout hg en iref vcc 0 lna
 .option method=gear reltol=1e-4
 
 .control
-save i(vcc)
+* Iref is recorded from its source, so the post step needs no copy of it
+save i(vcc) @iref[current]
 tran 100p 400n
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt i(vcc)
+wrdata power.txt i(vcc) @iref[current]
 .endc
 
 .end

@@ -41,8 +41,8 @@ def mean(time, values, start, stop):
 # Figures
 # -----------------------------------------------------------------------------
 # ngspice gives a source's current from + to - through it, so the sign of
-# i(vcc) depends on how the deck places the source.  The magnitude of the
-# mean is taken.
+# i(vcc) and i(iref) depends on how the deck places the source.  The
+# magnitude of the mean is taken.
 
 def hold(path, quiet, tone):
     time, (supply, collector, emitter) = wrdata.read(path, ["real"] * 3)
@@ -59,12 +59,14 @@ def hold(path, quiet, tone):
     }
 
 
-def power(path, span, vdd, iref):
-    time, (supply,) = wrdata.read(path, ["real"])
+def power(path, span, vdd):
+    time, (supply, reference) = wrdata.read(path, ["real"] * 2)
     ivcc = abs(mean(time, supply, *span))
+    iref = abs(mean(time, reference, *span))
     return {
         "power_mw": vdd * (ivcc + iref) * 1e3,
         "ivcc_ma":  ivcc * 1e3,
+        "iref_ma":  iref * 1e3,
     }
 
 
@@ -72,8 +74,8 @@ def main(argv=None):
     parser = cli.Parser(
         prog="measure.waveform",
         description="Supply current, collector swing and power from a transient wrdata "
-                    "file. i(vcc) may have either sign, because the magnitude of its "
-                    "mean is taken.")
+                    "file. i(vcc) and i(iref) may have either sign, because the magnitude "
+                    "of each mean is taken.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     hold_parser = commands.add_parser(
@@ -84,18 +86,16 @@ def main(argv=None):
                              metavar=("T2", "T3"), help="window with the settled tone")
     hold_parser.add_argument("file")
 
-    power_parser = commands.add_parser("power", help="supply power, columns time, i(vcc)")
+    power_parser = commands.add_parser("power", help="supply power, columns time, i(vcc), i(iref)")
     power_parser.add_argument("--window", type=cli.finite_float, nargs=2, required=True,
                               metavar=("T0", "T1"))
     power_parser.add_argument("--vdd", type=cli.finite_float, required=True, metavar="VOLTS")
-    power_parser.add_argument("--iref", type=cli.finite_float, required=True, metavar="AMPS",
-                              help="reference current drawn outside vcc")
     power_parser.add_argument("file")
 
     args = parser.parse_args(argv)
     if args.command == "hold":
         return cli.run(parser.prog, hold, args.file, args.quiet, args.tone)
-    return cli.run(parser.prog, power, args.file, args.window, args.vdd, args.iref)
+    return cli.run(parser.prog, power, args.file, args.window, args.vdd)
 
 
 if __name__ == "__main__":

@@ -112,10 +112,19 @@ def test_hold_needs_four_columns(write_wrdata):
 
 def test_power(write_wrdata):
     time = simulator_time()
-    path = write_wrdata("power.txt", {"time": time, "i(vcc)": np.full(len(time), -5e-3)})
-    figures = waveform.power(path, (50e-9, 150e-9), 1.2, 100e-6)
+    path = write_wrdata("power.txt", {"time": time, "i(vcc)": np.full(len(time), -5e-3),
+                                      "i(iref)": np.full(len(time), 100e-6)})
+    figures = waveform.power(path, (50e-9, 150e-9), 1.2)
     assert figures["power_mw"] == pytest.approx(6.12, rel=1e-9)
     assert figures["ivcc_ma"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["iref_ma"] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_power_needs_iref_column(write_wrdata):
+    time = simulator_time()
+    path = write_wrdata("power.txt", {"time": time, "i(vcc)": np.full(len(time), -5e-3)})
+    with pytest.raises(MeasureError, match="columns"):
+        waveform.power(path, (50e-9, 150e-9), 1.2)
 
 
 # -----------------------------------------------------------------------------
@@ -131,16 +140,17 @@ def test_command_line(write_wrdata, run_module):
         abs=1e-4)
 
     time = simulator_time()
-    path = write_wrdata("power.txt", {"time": time, "i(vcc)": np.full(len(time), -5e-3)})
-    result = run_module("waveform", "power", "--window", 50e-9, 150e-9,
-                        "--vdd", 1.2, "--iref", 100e-6, path)
+    path = write_wrdata("power.txt", {"time": time, "i(vcc)": np.full(len(time), -5e-3),
+                                      "i(iref)": np.full(len(time), 100e-6)})
+    result = run_module("waveform", "power", "--window", 50e-9, 150e-9, "--vdd", 1.2, path)
     assert result.returncode == 0, result.stderr
-    assert result.figures == pytest.approx({"power_mw": 6.12, "ivcc_ma": 5.0}, abs=1e-4)
+    assert result.figures == pytest.approx({"power_mw": 6.12, "ivcc_ma": 5.0, "iref_ma": 0.1},
+                                           abs=1e-4)
 
 
 def test_command_line_failure(write_wrdata, run_module, tmp_path):
     path = write_hold(write_wrdata)
     run_module("waveform", "hold", "--quiet", 20e-9, 70e-9, "--tone", 120e-9, 250e-9,
                path).assert_failed()
-    run_module("waveform", "power", "--window", 50e-9, 150e-9, "--vdd", 1.2, "--iref", 0,
+    run_module("waveform", "power", "--window", 50e-9, 150e-9, "--vdd", 1.2,
                tmp_path / "absent.txt").assert_failed()

@@ -31,7 +31,7 @@ are in hertz, times in seconds, currents in amperes.
 | spectrum  | `measure.spectrum gain --tone F --window W [--name N] FILE`        | time, v(src), v(out)             |
 | spectrum  | `measure.spectrum ip3 --f1 F1 --f2 F2 --window W FILE`             | time, v(src), v(out)             |
 | waveform  | `measure.waveform hold --quiet T0 T1 --tone T2 T3 FILE`            | time, i(vcc), v(coll), v(emit)   |
-| waveform  | `measure.waveform power --window T0 T1 --vdd V --iref I FILE`      | time, i(vcc)                     |
+| waveform  | `measure.waveform power --window T0 T1 --vdd V FILE`               | time, i(vcc), i(iref)            |
 
 ## 3. Figures
 
@@ -56,6 +56,7 @@ and sources are 50 ohm.
 | ic_shift_pct                 | 100 \|ic_tone - ic_quiet\| / ic_quiet                                    | %    |
 | vce_peak_v                   | Largest v(coll) - v(emit) in the tone window                             | V    |
 | ivcc_ma                      | Magnitude of the mean of i(vcc) over the window                          | mA   |
+| iref_ma                      | Magnitude of the mean of i(iref), the bench's Iref source, over the window | mA |
 | power_mw                     | vdd (ivcc + iref)                                                        | mW   |
 
 NF is 10 log10(1 + inoise^2 / (4 k T0 Rs)) with T0 = 290 K. The deck must
@@ -75,7 +76,7 @@ above the median of the output bins, or no IIP3 is given.
 ## 5. Supply current
 
 ngspice gives the current of a voltage source as flowing from its positive
-to its negative node through the source, so the sign of i(vcc) depends on
-how the deck places the supply. The magnitude of the mean is taken. Means
+to its negative node through the source, so the sign of i(vcc) and i(iref)
+depends on how the deck places the source. The magnitude of each mean is taken. Means
 use the trapezoid rule on the simulator's own time points, with the window
 edges interpolated, and every window must hold at least 3 time points.
