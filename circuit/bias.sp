@@ -20,7 +20,7 @@ xcba iref gnd cap_cmim w=66.4u l=66.4u
 xcbb iref gnd cap_cmim w=66.4u l=66.4u
 xcbc iref gnd cap_cmim w=66.4u l=66.4u
 
-* clamp for low gain and power-down; Iref then sinks here at about 10 mV
+* clamp for low gain and power-down; Iref then sinks here at about 30 mV
 xmclamp iref bias_off gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=14.7u pd=10.4u
 
 .ends bias

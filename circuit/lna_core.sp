@@ -28,7 +28,7 @@ xcout coll lna_out cap_cmim w=28.3u l=28.3u
 
 * Collector feed, 60 Ω, drops 0.38 V so that Vce peaks near 1.3 V under the
 * TX tone at fast_cold. Weak avalanche at a higher Vce feeds Q1's base
-* through R1 and walks the bias (5.4% with 40 Ω, 4.1% with 60 Ω).
+* through R1 and walks the bias (5.4 % with 40 Ω, 3.7 % with 60 Ω).
 xrc vcc cfeed gnd rppd w=10u l=2.0u
 * 20 pF bypass as three units, within the MIM area limit
 xcfeeda cfeed gnd cap_cmim w=66.4u l=66.4u
