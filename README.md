@@ -38,7 +38,7 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit b921caf, on the schematic transistors with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit c749503, on the schematic transistors with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
 
 | Row                                       | Limit          | Worst       | Corner     | Status            |
 |-------------------------------------------|----------------|-------------|------------|-------------------|
