@@ -69,3 +69,128 @@ Cbe series resistance          0.004
 ============================== =========
 
 The base resistance terms add up to 0.38, close to the 0.40 budgeted, and Lb at 3 nH takes about twice its budget. An rppd resistor was checked once with ``.noise`` and gave 4kTR, so the OSDI resistor models are not silent.
+
+3. Stability factor μ
+=====================
+
+K above 1 means unconditional stability only together with \|Δ\| below 1, so the sparam bench also prints the least Edwards-Sinsky μ of each mode over 0.1 to 10 GHz (mu_hg_min, mu_lg_min), held above 1 by the rows mu_hg and mu_lg. scikit-rf gives K but no μ, so μ is computed from its definition. In high gain the least μ sits at 0.1 GHz, the lower edge of the sweep, where S11 and S22 are near 1 and the pins' isolation sets the margin. The table lists the figures of ``signoff sim signoff/lna.toml sparam --corner CORNER`` on the schematic.
+
+========== =========== ========= =========== =========
+Corner     μ high gain at (GHz)  μ low gain  at (GHz)
+========== =========== ========= =========== =========
+tt         1.062       0.1       2.49        10
+slow_cold  1.057       0.1       2.39        10
+slow_hot   1.057       0.1       2.32        10
+fast_cold  1.068       0.1       2.64        10
+========== =========== ========= =========== =========
+
+The high-gain margin of about 0.06 is thin, and it rests on the pin coupling that only the extracted core will show.
+
+4. Bias loop and start-up
+=========================
+
+4.1 Return ratio of the Q2 and R2 loop
+--------------------------------------
+
+The loop runs from node B through R2 to Q2's base and back through Q2's collector to node B. It closes inside the bias cell, because Q2's collector and R2's top are the same net (the iref pin). No pin of the cell cuts it, and a series source between the Iref source and the pin measures only the pin's impedance against the 100 kΩ of the Iref source, not the loop. The sign-off tool supplies the cell and drops a deck's own copy, so no probe source can be placed inside it.
+
+The bias_loop bench therefore injects two AC currents, breaking no DC path: one into node B at the iref pin, and one into Q2's base, reached from the top level as ``xdut.xcore.xbias.nb2``. The four voltages give the admittance matrix of the two nodes with every other node eliminated. Only R2 and Q2 join the nodes and R2 is reciprocal, so the non-reciprocal part of the matrix is Q2's transconductance. The post step (``measure.loop``) removes it, and the return ratio is the transconductance times the transfer impedance of the passive rest from node B to the base. The whole circuit is simulated, so node B carries R1, Lchk and Q1 as its real load.
+
+As a one-off check, scratch copies of the tt and fast_cold decks were cut between R2 and Q2's base, with a series voltage source and a current source, for Middlebrook's double-injection loop gain. It differs from the return ratio of Q2 by its definition. With R2 still one bent resistor, it gave 34.5 dB and 82.9° at tt against 37.5 dB and 86.2° for the return ratio, and 45.4 dB and 69.4° at fast_cold against 50.0 dB and 71.8°. Only the return ratio is a bench, so about 3° should be taken off its margin for a cut at Q2's base.
+
+The table lists the figures of ``signoff sim signoff/lna.toml bias_loop --corner CORNER`` on the schematic, with R2 drawn as four straight segments. Row bias_loop_margin holds the phase margin to 45° or more.
+
+========== ================ ================== ==================
+Corner     DC return (dB)   Phase margin (°)   Unity gain (MHz)
+========== ================ ================== ==================
+tt         37.5             83.5               37
+slow_cold  36.2             85.9               30
+slow_hot   28.3             90.8               15
+fast_cold  50.0             68.1               76
+========== ================ ================== ==================
+
+fast_cold has the least margin, because β and the loop gain are highest there while the 20 pF at node B sets the dominant pole. Redrawing R2 as four segments took 2.7° (tt) and 3.7° (fast_cold) off the margin. Note that the injection at Q2's base needs the net nb2 by name. On an extracted core it must keep that name or a label, or the bench must be pointed at the extracted net.
+
+4.2 Start-up
+------------
+
+The startup bench ramps the rail from 0 to vdd over 1 µs in high gain, with en and hg following the rail through 1 kΩ. The transceiver keeps its own reference up while it switches the LNA rail on, so Iref is present from the start at its full 0.5 mA. Q1's current is read in Lc, and the figure settle_us is the time from the start of the ramp until that current stays within 2 % of its mean over 2.5 to 3 µs. Row startup bounds it to 2 µs, the ramp and two bias restarts of about 0.4 µs each.
+
+With Iref present, node B and Q1's base are already biased when the rail starts, and Q1's current follows the collector headroom. It is within 2 % of its final value while the rail is still near 0.6 V, and the mode decoder's clamp, whose outputs come up with the rail, does not hold node B down long enough to show. The table lists the figures of ``signoff sim signoff/lna.toml startup --corner CORNER`` on the schematic.
+
+========== ================= ===================
+Corner     Settling (µs)     Final current (mA)
+========== ================= ===================
+tt         0.52              6.29
+slow_cold  0.63              6.20
+slow_hot   0.56              6.09
+fast_cold  0.52              6.37
+========== ================= ===================
+
+A transceiver that raises Iref only after the rail would see the bias restart of the function bench instead (design review, finding 18), about 0.35 µs after Iref arrives.
+
+5. Both paths at a change of mode
+=================================
+
+At a change from high to low gain, hg_on falls at once and the gates of Msi and Mso discharge through 10 kΩ into about 0.64 pF, while the Π gates charge through 10 kΩ into about 0.1 pF one decoder delay later. Q1 is still biased, because the clamp lets the base discharge only through R1. The function bench writes the six switch gates, and its figure both_on_ns is the time in which a gate of Msi or Mso and a gate of the Π (Mpi, Mpo, Msa, Msb) are above 0.3 V at once. 0.3 V is below the constant-current threshold of Msi at every kit corner (0.43 V at tt and 27 C, 0.33 V at ff and 85 C, at 0.1 µA·W/L and 50 mV), so the figure errs long. At the return to high gain the Π turns off within about 1.5 ns and before Msi and Mso reach 0.3 V, so the whole figure comes from the change into low gain.
+
+Removing the state would need the Π enable to wait about 12 ns after hg falls at the fast corners with slow resistors. One sg13g2_dlygate4sd3_1 gives 0.3 to 0.5 ns, so that is a chain of 30 or more delay cells, each to be kept through synthesis, or an RC delay that the logic flow cannot carry. The state is instead shown stable. The sparam_both bench holds the mode pins in high gain and forces hg_on and lg_on from the top level through the change, state by state: the Π gates at 0.45 V and 0.6 V with Msi and Mso on, then the Π on with hg_on at vdd, 0.9, 0.7, 0.55, 0.45, 0.35 and 0.25 V. Q1 stays fully biased, which is the worst case. Rows k_both and mu_both hold the least K and μ over the nine states above 1 at every corner. The table lists the figures of ``signoff sim signoff/lna.toml function --corner CORNER`` and ``signoff sim signoff/lna.toml sparam_both --corner CORNER`` on the schematic.
+
+========== ==================== ========= ==========
+Corner     Both paths on (ns)   Least K   Least μ
+========== ==================== ========= ==========
+tt         7.3                  2.24      1.33
+slow_cold  7.5                  1.80      1.13
+slow_hot   7.7                  2.34      1.31
+fast_cold  7.3                  2.22      1.30
+========== ==================== ========= ==========
+
+At slow_cold the least μ (1.13) is at 0.1 GHz. The forced states are DC states, so the result holds for an overlap of any length.
+
+6. Gain over mismatch
+=====================
+
+The mirror ratio of Q1 to Q2 sets the collector current and with it the gain, so rows s21_hg_mismatch and s21_lg_mismatch hold S21 in each mode to the locked limits over 20 mismatch samples at tt. The run was ``signoff sim signoff/lna.toml sparam --corner tt --samples 20`` on the schematic. The table lists the spread.
+
+=================== ================= ================= ===========
+Figure              Least (dB)        Greatest (dB)     σ (dB)
+=================== ================= ================= ===========
+High-gain S21       15.39             15.72             0.079
+Low-gain S21        -12.33            -12.25            0.019
+=================== ================= ================= ===========
+
+The same run gave a spread of 2.1 dB in the worst in-band S22 (-12.8 to -10.7 dB, σ 0.51 dB), the largest of any figure, still 2.7 dB inside the -8 dB row.
+
+7. Crossing corners
+===================
+
+crossings/lna.toml repeats the kit, the cells, the benches and the rows of signoff/ and includes nothing locked, so CI, which runs every configuration in signoff/, does not run it. Its six corners cross the specification's ranges: slow and cold at high supply, fast and hot at low supply, fast transistors with slow passives at -20 C and 1.26 V, slow transistors with fast passives at 85 C and 1.14 V, and the MIM spread alone at tt (cap wcs and cap bcs, the other models typical). ``make crossings`` runs sparam, noise, bias_hold, power, function, sparam_both, bias_loop and startup once at each corner with ``signoff sim crossings/lna.toml BENCH --corner CORNER`` into build/crossings. The limits are those of the specification and of the project's own rows. Supply power is a stretch row there, because the specification bounds it at typical only.
+
+The table lists the figures of one such run on the schematic, made as two makes of three corners each. Every row was met.
+
+==================================== ============== ============ ================== ================== ======== =======
+Figure                               slow_cold_high fast_hot_low fast_slow_passives slow_fast_passives mim_high mim_low
+==================================== ============== ============ ================== ================== ======== =======
+High-gain S21 at 2.14 GHz (dB)       15.4           15.6         16.1               14.8               15.2     15.8
+High-gain S11, worst in band (dB)    -14.1          -11.3        -16.0              -10.4              -14.0    -11.4
+High-gain S22, worst in band (dB)    -11.7          -10.5        -10.3              -12.0              -10.7    -11.4
+NF, worst in band (dB)               2.12           2.15         1.68               2.60               2.25     1.93
+K, high gain                         1.63           1.67         1.59               1.69               1.72     1.57
+μ, high gain                         1.057          1.067        1.057              1.067              1.062    1.061
+Low-gain S21 at 2.14 GHz (dB)        -12.2          -12.5        -12.2              -12.5              -12.3    -12.3
+K, low gain                          8.1            8.6          8.1                8.7                8.3      8.3
+μ, low gain                          2.41           2.57         2.53               2.43               2.49     2.49
+Gain step (dB)                       27.6           28.0         28.3               27.3               27.5     28.1
+Collector current shift (%)          0.95           1.97         2.61               0.58               1.24     1.51
+Vce peak under the tone (V)          1.15           1.12         1.16               1.12               1.11     1.17
+Supply power (mW)                    8.45           7.90         8.63               7.52               8.14     8.14
+Tone gain after the mode cycle (dB)  15.2           15.4         15.7               14.6               15.0     15.6
+Both paths on (ns)                   8.1            6.9          9.0                6.2                7.4      7.2
+K, both paths on                     1.79           2.42         2.19               2.06               2.39     2.09
+μ, both paths on                     1.13           1.33         1.30               1.33               1.33     1.34
+Bias loop phase margin (°)           86             79           71                 90                 84       83
+Bias loop unity gain (MHz)           30             49           59                 22                 34       41
+Start-up settling (µs)               0.59           0.54         0.55               0.53               0.53     0.52
+==================================== ============== ============ ================== ================== ======== =======
+
+Fast transistors with slow passives give the longest overlap of the two paths (9.0 ns), because the logic is fast and the 10 kΩ gate resistors are high, and the largest bias-hold shift of the crossings. Slow transistors with fast passives give the worst S11 of any corner run (-10.4 dB, against -12.1 dB at slow_hot), because the smaller MIM values move the input match, while their noise figure (2.60 dB) stays below that of slow_hot. sparam, noise and bias_hold at fast_slow_passives and slow_fast_passives were run a second time once R2 had been redrawn as four straight segments, and the table holds the second run.

@@ -1,5 +1,5 @@
 # =============================================================================
-# sparam.py  S-parameter figures and Rollett K
+# sparam.py  S-parameter figures, Rollett K and Edwards-Sinsky mu
 # =============================================================================
 
 import numpy as np
@@ -25,18 +25,44 @@ def load(path):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
 
 
+# -----------------------------------------------------------------------------
+# Stability
+# -----------------------------------------------------------------------------
+
 def rollett_k(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
 
 
-def least_k(network):
-    """Least K over the stability span and its frequency."""
+def edwards_sinsky_mu(s):
+    """Source-side mu, above 1 exactly when the two-port is unconditionally stable."""
+    # scikit-rf 2.3 has K (Network.stability) but no mu, so mu is taken
+    # from its definition.
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
+
+
+def least(network, measure):
+    """Least value of measure(s) over the stability span and its frequency."""
     inside = sweep.band(network.f, *STABILITY_SPAN)
-    k = rollett_k(network.s)[inside]
-    worst = np.argmin(k)
-    return k[worst], network.f[inside][worst]
+    values = measure(network.s)[inside]
+    worst = np.argmin(values)
+    return values[worst], network.f[inside][worst]
+
+
+def least_k(network):
+    return least(network, rollett_k)
+
+
+def least_mu(network):
+    return least(network, edwards_sinsky_mu)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 
 
 def s21_db(network):
@@ -48,35 +74,62 @@ def worst_in_band_db(network, port):
     return network.s_db[inside, port, port].max()
 
 
+def stability(network, mode):
+    k, k_frequency = least_k(network)
+    mu, mu_frequency = least_mu(network)
+    return {
+        f"k_{mode}_min":      k,
+        f"k_{mode}_min_ghz":  k_frequency / 1e9,
+        f"mu_{mode}_min":     mu,
+        f"mu_{mode}_min_ghz": mu_frequency / 1e9,
+    }
+
+
 def figures(hg_path, lg_path=None):
     hg = load(hg_path)
-    k_hg, k_hg_frequency = least_k(hg)
     result = {
         "s21_hg_db":     s21_db(hg),
         "s11_hg_max_db": worst_in_band_db(hg, 0),
         "s22_hg_max_db": worst_in_band_db(hg, 1),
-        "k_hg_min":      k_hg,
-        "k_hg_min_ghz":  k_hg_frequency / 1e9,
+        **stability(hg, "hg"),
     }
     if lg_path is not None:
         lg = load(lg_path)
-        k_lg, k_lg_frequency = least_k(lg)
         result["s21_lg_db"] = s21_db(lg)
-        result["k_lg_min"] = k_lg
-        result["k_lg_min_ghz"] = k_lg_frequency / 1e9
+        result.update(stability(lg, "lg"))
         result["gain_step_db"] = result["s21_hg_db"] - result["s21_lg_db"]
     return result
+
+
+def both_on_figures(paths):
+    """Least K and mu over the forced states with both paths on."""
+    states = [stability(load(path), "both") for path in paths]
+    k = min(states, key=lambda state: state["k_both_min"])
+    mu = min(states, key=lambda state: state["mu_both_min"])
+    return {
+        "k_both_min":      k["k_both_min"],
+        "k_both_min_ghz":  k["k_both_min_ghz"],
+        "mu_both_min":     mu["mu_both_min"],
+        "mu_both_min_ghz": mu["mu_both_min_ghz"],
+    }
 
 
 def main(argv=None):
     parser = cli.Parser(
         prog="measure.sparam",
         description="S21 at 2.14 GHz, worst S11 and S22 over 2.11 to 2.17 GHz and least "
-                    "Rollett K over 0.1 to 10 GHz, from wrdata files with columns "
-                    "frequency, S11, S21, S12, S22 (complex, 50 ohm ports).")
-    parser.add_argument("--hg", required=True, help="high-gain S-parameter file")
-    parser.add_argument("--lg", help="low-gain S-parameter file")
+                    "Rollett K and Edwards-Sinsky mu over 0.1 to 10 GHz, from wrdata files "
+                    "with columns frequency, S11, S21, S12, S22 (complex, 50 ohm ports).")
+    files = parser.add_mutually_exclusive_group(required=True)
+    files.add_argument("--hg", help="high-gain S-parameter file")
+    files.add_argument("--both", nargs="+", metavar="FILE",
+                       help="S-parameter files of the states with both paths on")
+    parser.add_argument("--lg", help="low-gain S-parameter file, with --hg")
     args = parser.parse_args(argv)
+    if args.both:
+        if args.lg:
+            parser.error("--lg goes with --hg")
+        return cli.run(parser.prog, both_on_figures, args.both)
     return cli.run(parser.prog, figures, args.hg, args.lg)
 
 

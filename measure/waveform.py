@@ -1,5 +1,5 @@
 # =============================================================================
-# waveform.py  Window means and peaks of a transient
+# waveform.py  Window means, peaks, settling and overlaps of a transient
 # =============================================================================
 
 import numpy as np
@@ -70,6 +70,83 @@ def power(path, span, vdd):
     }
 
 
+def settle(path, final, band_pct):
+    """Time from 0 until the first vector stays within band_pct of its final mean."""
+    time, (current,) = wrdata.read(path, ["real"])
+    final_value = mean(time, current, *final)
+    if final_value == 0:
+        raise MeasureError("final current is zero")
+    outside = np.nonzero(abs(current - final_value) > band_pct / 100 * abs(final_value))[0]
+    if len(outside) == 0:
+        settled = time[0]
+    else:
+        last = outside[-1]
+        if last == len(time) - 1 or time[last] >= final[0]:
+            raise MeasureError(f"current is outside {band_pct:g} % of its final value "
+                               f"at {time[last]:g} s, in the final window")
+        # edge of the band between the last point outside and the next one
+        edge = final_value + np.sign(current[last] - final_value) * band_pct / 100 * abs(final_value)
+        share = (current[last] - edge) / (current[last] - current[last + 1])
+        settled = time[last] + share * (time[last + 1] - time[last])
+    return {
+        "settle_us":    settled * 1e6,
+        "ic_final_ma":  abs(final_value) * 1e3,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Overlap of two switched paths
+# -----------------------------------------------------------------------------
+
+def intervals_above(time, values, threshold):
+    """Intervals in which values exceed threshold, edges interpolated."""
+    above = values > threshold
+    edges = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (threshold - values[index]) / (values[index + 1] - values[index])
+        edges.append(time[index] + share * (time[index + 1] - time[index]))
+    starts = ([time[0]] if above[0] else []) + edges[int(above[0])::2]
+    stops = edges[1 - int(above[0])::2] + ([time[-1]] if above[-1] else [])
+    return list(zip(starts, stops))
+
+
+def union(groups):
+    merged = []
+    for start, stop in sorted(interval for group in groups for interval in group):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    return merged
+
+
+def intersection(first, second):
+    common = []
+    for start, stop in first:
+        for other_start, other_stop in second:
+            low, high = max(start, other_start), min(stop, other_stop)
+            if high > low:
+                common.append((low, high))
+    return common
+
+
+def overlap(path, threshold, first_count):
+    """Time in which a gate of each path is above threshold at once.
+
+    The first first_count vectors are the gates of one path, the rest those
+    of the other.
+    """
+    time, gates = wrdata.read(path, ["real"] * 6)
+    if not 0 < first_count < len(gates):
+        raise MeasureError(f"{first_count} of {len(gates)} gates in the first path")
+    first = union([intervals_above(time, gate, threshold) for gate in gates[:first_count]])
+    second = union([intervals_above(time, gate, threshold) for gate in gates[first_count:]])
+    both = intersection(first, second)
+    return {
+        "both_on_ns": sum(stop - start for start, stop in both) * 1e9,
+    }
+
+
 def main(argv=None):
     parser = cli.Parser(
         prog="measure.waveform",
@@ -92,9 +169,28 @@ def main(argv=None):
     power_parser.add_argument("--vdd", type=cli.finite_float, required=True, metavar="VOLTS")
     power_parser.add_argument("file")
 
+    settle_parser = commands.add_parser(
+        "settle", help="settling from the start of the record, columns time, current")
+    settle_parser.add_argument("--final", type=cli.finite_float, nargs=2, required=True,
+                               metavar=("T0", "T1"), help="window of the final value")
+    settle_parser.add_argument("--band", type=cli.finite_float, default=2.0, metavar="PERCENT")
+    settle_parser.add_argument("file")
+
+    overlap_parser = commands.add_parser(
+        "overlap", help="both paths on, columns time, Msi, Mso, Mpi, Mpo, Msa, Msb gates")
+    overlap_parser.add_argument("--threshold", type=cli.finite_float, required=True,
+                                metavar="VOLTS")
+    overlap_parser.add_argument("file")
+
     args = parser.parse_args(argv)
     if args.command == "hold":
         return cli.run(parser.prog, hold, args.file, args.quiet, args.tone)
+    if args.command == "settle":
+        if args.band <= 0:
+            parser.error("--band must be positive")
+        return cli.run(parser.prog, settle, args.file, args.final, args.band)
+    if args.command == "overlap":
+        return cli.run(parser.prog, overlap, args.file, args.threshold, 2)
     return cli.run(parser.prog, power, args.file, args.window, args.vdd)
 
 

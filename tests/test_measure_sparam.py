@@ -1,5 +1,5 @@
 # =============================================================================
-# test_measure_sparam.py  S-parameter figures and Rollett K
+# test_measure_sparam.py  S-parameter figures, Rollett K and mu
 # =============================================================================
 
 import numpy as np
@@ -70,6 +70,9 @@ K_RHO_0P1 = 1.415125
 K_RHO_0P4 = 0.922
 K_RHO_0P5 = 0.653125
 
+# mu worked by hand for the same two-port, 0.99 / (0.139 + 0.4)
+MU_RHO_0P1 = 0.99 / 0.539
+
 
 def index(frequency, ghz):
     return int(np.argmin(abs(frequency - ghz * 1e9)))
@@ -139,6 +142,74 @@ def test_k_matches_scikit_rf(write_wrdata):
              for name in ("s11", "s21", "s12", "s22")}
     network = sparam.load(write(write_wrdata, "hg.txt", ports, frequency))
     assert sparam.rollett_k(network.s) == pytest.approx(network.stability, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Edwards-Sinsky mu
+# -----------------------------------------------------------------------------
+
+def test_mu_of_a_matched_attenuator(write_wrdata):
+    pad = pi_attenuator(12.0)
+    network = sparam.load(write(write_wrdata, "pad.txt", two_port(**pad)))
+    mu, _ = sparam.least_mu(network)
+    assert mu == pytest.approx(10 ** 1.2, rel=1e-6)
+
+
+def test_mu_of_a_unilateral_two_port_is_one_over_s22():
+    s = np.array([[[0.3 + 0.2j, 0.0], [4.0, 0.5j]]])
+    assert sparam.edwards_sinsky_mu(s) == pytest.approx([2.0], rel=1e-12)
+
+
+def test_mu_worked_by_hand(write_wrdata):
+    figures = sparam.figures(write(write_wrdata, "hg.txt", two_port()))
+    assert figures["mu_hg_min"] == pytest.approx(MU_RHO_0P1, rel=1e-9)
+
+
+def test_mu_above_one_exactly_where_k_above_one_and_delta_below_one():
+    rng = np.random.default_rng(11)
+    s = 0.6 * (rng.normal(size=(2000, 2, 2)) + 1j * rng.normal(size=(2000, 2, 2)))
+    delta = abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    mu = sparam.edwards_sinsky_mu(s)
+    k = sparam.rollett_k(s)
+    clear = (abs(mu - 1) > 1e-6) & (abs(k - 1) > 1e-6) & (abs(delta - 1) > 1e-6)
+    assert ((mu > 1) == ((k > 1) & (delta < 1)))[clear].all()
+    assert 100 < (mu[clear] > 1).sum() < clear.sum()
+
+
+def test_least_mu_at_a_known_frequency(write_wrdata):
+    ports = two_port()
+    ports["s11"][index(GRID, 0.1)] = 0.5
+    figures = sparam.figures(write(write_wrdata, "hg.txt", ports))
+    assert figures["mu_hg_min_ghz"] == pytest.approx(0.1)
+    assert figures["mu_hg_min"] < MU_RHO_0P1
+
+
+def test_garbled_file_gives_no_mu(write_wrdata, run_module):
+    good = write(write_wrdata, "good.txt", two_port())
+    lines = good.read_text().splitlines()
+    lines[400] = lines[400][:30] + "#?" + lines[400][32:]
+    garbled = write_wrdata("hg.txt", None, text="\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="cannot parse"):
+        sparam.figures(garbled)
+    run_module("sparam", "--both", good, garbled).assert_failed()
+
+
+# -----------------------------------------------------------------------------
+# Both paths on
+# -----------------------------------------------------------------------------
+
+def test_both_on_takes_the_worst_state_of_each_figure(write_wrdata):
+    mild = write(write_wrdata, "both_1.txt", two_port())
+    ports = two_port()
+    for name in ("s11", "s22"):
+        ports[name][index(GRID, 5.0)] = 0.5
+    worse = write(write_wrdata, "both_2.txt", ports)
+    figures = sparam.both_on_figures([mild, worse])
+    assert figures["k_both_min"] == pytest.approx(K_RHO_0P5, rel=1e-6)
+    assert figures["k_both_min_ghz"] == pytest.approx(5.0)
+    mu, _ = sparam.least_mu(sparam.load(worse))
+    assert figures["mu_both_min"] == pytest.approx(mu, rel=1e-9)
+    assert figures["mu_both_min_ghz"] == pytest.approx(5.0)
 
 
 # -----------------------------------------------------------------------------
@@ -237,14 +308,21 @@ def test_command_line(write_wrdata, run_module):
     assert result.returncode == 0, result.stderr
     assert list(result.figures) == [
         "s21_hg_db", "s11_hg_max_db", "s22_hg_max_db", "k_hg_min", "k_hg_min_ghz",
-        "s21_lg_db", "k_lg_min", "k_lg_min_ghz", "gain_step_db"]
+        "mu_hg_min", "mu_hg_min_ghz", "s21_lg_db", "k_lg_min", "k_lg_min_ghz",
+        "mu_lg_min", "mu_lg_min_ghz", "gain_step_db"]
     assert result.figures["gain_step_db"] == pytest.approx(20.0, abs=1e-4)
+
+    result = run_module("sparam", "--both", hg, lg)
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures) == ["k_both_min", "k_both_min_ghz", "mu_both_min", "mu_both_min_ghz"]
 
 
 def test_command_line_failure(write_wrdata, run_module, tmp_path):
     hg = write(write_wrdata, "hg.txt", two_port())
     run_module("sparam", "--hg", hg, "--lg", tmp_path / "absent.txt").assert_failed()
     run_module("sparam").assert_failed()
+    run_module("sparam", "--hg", hg, "--both", hg).assert_failed()
+    run_module("sparam", "--both", hg, "--lg", hg).assert_failed()
 
 
 def test_unilateral_two_port_fails(write_wrdata, capsys):

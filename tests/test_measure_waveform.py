@@ -1,5 +1,5 @@
 # =============================================================================
-# test_measure_waveform.py  Window means and peaks of a transient
+# test_measure_waveform.py  Window means, peaks, settling and overlaps
 # =============================================================================
 
 import numpy as np
@@ -128,6 +128,75 @@ def test_power_needs_iref_column(write_wrdata):
 
 
 # -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def write_rise(write_wrdata, tau=0.2e-6, stop=3e-6, sign=1):
+    time = simulator_time(stop=stop, step=5e-9)
+    current = sign * 6e-3 * (1 - np.exp(-time / tau))
+    return write_wrdata("startup.txt", {"time": time, "i(l)": current})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_an_exponential(write_wrdata, sign):
+    figures = waveform.settle(write_rise(write_wrdata, sign=sign), (2.5e-6, 3e-6), 2.0)
+    assert figures["settle_us"] == pytest.approx(0.2 * np.log(50), rel=1e-3)
+    assert figures["ic_final_ma"] == pytest.approx(6.0, rel=1e-5)
+
+
+def test_settling_with_an_overshoot(write_wrdata):
+    time = simulator_time(stop=3e-6, step=5e-9, extra=[1.2e-6])
+    current = 6e-3 * (1 + pulse(time, 1.2e-6, 0.1, width=0.1e-6))
+    path = write_wrdata("startup.txt", {"time": time, "i(l)": current})
+    figures = waveform.settle(path, (2.5e-6, 3e-6), 2.0)
+    assert figures["settle_us"] == pytest.approx(1.28, rel=1e-6)
+
+
+def test_current_still_moving_in_the_final_window_fails(write_wrdata):
+    with pytest.raises(MeasureError, match="final window"):
+        waveform.settle(write_rise(write_wrdata, tau=1.5e-6), (2.5e-6, 3e-6), 2.0)
+
+
+# -----------------------------------------------------------------------------
+# Overlap of the two paths
+# -----------------------------------------------------------------------------
+# Amplifier gates fall from 1.2 V over 12 ns from 10 ns, pi gates rise over
+# 2 ns from 12 ns, so at 0.3 V the amplifier path is off at 19 ns and the pi
+# on at 12.5 ns. On the way back the pi is off before the amplifier is on.
+
+def ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+def write_gates(write_wrdata, pi_start=12e-9):
+    time = simulator_time(stop=100e-9, step=50e-12)
+    amplifier = ramp(time, 10e-9, 22e-9, 1.2, 0) + ramp(time, 62e-9, 74e-9, 0, 1.2)
+    pi = ramp(time, pi_start, pi_start + 2e-9, 0, 1.2) - ramp(time, 60e-9, 62e-9, 0, 1.2)
+    return write_wrdata("gates.txt", {
+        "time": time,
+        "v(gate_si)": amplifier, "v(gate_so)": 0.98 * amplifier,
+        "v(gate_pi)": pi, "v(gate_po)": pi, "v(gate_sa)": pi, "v(gate_sb)": 0.5 * pi,
+    })
+
+
+def test_overlap_of_the_two_paths(write_wrdata):
+    figures = waveform.overlap(write_gates(write_wrdata), 0.3, 2)
+    assert figures["both_on_ns"] == pytest.approx(6.5, rel=1e-6)
+
+
+def test_no_overlap_when_the_pi_waits(write_wrdata):
+    figures = waveform.overlap(write_gates(write_wrdata, pi_start=25e-9), 0.3, 2)
+    assert figures["both_on_ns"] == 0
+
+
+def test_intervals_at_the_record_edges():
+    time = np.linspace(0, 10, 11)
+    values = np.array([1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 1], dtype=float)
+    intervals = waveform.intervals_above(time, values, 0.5)
+    assert np.array(intervals) == pytest.approx(np.array([(0, 1.5), (3.5, 6.5), (8.5, 10)]))
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -147,6 +216,14 @@ def test_command_line(write_wrdata, run_module):
     assert result.figures == pytest.approx({"power_mw": 6.12, "ivcc_ma": 5.0, "iref_ma": 0.1},
                                            abs=1e-4)
 
+    result = run_module("waveform", "settle", "--final", 2.5e-6, 3e-6, write_rise(write_wrdata))
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures) == ["settle_us", "ic_final_ma"]
+
+    result = run_module("waveform", "overlap", "--threshold", 0.3, write_gates(write_wrdata))
+    assert result.returncode == 0, result.stderr
+    assert result.figures == pytest.approx({"both_on_ns": 6.5}, abs=1e-4)
+
 
 def test_command_line_failure(write_wrdata, run_module, tmp_path):
     path = write_hold(write_wrdata)
@@ -154,3 +231,6 @@ def test_command_line_failure(write_wrdata, run_module, tmp_path):
                path).assert_failed()
     run_module("waveform", "power", "--window", 50e-9, 150e-9, "--vdd", 1.2,
                tmp_path / "absent.txt").assert_failed()
+    run_module("waveform", "settle", "--final", 2.5e-6, 3e-6, "--band", 0,
+               write_rise(write_wrdata)).assert_failed()
+    run_module("waveform", "overlap", "--threshold", 0.3, path).assert_failed()

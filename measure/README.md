@@ -27,11 +27,15 @@ are in hertz, times in seconds, currents in amperes.
 | Module    | Command                                                            | Columns                          |
 |-----------|--------------------------------------------------------------------|----------------------------------|
 | sparam    | `measure.sparam --hg FILE [--lg FILE]`                             | frequency, S11, S21, S12, S22    |
+| sparam    | `measure.sparam --both FILE [FILE ...]`                            | frequency, S11, S21, S12, S22    |
+| loop      | `measure.loop --node FILE --base FILE`                             | frequency, v(node B), v(Q2 base) |
 | noise     | `measure.noise [--rs OHM] [--band LOW HIGH] FILE`                  | frequency, inoise_spectrum       |
 | spectrum  | `measure.spectrum gain --tone F --window W [--name N] FILE`        | time, v(src), v(out)             |
 | spectrum  | `measure.spectrum ip3 --f1 F1 --f2 F2 --window W FILE`             | time, v(src), v(out)             |
 | waveform  | `measure.waveform hold --quiet T0 T1 --tone T2 T3 FILE`            | time, i(vcc), v(coll), v(emit)   |
 | waveform  | `measure.waveform power --window T0 T1 --vdd V FILE`               | time, i(vcc), i(iref)            |
+| waveform  | `measure.waveform settle --final T0 T1 [--band PERCENT] FILE`      | time, current                    |
+| waveform  | `measure.waveform overlap --threshold V FILE`                      | time, Msi, Mso, Mpi, Mpo, Msa, Msb gates |
 
 ## 3. Figures
 
@@ -44,6 +48,10 @@ and sources are 50 ohm.
 | s11_hg_max_db, s22_hg_max_db | Largest \|S11\|, \|S22\| on the grid from 2.11 to 2.17 GHz, edges included | dB   |
 | k_hg_min, k_lg_min           | Least Rollett K on the grid from 0.1 to 10 GHz                           |      |
 | k_hg_min_ghz, k_lg_min_ghz   | Frequency of that least K                                                | GHz  |
+| mu_hg_min, mu_lg_min         | Least Edwards-Sinsky μ on the grid from 0.1 to 10 GHz                    |      |
+| mu_hg_min_ghz, mu_lg_min_ghz | Frequency of that least μ                                                | GHz  |
+| k_both_min, mu_both_min      | Least K and least μ from 0.1 to 10 GHz over every file given to --both   |      |
+| k_both_min_ghz, mu_both_min_ghz | Frequency of each                                                     | GHz  |
 | gain_step_db                 | s21_hg_db - s21_lg_db                                                    | dB   |
 | nf_max_db                    | Largest NF on the grid over the band (2.11 to 2.17 GHz by default)       | dB   |
 | nf_2g14_db                   | NF at 2.14 GHz                                                           | dB   |
@@ -58,9 +66,18 @@ and sources are 50 ohm.
 | ivcc_ma                      | Magnitude of the mean of i(vcc) over the window                          | mA   |
 | iref_ma                      | Magnitude of the mean of i(iref), the bench's Iref source, over the window | mA |
 | power_mw                     | vdd (ivcc + iref)                                                        | mW   |
+| settle_us                    | Time from the start of the record until the current stays within the band (2 % by default) of its final value | µs |
+| ic_final_ma                  | Magnitude of the mean current over the final window                      | mA   |
+| both_on_ns                   | Time in which a gate of Msi or Mso and a gate of the Π are above the threshold at once | ns |
+| loop_gain_db                 | Return ratio of Q2 at the lowest frequency                               | dB   |
+| phase_margin_deg             | 180° plus the phase of the return ratio where it falls through 1, least over every such fall | ° |
+| unity_mhz                    | Frequency of that fall                                                   | MHz  |
 
 NF is 10 log10(1 + inoise^2 / (4 k T0 Rs)) with T0 = 290 K. The deck must
 make its source resistor noiseless, because its noise is added here.
+
+μ is (1 - |S11|^2) / (|S22 - conj(S11) Δ| + |S12 S21|), with Δ = S11 S22 - S12 S21.
+scikit-rf gives K (Network.stability) but no μ.
 
 ## 4. Spectrum windows
 
@@ -80,3 +97,14 @@ to its negative node through the source, so the sign of i(vcc) and i(iref)
 depends on how the deck places the source. The magnitude of each mean is taken. Means
 use the trapezoid rule on the simulator's own time points, with the window
 edges interpolated, and every window must hold at least 3 time points.
+
+## 6. Return ratio of the bias loop
+
+The two files hold the voltages at node B and at Q2's base for a unit AC
+current into node B (--node) and into Q2's base (--base). Their columns form
+the two-node impedance matrix, whose inverse is the admittance matrix Y of
+the two nodes with every other node eliminated. Only R2 and Q2 join the two
+nodes, so Y(B, base) - Y(base, B) is Q2's transconductance g. With g removed,
+the rest is the passive matrix Y0, and the return ratio is
+T = g Z0(base, B), where Z0 is the inverse of Y0. T is positive at low
+frequency for this negative-feedback loop.
