@@ -6,10 +6,13 @@ LNA bias loop bench
 * node B (the iref pin), so no pin of the cell cuts it, and a series source
 * between the Iref source and the pin sees only the pin's impedance against
 * 100 kOhm. Two AC current injections, one into node B at the pin and one
-* into Q2's base (nb2, reached by its hierarchical name), give the two-node
+* into Q2's base, give the two-node
 * admittance matrix with every DC path intact. The post step takes Q2's
 * transconductance from its non-reciprocal part and cuts the loop there.
 * Node B keeps its real load: R1, Lchk and Q1 through the whole circuit.
+*
+* Q2's base is reached by its net in the extracted core, xbias_nb2, which
+* the extraction names after the schematic's xbias/nb2.
 
 .include ../circuit/lna.sp
 .include supply.inc
@@ -22,7 +25,7 @@ xdut rfin rfout hg en iref vcc 0 lna
 
 * injections, no DC current
 inode 0      iref                   dc 0 ac 0
-ibase 0      xdut.xcore.xbias.nb2   dc 0 ac 0
+ibase 0      xdut.xcore.xbias_nb2   dc 0 ac 0
 
 .option method=gear reltol=1e-4
 
@@ -32,12 +35,12 @@ set wr_vecnames
 
 alter @inode[acmag] = 1
 ac dec 40 10k 10g
-wrdata node.txt v(iref) v(xdut.xcore.xbias.nb2)
+wrdata node.txt v(iref) v(xdut.xcore.xbias_nb2)
 
 alter @inode[acmag] = 0
 alter @ibase[acmag] = 1
 ac dec 40 10k 10g
-wrdata base.txt v(iref) v(xdut.xcore.xbias.nb2)
+wrdata base.txt v(iref) v(xdut.xcore.xbias_nb2)
 .endc
 
 .end

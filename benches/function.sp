@@ -8,7 +8,8 @@ LNA whole-circuit function bench
 * has settled within 0.1 % at every corner. A 20 pF series capacitor
 * stands in for a duplexer that is open at DC, so rfin keeps only its own
 * DC return. The switch gates are written too, for the time in which both
-* paths conduct.
+* paths conduct, under their net names in the extracted core (xatt_gate_si
+* for the schematic's xatt/gate_si).
 
 .include ../circuit/lna.sp
 .include supply.inc
@@ -30,14 +31,14 @@ xdut rfin rfout hg en iref vcc 0 lna
 .option method=gear reltol=1e-4
 
 .control
-save v(src) v(rfout) v(xdut.xcore.xatt.gate_si) v(xdut.xcore.xatt.gate_so)
-+ v(xdut.xcore.xatt.gate_pi) v(xdut.xcore.xatt.gate_po) v(xdut.xcore.xatt.gate_sa) v(xdut.xcore.xatt.gate_sb)
+save v(src) v(rfout) v(xdut.xcore.xatt_gate_si) v(xdut.xcore.xatt_gate_so)
++ v(xdut.xcore.xatt_gate_pi) v(xdut.xcore.xatt_gate_po) v(xdut.xcore.xatt_gate_sa) v(xdut.xcore.xatt_gate_sb)
 tran 10p 1000n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(src) v(rfout)
-wrdata gates.txt v(xdut.xcore.xatt.gate_si) v(xdut.xcore.xatt.gate_so)
-+ v(xdut.xcore.xatt.gate_pi) v(xdut.xcore.xatt.gate_po) v(xdut.xcore.xatt.gate_sa) v(xdut.xcore.xatt.gate_sb)
+wrdata gates.txt v(xdut.xcore.xatt_gate_si) v(xdut.xcore.xatt_gate_so)
++ v(xdut.xcore.xatt_gate_pi) v(xdut.xcore.xatt_gate_po) v(xdut.xcore.xatt_gate_sa) v(xdut.xcore.xatt_gate_sb)
 .endc
 
 .end

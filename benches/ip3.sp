@@ -4,6 +4,10 @@ LNA two-tone IIP3 bench
 * ============================================================================
 * -30 dBm a tone. The last 200 ns hold 427 and 429 cycles, and start 300 ns
 * after the tones, five restart time constants.
+*
+* The specification judges IIP3 on the schematic transistors, so this deck
+* is run by ip3_schematic.sh on the schematic core, not on the extracted one,
+* and carries the core's estimated wire loads itself.
 
 .include ../circuit/lna.sp
 .include supply.inc
@@ -16,6 +20,24 @@ rs    src    rfin   50
 rl    rfout  0      50
 
 xdut rfin rfout hg en iref vcc 0 lna
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads of the schematic core
+* ----------------------------------------------------------------------------
+* From planned routes: about 0.1 fF/um for Metal3 to Metal5 over substrate
+* and about 1 fF for every via stack.
+cw_rfin   rfin                 0      40f
+cw_rfout  rfout                0      40f
+cw_base   xdut.base            0      30f
+cw_emit   xdut.emit            0      25f
+cw_coll   xdut.coll            0      30f
+cw_nodeb  iref                 0      10f
+cw_lbin   xdut.lb_in           0      40f
+cw_chk    xdut.chk             0      40f
+cw_cfeed  xdut.cfeed           0      40f
+cw_lnain  xdut.xcore.lna_in    0      20f
+cw_lnaout xdut.xcore.lna_out   0      20f
+cw_pins   rfin                 rfout  2f
 
 .option method=gear reltol=1e-5
 

@@ -10,8 +10,14 @@
 xq2a iref nb2 gnd gnd npn13G2 Nx=1
 xq2b iref nb2 gnd gnd npn13G2 Nx=1
 
-* R2, R1 in one material and width to track
-xr2 iref nb2 gnd rppd w=0.5u l=49u b=3
+* R2, R1 in one material and width to track. R2 is four straight segments
+* drawn beside R1 in its orientation, so that the two match and LVS compares
+* plain segments; 4 x 49.34 um gives the resistance of a bent l=49u b=3
+* rppd within 0.1 % at every res corner from -20 to 85 C.
+xr2a iref r2ab gnd rppd w=0.5u l=49.34u
+xr2b r2ab r2bc gnd rppd w=0.5u l=49.34u
+xr2c r2bc r2cd gnd rppd w=0.5u l=49.34u
+xr2d r2cd nb2 gnd rppd w=0.5u l=49.34u
 xr1 iref chk gnd rppd w=0.5u l=15.5u
 
 * node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees;

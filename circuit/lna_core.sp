@@ -20,11 +20,12 @@ xatt rfin rfout lna_in lna_out hg_on lg_on gnd attenuator
 * ----------------------------------------------------------------------------
 * Input and output networks
 * ----------------------------------------------------------------------------
-* Cin blocks the base bias; 5 pF is -j15 Ω, taken up in Lb
-xcin lna_in lb_in cap_cmim w=57.7u l=57.7u
+* Cin blocks the base bias; 5 pF is -j15 Ω, taken up in Lb. Every MIM names
+* its top plate first; the bottom plate sits on the lower impedance.
+xcin lb_in lna_in cap_cmim w=57.7u l=57.7u
 
 * Cout, 1.2 pF, with Lc forms the high-pass output match to 50 Ω
-xcout coll lna_out cap_cmim w=28.3u l=28.3u
+xcout lna_out coll cap_cmim w=28.3u l=28.3u
 
 * Collector feed, 60 Ω, drops 0.38 V so that Vce peaks near 1.3 V under the
 * TX tone at fast_cold. Weak avalanche at a higher Vce feeds Q1's base
@@ -40,24 +41,5 @@ xrin rfin gnd gnd rppd w=0.5u l=19.6u
 
 * rfout shunt, 2 kΩ, keeps K above 1 at 0.1 to 0.9 GHz against pin coupling
 xrout rfout gnd gnd rppd w=1u l=7.6u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* From planned routes: about 0.1 fF/um for Metal3 to Metal5 over substrate
-* and about 1 fF for every via stack.
-cw_rfin   rfin    gnd   40f
-cw_rfout  rfout   gnd   40f
-cw_base   base    gnd   30f
-cw_emit   emit    gnd   25f
-cw_coll   coll    gnd   30f
-cw_nodeb  iref    gnd   10f
-cw_lbin   lb_in   gnd   40f
-cw_chk    chk     gnd   40f
-cw_cfeed  cfeed   gnd   40f
-cw_lnain  lna_in  gnd   20f
-cw_lnaout lna_out gnd   20f
-* rfin and rfout on opposite edges, 150 um apart
-cw_pins   rfin    rfout 2f
 
 .ends lna_core

@@ -216,6 +216,19 @@ def measure(path, cell_name=None):
     return figures
 
 
+def netlist_cell(path):
+    """Name of the first subcircuit of a SPICE netlist: the cell it describes."""
+    try:
+        with open(path) as netlist:
+            for line in netlist:
+                words = line.split()
+                if len(words) >= 2 and words[0].lower() == ".subckt":
+                    return words[1]
+    except OSError as error:
+        raise RuleError(f"{path}: {error.strerror}")
+    raise RuleError(f"{path}: no subcircuit")
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"{self.prog}: error: {message}\n")
@@ -225,10 +238,12 @@ def main(argv=None):
     parser = Parser(prog=PROG, description="Count LU.b and wide-metal spacing violations.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check instead of the single top cell")
+    parser.add_argument("--netlist", help="check the cell that this SPICE netlist describes")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.gds, arguments.cell)
+        cell = netlist_cell(arguments.netlist) if arguments.netlist else arguments.cell
+        figures = measure(arguments.gds, cell)
     except RuleError as error:
         print(f"{PROG}: error: {error}", file=sys.stderr)
         return 1

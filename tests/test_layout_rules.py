@@ -314,3 +314,27 @@ def test_no_checked_layer_fails(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     path = draw(tmp_path / "case.gds", lines("Metal2", 0.40, 0.23, 1.2))
     assert_failed(run_rules(path, "--cell", "absent")[0])
+
+
+def test_netlist_names_the_cell(tmp_path):
+    path = tmp_path / "tops.gds"
+    layout = db.Layout()
+    for name, width in (("clean", 0.39), ("dirty", 0.40)):
+        cell = layout.create_cell(name)
+        for layer, *box in lines("Metal2", width, 0.23, 1.2):
+            cell.shapes(layout.layer(*KIT_LAYERS[layer])).insert(db.DBox(*box))
+    layout.write(str(path))
+    for name, expected in (("dirty", 1), ("clean", 0)):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(f"* {name}, extracted\n.subckt {name} a b\nR1 a b 1k\n.ends {name}\n")
+        process, figures = run_rules(path, "--netlist", netlist)
+        assert process.returncode == 0, process.stderr
+        assert figures["metaln_wide_space_violations"] == expected
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    path = draw(tmp_path / "case.gds", lines("Metal2", 0.40, 0.23, 1.2))
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text("* flat\nR1 a b 1k\n.end\n")
+    assert_failed(run_rules(path, "--netlist", netlist)[0])
+    assert_failed(run_rules(path, "--netlist", tmp_path / "absent.spice")[0])

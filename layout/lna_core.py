@@ -1,0 +1,900 @@
+#!/usr/bin/env python3
+# =============================================================================
+# lna_core.py  Drawing of the LNA core with the kit's PCells
+# =============================================================================
+
+import argparse
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+
+import klayout.db as db
+
+PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path.append(PDK_PYTHON)
+sys.path.append(os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python"))
+
+GDS_PATH = "build/gds/lna_core.gds"
+
+# -----------------------------------------------------------------------------
+# Layers (sg13g2.lyp)
+# -----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "pSD":       (14, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "MIM":       (36, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim":      (129, 0),
+}
+
+TEXT_PURPOSE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# -----------------------------------------------------------------------------
+# Cut rules (V1 to V4, TV1) in um
+# -----------------------------------------------------------------------------
+
+# Arrays of more than 3 by 3 cuts need 0.29 um in one direction (V1.b1), so
+# every array here uses 0.29 across x and 0.22 along y.
+CUT_SIZE     = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "Cont": 0.16}
+CUT_SPACE_X  = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "Cont": 0.20}
+CUT_SPACE_Y  = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "Cont": 0.20}
+CUT_ENCLOSE  = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.10}
+TV1_TOP_ENCLOSE = 0.42
+
+# -----------------------------------------------------------------------------
+# Sheet and cut resistances (sg13g2_typ.itf)
+# -----------------------------------------------------------------------------
+
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+             "Metal5": 0.088, "TopMetal1": 0.018}
+CUT_OHM   = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+
+# The ITF gives no figure for Vmim, the MIM's top-plate cut; it takes
+# TopVia1's, the cut of the same size.
+CUT_OHM["Vmim"] = CUT_OHM["TopVia1"]
+
+# -----------------------------------------------------------------------------
+# Floorplan of the centre region (core um)
+# -----------------------------------------------------------------------------
+
+REGION = db.DBox(110.0, 60.0, 330.0, 340.0)
+
+Q1_X0         = 150.0            # first Q1 device origin
+Q1_PITCH      = 22.0
+Q1_Y          = 82.0             # row centre line (emitter straps)
+Q2_X          = (240.0, 249.0)
+CBE_SIDE      = 36.0
+
+BASE_ISLAND   = (1.70, 4.30)     # base stack above the row, row-relative y
+EMIT_M5_TOP   = 1.10             # emitter Metal5 over the straps, row-relative y
+M5_WIDE_SPACE = 0.60             # M5.f
+BAND_HEIGHT   = 6.0              # Metal5 emitter band between the islands and Cbe
+COLL_BOTTOM   = -5.0             # collector Metal1 to Metal3, row-relative y
+COLL_TOP      = -1.10
+
+TIE_ROW       = (69.0, 71.0)     # Metal1 gnd row over the substrate tie
+GND_SPINE_W   = 2.5
+
+MIM_SIDE      = 66.4
+MIM_COLUMNS   = (112.0, 186.8, 261.6)
+MIM_ROWS      = (191.2, 261.0)   # node B units, then cfeed units
+PLATE_MARGIN  = 0.6              # MIM.c
+
+CHANNEL_IREF  = (254.6, 256.6)   # Metal4
+CHANNEL_CHK   = (257.2, 258.2)   # Metal2
+CHANNEL_OFF   = (259.2, 260.2)   # Metal3
+
+RES_X         = 265.0            # R1, then R2a to R2d at RES_PITCH
+RES_PITCH     = 2.0
+RES_Y         = 120.0
+R2_SEGMENT_L  = 49.34
+
+CLAMP_X       = 300.0
+CLAMP_Y       = 92.0
+OFF_Y         = 185.0            # bias_off run west to the channel, above R2
+
+RC_X          = 215.0
+RC_Y          = 333.0
+
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.library = db.Library.library_by_name("SG13_dev")
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
+
+    def label(self, name, text, box):
+        self.cell.shapes(self.layer(name, TEXT_PURPOSE)).insert(db.DText(text, box.center().x, box.center().y))
+
+    def cuts(self, via, x1, y1, x2, y2):
+        """Fill a box (already shrunk by the enclosures) with cuts; return the count."""
+        size, space_x, space_y = CUT_SIZE[via], CUT_SPACE_X[via], CUT_SPACE_Y[via]
+        columns = int(math.floor((x2 - x1 - size) / (size + space_x) + 1e-6)) + 1
+        rows = int(math.floor((y2 - y1 - size) / (size + space_y) + 1e-6)) + 1
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {via} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+        span_x = columns * size + (columns - 1) * space_x
+        span_y = rows * size + (rows - 1) * space_y
+        left = snap(x1 + (x2 - x1 - span_x) / 2)
+        bottom = snap(y1 + (y2 - y1 - span_y) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space_x)
+                y = bottom + row * (size + space_y)
+                self.box(via, x, y, x + size, y + size)
+        return columns * rows
+
+    def stack(self, lower, upper, x1, y1, x2, y2, metals=True):
+        """Metal boxes from lower to upper with full cut arrays; return {via: cuts}."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        counts = {}
+        for index in range(first, last + 1):
+            if metals:
+                self.box(METALS[index], x1, y1, x2, y2)
+            if index < last:
+                via = VIAS[index]
+                inset = CUT_ENCLOSE[via] if via != "TopVia1" else TV1_TOP_ENCLOSE
+                counts[via] = self.cuts(via, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        return counts
+
+    def place(self, child, trans):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        return trans
+
+    def tie(self, x1, y1, x2, y2):
+        """Substrate tie strip: p+ Activ under Metal1 with a contact array."""
+        self.box("Activ", x1, y1, x2, y2)
+        self.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.box("Metal1", x1, y1, x2, y2)
+        self.cuts("Cont", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+    def pcell(self, name, params, x, y, mirror=False, rotation=0):
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        trans = db.DTrans(rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+        return variant, trans
+
+    def shapes_of(self, variant, trans, layer, datatype=0):
+        """Boxes of one GDS layer in a placed PCell, in core coordinates."""
+        boxes = []
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) != (layer, datatype):
+                continue
+            found = variant.begin_shapes_rec(index)
+            while not found.at_end():
+                shape = found.shape()
+                if shape.is_box() or shape.is_polygon():
+                    boxes.append(trans * (found.dtrans() * shape.dbox))
+                found.next()
+        return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+# -----------------------------------------------------------------------------
+# Gain stage: Q1, Q2's row position, Cbe and the loop of Cbe and Q1
+# -----------------------------------------------------------------------------
+
+def draw_gain_stage(draw):
+    row = Q1_Y
+    devices = []
+
+    # Q1 row, mirrored so that the base faces Cbe and the collector the pins
+    for index in range(4):
+        x = Q1_X0 + index * Q1_PITCH
+        variant, trans = draw.pcell("npn13G2", {"Nx": 8}, x, row, mirror=True)
+        base, collector = pin_straps(draw, variant, trans)
+        emitter = draw.shapes_of(variant, trans, 10, 0)[0]
+        emitter_cuts = len(draw.shapes_of(variant, trans, 19, 0))
+        devices.append({"base": base, "collector": collector, "emitter": emitter,
+                        "emitter_via1": emitter_cuts})
+
+    # Base stacks up to TopMetal1
+    island_bottom, island_top = row + BASE_ISLAND[0], row + BASE_ISLAND[1]
+    for device in devices:
+        base = device["base"]
+        draw.box("Metal1", base.left, base.bottom, base.right, island_top)
+        cuts = draw.stack("Metal2", "Metal5", base.left, island_bottom, base.right, island_top)
+        cuts["Via1"] = draw.cuts("Via1", base.left + 0.05, island_bottom + 0.05, base.right - 0.05, island_top - 0.05)
+        inset = CUT_ENCLOSE["TopVia1"]
+        cuts["TopVia1"] = draw.cuts("TopVia1", base.left + inset, island_bottom + inset,
+                                    base.right - inset, island_top - inset)
+        device["base_cuts"] = cuts
+
+    # Emitter stacks from the PCell's Metal2 strap to Metal5
+    for device in devices:
+        emitter = device["emitter"]
+        device["emitter_cuts"] = draw.stack("Metal2", "Metal5", emitter.left, emitter.bottom,
+                                            emitter.right, emitter.top)
+
+    # Collector stacks down the south side to a Metal3 bus
+    for device in devices:
+        collector = device["collector"]
+        draw.box("Metal1", collector.left, row + COLL_BOTTOM, collector.right, collector.top)
+        draw.stack("Metal1", "Metal3", collector.left, row + COLL_BOTTOM, collector.right, row + COLL_TOP)
+
+    # Cbe centred over the row, above the emitter band
+    first, last = devices[0]["base"], devices[-1]["base"]
+    band_bottom = island_top + M5_WIDE_SPACE
+    band_top = band_bottom + BAND_HEIGHT
+    cbe_x = snap((first.left + last.right - CBE_SIDE) / 2)
+    cbe_y = band_top
+    cbe, cbe_trans = draw.pcell("cmim", {"w": f"{CBE_SIDE}u", "l": f"{CBE_SIDE}u"}, cbe_x, cbe_y)
+    cbe_top_cuts = len(draw.shapes_of(cbe, cbe_trans, *LAYERS["Vmim"]))
+    cbe_plate = db.DBox(cbe_x, cbe_y, cbe_x + CBE_SIDE, cbe_y + CBE_SIDE)
+
+    # Emitter Metal5: straps, fingers between the islands, band into Cbe
+    emit_west = snap(first.left - M5_WIDE_SPACE - 6.0)
+    emit_east = snap(last.right + M5_WIDE_SPACE + 6.0)
+    draw.box("Metal5", emit_west, row - 0.90, emit_east, row + EMIT_M5_TOP)
+    fingers = [(emit_west, first.left - M5_WIDE_SPACE)]
+    for left, right in zip(devices, devices[1:]):
+        fingers.append((left["base"].right + M5_WIDE_SPACE, right["base"].left - M5_WIDE_SPACE))
+    fingers.append((last.right + M5_WIDE_SPACE, emit_east))
+    for x1, x2 in fingers:
+        draw.box("Metal5", x1, row - 0.90, x2, band_top)
+    draw.box("Metal5", emit_west, band_bottom, emit_east, band_top)
+
+    # Base TopMetal1: band over the islands into Cbe's top plate
+    tm1_bottom = island_bottom - 0.40
+    tm1_top = cbe_y + 1.0
+    tm1_band = draw.box("TopMetal1", first.left - 0.5, tm1_bottom, last.right + 0.5, band_top - 0.6)
+    draw.box("TopMetal1", cbe_x + 0.36, band_top - 0.6 - 0.1, cbe_x + CBE_SIDE - 0.36, tm1_top)
+
+    # Pins on the south edge
+    emit_pin = draw.box("Metal5", emit_west, REGION.bottom, emit_west + 6.0, row)
+    base_x = emit_west - 6.0
+    base_pin = draw.box("TopMetal1", base_x, REGION.bottom, base_x + 4.0, tm1_bottom + 2.0)
+    draw.box("TopMetal1", base_x, tm1_bottom, first.left - 0.5 + 0.1, band_top - 0.6)
+    bus_east = REGION.right
+    draw.box("Metal3", first.left, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
+    coll_x = snap((first.left + last.right) / 2 - 3.0)
+    coll_pin = draw.box("Metal3", coll_x, REGION.bottom, coll_x + 6.0, row + COLL_BOTTOM + 0.1)
+    coll_east = db.DBox(bus_east - 1.0, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
+
+    # Loop of Cbe and Q1
+    loop = loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
+                           fingers, cbe_plate, cbe_top_cuts)
+
+    points = {
+        "base": ("TopMetal1", db.DBox(base_pin.left, REGION.bottom, base_pin.right, REGION.bottom + 2.0)),
+        "emit": ("Metal5", db.DBox(emit_pin.left, REGION.bottom, emit_pin.right, REGION.bottom + 2.0)),
+        "coll": ("Metal3", db.DBox(coll_pin.left, REGION.bottom, coll_pin.right, REGION.bottom + 2.0)),
+        "coll_east": ("Metal3", coll_east),
+    }
+    return points, loop
+
+
+def pin_straps(draw, variant, trans):
+    """Base and collector Metal1 straps of an npn13G2, from its pin shapes."""
+    pins = draw.shapes_of(variant, trans, 8, 2)
+    local = sorted(pins, key=lambda box: (trans.inverted() * box).center().y)
+    return local[0], local[1]
+
+
+def loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
+                    fingers, cbe_plate, cbe_top_cuts):
+    """Metal and cut resistance from Q1's base through Cbe to Q1's emitter, in ohm.
+
+    Each Q1 device is one path: its own cut arrays, the rise from its straps
+    to the bands, and the run along the bands to Cbe's nearest edge. The four
+    paths are in parallel, in series with Cbe's top-plate cuts.
+    """
+    finger_width = min(x2 - x1 for x1, x2 in fingers)
+    paths = []
+    for device in devices:
+        base, emitter = device["base"], device["emitter"]
+        centre = base.center().x
+        lateral = max(cbe_plate.left - centre, centre - cbe_plate.right, 0.0)
+        ohm = 0.0
+
+        # base side
+        rise = (island_bottom + island_top) / 2 - base.center().y
+        ohm += SHEET_OHM["Metal1"] * rise / base.width()
+        ohm += sum(CUT_OHM[via] / count for via, count in device["base_cuts"].items())
+        tm1_rise = cbe_plate.bottom - (island_bottom + island_top) / 2
+        ohm += SHEET_OHM["TopMetal1"] * tm1_rise / cbe_plate.width()
+        ohm += SHEET_OHM["TopMetal1"] * lateral / tm1_band.height()
+
+        # emitter side
+        ohm += CUT_OHM["Via1"] / device["emitter_via1"]
+        ohm += sum(CUT_OHM[via] / count for via, count in device["emitter_cuts"].items())
+        m5_rise = (band_bottom + band_top) / 2 - emitter.center().y
+        ohm += SHEET_OHM["Metal5"] * m5_rise / finger_width
+        ohm += SHEET_OHM["Metal5"] * lateral / (band_top - band_bottom)
+        paths.append(ohm)
+
+    shared = CUT_OHM["Vmim"] / cbe_top_cuts
+    return 1.0 / sum(1.0 / ohm for ohm in paths) + shared
+
+
+# -----------------------------------------------------------------------------
+# Bias: Q2, R1, R2, node B units and the clamp
+# -----------------------------------------------------------------------------
+
+def draw_bias(draw):
+    row = Q1_Y
+
+    # Q2 at the row's east end, in Q1's orientation
+    q2 = []
+    for x in Q2_X:
+        variant, trans = draw.pcell("npn13G2", {"Nx": 1}, x, row, mirror=True)
+        base, collector = pin_straps(draw, variant, trans)
+        emitter = draw.shapes_of(variant, trans, 10, 0)[0]
+        q2.append((base, collector, emitter))
+    west, east = q2[0], q2[-1]
+
+    # Q2 emitters to gnd on Metal2, down to the tie row
+    draw.box("Metal2", west[2].left - 4.0, west[2].bottom, east[2].right, west[2].top)
+    drop = draw.box("Metal2", west[2].left - 4.0, TIE_ROW[0], west[2].left - 2.0, west[2].top)
+    draw.cuts("Via1", drop.left + 0.05, TIE_ROW[0] + 0.05, drop.right - 0.05, TIE_ROW[1] - 0.05)
+
+    # Q2 collectors to node B (iref)
+    iref_x = (east[1].right + 1.2, east[1].right + 2.7)
+    draw.box("Metal1", west[1].left, west[1].bottom, iref_x[1], west[1].top)
+    draw.box("Metal1", iref_x[0], west[1].bottom, iref_x[1], row + 10.0)
+    hub_y = RES_Y - 3.0
+    draw.stack("Metal1", "Metal2", iref_x[0], row + 8.5, iref_x[1], row + 10.0)
+    draw.box("Metal2", iref_x[0], row + 8.5, iref_x[1], hub_y + 1.5)
+
+    # Q2 bases (nb2)
+    base_top = west[0].bottom + 2.0
+    draw.box("Metal1", west[0].left, west[0].bottom, east[0].right, base_top)
+    nb2_x = (west[0].right + 0.8, east[0].left - 0.8)
+    draw.stack("Metal1", "Metal2", nb2_x[0], west[0].bottom + 0.3, nb2_x[1], base_top)
+    nb2_y = hub_y - 8.0
+    draw.box("Metal2", nb2_x[0], base_top - 0.5, nb2_x[1], nb2_y + 1.5)
+    draw.stack("Metal2", "Metal3", nb2_x[0], nb2_y, nb2_x[1], nb2_y + 1.5)
+
+    # R1 and R2 side by side, all segments in one width and orientation
+    columns = [RES_X + index * RES_PITCH for index in range(5)]
+    r1, r1_trans = draw.pcell("rppd", {"w": "0.5u", "l": "15.5u", "b": 0}, columns[0], RES_Y)
+    r1_ends = draw.shapes_of(r1, r1_trans, 8, 0)
+    r2_ends = []
+    for x in columns[1:]:
+        variant, trans = draw.pcell("rppd", {"w": "0.5u", "l": f"{R2_SEGMENT_L}u", "b": 0}, x, RES_Y)
+        r2_ends.append(draw.shapes_of(variant, trans, 8, 0))
+
+    def join(a, b):
+        draw.box("Metal1", a.left, a.bottom, b.right, a.top)
+
+    join(r1_ends[0], r2_ends[0][0])                      # iref at the bottom
+    join(r2_ends[0][1], r2_ends[1][1])
+    join(r2_ends[1][0], r2_ends[2][0])
+    join(r2_ends[2][1], r2_ends[3][1])
+
+    # iref hub under R1 and R2a
+    iref_end = r1_ends[0]
+    draw.box("Metal1", iref_end.left, hub_y, r2_ends[0][0].right, iref_end.top)
+    draw.stack("Metal1", "Metal2", iref_end.left, hub_y, r2_ends[0][0].right, hub_y + 1.5)
+    draw.box("Metal2", iref_x[0], hub_y, r2_ends[0][0].right, hub_y + 1.5)
+
+    # nb2 to the bottom of R2d
+    nb2_end = r2_ends[3][0]
+    draw.box("Metal1", nb2_end.left, nb2_y, nb2_end.right, nb2_end.top)
+    draw.stack("Metal1", "Metal3", nb2_end.left - 0.3, nb2_y, nb2_end.right + 0.3, nb2_y + 1.5)
+    draw.box("Metal3", nb2_x[0], nb2_y, nb2_end.right + 0.3, nb2_y + 1.5)
+
+    # chk from the top of R1
+    chk_end = r1_ends[1]
+    chk_y = chk_end.top + 1.0
+    draw.box("Metal1", chk_end.left, chk_end.bottom, chk_end.right, chk_y + 1.0)
+    draw.stack("Metal1", "Metal2", chk_end.left - 0.2, chk_y, chk_end.right + 0.2, chk_y + 1.0)
+    draw.box("Metal2", CHANNEL_CHK[0], chk_y, chk_end.right + 0.2, chk_y + 1.0)
+    draw.box("Metal2", CHANNEL_CHK[0], chk_y, CHANNEL_CHK[1], REGION.top)
+
+    # iref up the channel on Metal4
+    draw.stack("Metal2", "Metal4", CHANNEL_IREF[0], hub_y, CHANNEL_IREF[1], hub_y + 1.5)
+    draw.box("Metal4", CHANNEL_IREF[0], hub_y, CHANNEL_IREF[1], REGION.top)
+
+    # clamp NMOS with its own tie
+    off_points = draw_clamp(draw, iref_x, hub_y)
+
+    points = {
+        "iref": ("Metal4", db.DBox(CHANNEL_IREF[0], REGION.top - 2.0, CHANNEL_IREF[1], REGION.top)),
+        "chk": ("Metal2", db.DBox(CHANNEL_CHK[0], REGION.top - 2.0, CHANNEL_CHK[1], REGION.top)),
+        "bias_off": off_points,
+    }
+    return points
+
+
+def draw_clamp(draw, iref_x, hub_y):
+    variant, trans = draw.pcell("nmos", {"w": "10u", "l": "0.13u", "ng": 2}, CLAMP_X, CLAMP_Y)
+    strips = sorted(draw.shapes_of(variant, trans, 8, 0), key=lambda box: box.left)
+    gates = sorted(draw.shapes_of(variant, trans, 5, 0), key=lambda box: box.left)
+    source_a, drain, source_b = strips[0], strips[1], strips[2]
+
+    # gates joined below the channel, contact on the bar
+    bar_top = gates[0].bottom
+    bar_bottom = bar_top - 0.42
+    draw.box("GatPoly", gates[0].left, bar_bottom, gates[-1].right, bar_top)
+    centre = (gates[0].left + gates[-1].right) / 2
+    draw.box("Cont", centre - 0.08, bar_bottom + 0.13, centre + 0.08, bar_bottom + 0.29)
+    draw.box("Metal1", centre - 0.15, bar_bottom - 1.6, centre + 0.15, bar_bottom + 0.34)
+    draw.box("Metal1", centre - 0.6, bar_bottom - 1.6, centre + 0.6, bar_bottom - 0.6)
+    draw.stack("Metal1", "Metal3", centre - 0.6, bar_bottom - 1.6, centre + 0.6, bar_bottom - 0.6)
+
+    # sources joined above the channel, to the tie beside the device
+    top = source_a.top
+    draw.box("Metal1", source_a.left, source_a.bottom, source_a.right, top + 0.6)
+    draw.box("Metal1", source_b.left, source_b.bottom, source_b.right, top + 0.6)
+    draw.box("Metal1", source_a.left - 3.0, top + 0.3, source_b.right, top + 0.6)
+    draw.pcell("ptap1", {"w": "1u", "l": "5u"}, source_a.left - 3.0, source_a.bottom)
+    draw.box("Metal1", source_a.left - 3.0, source_a.bottom, source_a.left - 2.0, top + 0.6)
+    draw.box("Metal1", source_a.left - 3.0, TIE_ROW[0], source_a.left - 2.0, source_a.bottom)
+
+    # drain on Metal2 to the iref hub. The drain strip is widened to 0.21 um
+    # so that a column of Via1 fits inside it (V1.c).
+    strap = draw.box("Metal1", drain.left - 0.025, drain.bottom, drain.right + 0.025, drain.top)
+    draw.cuts("Via1", strap.left + 0.01, strap.bottom + 0.3, strap.right - 0.01, strap.top - 0.3)
+    draw.box("Metal2", strap.left - 0.05, strap.bottom + 0.25, strap.right + 0.05, top + 3.0)
+    draw.box("Metal2", iref_x[0], top + 2.0, strap.right + 0.05, top + 3.0)
+    draw.box("Metal2", iref_x[0], top + 2.0, iref_x[1], hub_y + 1.5)
+
+    # bias_off up to the channel on Metal3
+    draw.box("Metal3", centre - 0.6, bar_bottom - 1.6, centre + 0.6, OFF_Y + 1.0)
+    draw.box("Metal3", CHANNEL_OFF[0], OFF_Y, centre + 0.6, OFF_Y + 1.0)
+    draw.box("Metal3", CHANNEL_OFF[0], OFF_Y, CHANNEL_OFF[1], REGION.top)
+    return ("Metal3", db.DBox(CHANNEL_OFF[0], REGION.top - 2.0, CHANNEL_OFF[1], REGION.top))
+
+
+# -----------------------------------------------------------------------------
+# MIM block: node B units, cfeed units and their gnd plates
+# -----------------------------------------------------------------------------
+
+def draw_mim_block(draw):
+    for y in MIM_ROWS:
+        for x in MIM_COLUMNS:
+            draw.pcell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"}, x, y)
+
+    # gnd strip between the rows, stacked down to Metal1
+    gap_bottom = MIM_ROWS[0] + MIM_SIDE
+    gap_top = MIM_ROWS[1]
+    strip = (gap_bottom + PLATE_MARGIN, gap_top - PLATE_MARGIN)
+    for x in MIM_COLUMNS:
+        draw.box("Metal5", x - PLATE_MARGIN, gap_bottom, x + MIM_SIDE + PLATE_MARGIN, gap_top)
+        draw.stack("Metal1", "Metal5", x, strip[0], x + MIM_SIDE, strip[1])
+    draw.box("Metal1", REGION.left, strip[0], REGION.right, strip[1])
+
+    # top plates joined across the channels
+    for y in MIM_ROWS:
+        middle = y + MIM_SIDE / 2
+        for left, right in zip(MIM_COLUMNS, MIM_COLUMNS[1:]):
+            draw.box("TopMetal1", left + MIM_SIDE - 1.0, middle - 5.0, right + 1.0, middle + 5.0)
+
+    # iref reaches the node B plates through a Metal5 island in the channel
+    middle = MIM_ROWS[0] + MIM_SIDE / 2
+    draw.box("Metal5", CHANNEL_IREF[0], middle - 4.0, CHANNEL_OFF[1], middle + 4.0)
+    draw.cuts("Via4", CHANNEL_IREF[0] + 0.05, middle - 3.95, CHANNEL_IREF[1] - 0.05, middle + 3.95)
+    draw.cuts("TopVia1", CHANNEL_IREF[0] + 0.42, middle - 3.5, CHANNEL_OFF[1] - 0.42, middle + 3.5)
+    return strip
+
+
+# -----------------------------------------------------------------------------
+# Collector feed: Rc and the cfeed units
+# -----------------------------------------------------------------------------
+
+def draw_collector_feed(draw):
+    variant, trans = draw.pcell("rppd", {"w": "10u", "l": "2.0u", "b": 0}, RC_X, RC_Y)
+    ends = draw.shapes_of(variant, trans, 8, 0)
+    cfeed_end, vcc_end = ends[0], ends[1]
+
+    # vcc end up to the north edge on Metal2
+    draw.box("Metal1", vcc_end.left, vcc_end.bottom, vcc_end.right, vcc_end.bottom + 1.8)
+    draw.stack("Metal1", "Metal2", vcc_end.left, vcc_end.top + 0.3, vcc_end.right, vcc_end.bottom + 1.8)
+    vcc = draw.box("Metal2", vcc_end.left, vcc_end.top + 0.3, vcc_end.right, REGION.top)
+
+    # cfeed end down to the top plates through a Metal5 island
+    plate_top = MIM_ROWS[1] + MIM_SIDE + PLATE_MARGIN
+    island = (plate_top + 0.8, cfeed_end.top)
+    draw.box("Metal1", cfeed_end.left, island[0], cfeed_end.right, cfeed_end.top)
+    draw.stack("Metal1", "TopMetal1", cfeed_end.left, island[0], cfeed_end.right, island[1])
+    draw.box("TopMetal1", cfeed_end.left - 0.5, MIM_ROWS[1] + MIM_SIDE - 2.0, cfeed_end.right + 0.5, island[1] + 0.42)
+    tab_x = cfeed_end.right + 4.0
+    cfeed = draw.box("TopMetal1", tab_x, MIM_ROWS[1] + MIM_SIDE - 2.0, tab_x + 4.0, REGION.top)
+
+    return {
+        "vcc": ("Metal2", db.DBox(vcc.left, REGION.top - 2.0, vcc.right, REGION.top)),
+        "cfeed": ("TopMetal1", db.DBox(cfeed.left, REGION.top - 2.0, cfeed.right, REGION.top)),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Substrate ties and gnd
+# -----------------------------------------------------------------------------
+
+def draw_ties(draw, mim_strip):
+    width = REGION.width() - 2 * GND_SPINE_W - 2.0
+    draw.pcell("ptap1", {"w": f"{width}u", "l": "1u"}, REGION.left + GND_SPINE_W + 1.0, TIE_ROW[0] + 0.5)
+    draw.box("Metal1", REGION.left, TIE_ROW[0], REGION.right, TIE_ROW[1])
+
+    # spines joining the tie row and the MIM strip
+    points = {}
+    for side, x1 in (("west", REGION.left), ("east", REGION.right - GND_SPINE_W)):
+        x2 = x1 + GND_SPINE_W
+        draw.box("Metal2", x1, TIE_ROW[0], x2, mim_strip[1])
+        draw.stack("Metal1", "Metal2", x1, TIE_ROW[0], x2, mim_strip[0] - 1.0)
+        points[f"gnd_{side}_m1"] = ("Metal1", db.DBox(x1, TIE_ROW[0], x2, TIE_ROW[1]))
+        points[f"gnd_{side}_m2"] = ("Metal2", db.DBox(x1, mim_strip[0], x2, mim_strip[1]))
+    return points
+
+
+# -----------------------------------------------------------------------------
+# Attenuator side: series switch, shunt arm and series arm end
+# -----------------------------------------------------------------------------
+# Drawn once for the rfin side in core coordinates and mirrored about the
+# core's centre line for the rfout side.
+
+CORE          = db.DBox(0.0, 0.0, 440.0, 340.0)
+RING          = 4.0              # gnd ring, Metal1 and Metal2 over a tie
+TRUNK         = (6.0, 14.0)      # pin trunk, Metal3
+HG_RISER      = (99.5, 102.0)    # Metal3
+LG_RISER      = (104.0, 106.5)   # Metal3
+HG_BUS        = (14.0, 16.5)     # Metal4
+LG_BUS        = (9.0, 11.5)      # Metal4
+MID           = (47.0, 49.0)     # series arm middle, Metal2
+GND_STRAP     = (250.0, 253.0)   # Metal2 from the ring to the centre spines
+FINGER_PITCH  = 0.51
+
+
+def draw_switch(layout, name, width, fingers, source_to_tie=False):
+    """NMOS with its source comb below, drain comb above and gate bar on top.
+
+    Returns the cell and its Metal1 source, drain, gate and tie boxes.
+    """
+    draw = Canvas(layout, layout.create_cell(name))
+    draw.pcell("nmos", {"w": f"{width}u", "l": "0.13u", "ng": fingers}, 0, 0)
+    height = width / fingers
+    right = 0.07 + fingers * FINGER_PITCH + 0.16
+    for index in range(fingers + 1):
+        x = 0.07 + index * FINGER_PITCH
+        if index % 2 == 0:
+            draw.box("Metal1", x, -0.8, x + 0.16, 0)
+        else:
+            draw.box("Metal1", x, height, x + 0.16, height + 0.8)
+    boxes = {
+        "s": draw.box("Metal1", 0.07, -1.8, right, -0.8),
+        "d": draw.box("Metal1", 0.07, height + 0.8, right, height + 1.8),
+    }
+
+    # gate fingers up past the drain comb to a contacted poly bar
+    last_gate = 0.34 + (fingers - 1) * FINGER_PITCH
+    for index in range(fingers):
+        x = 0.34 + index * FINGER_PITCH
+        draw.box("GatPoly", x, height + 0.18, x + 0.13, height + 2.4)
+        draw.box("Cont", x - 0.015, height + 2.47, x + 0.145, height + 2.63)
+    draw.box("GatPoly", 0.14, height + 2.3, last_gate + 0.33, height + 2.8)
+    boxes["g"] = draw.box("Metal1", 0.2, height + 2.4, last_gate + 0.27, height + 2.7)
+
+    draw.tie(0.07, -4.2, right, -3.2)
+    boxes["tie"] = db.DBox(0.07, -4.2, right, -3.2)
+    if source_to_tie:
+        draw.box("Metal1", 0.07, -3.2, right, -1.8)
+    return draw.cell, boxes
+
+
+def rppd(draw, width, length, x, y):
+    """Straight rppd; returns its bottom (a) and top (b) Metal1 terminals."""
+    draw.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    return {"a": db.DBox(x + 0.02, y - 0.43, x + width - 0.02, y - 0.13),
+            "b": db.DBox(x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)}
+
+
+def cmim(draw, side, x, y):
+    """MIM unit; returns its top plate (TopMetal1) and bottom plate (Metal5)."""
+    draw.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    return {"top": db.DBox(x + 0.36, y + 0.36, x + side - 0.36, y + side - 0.36),
+            "bottom": db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)}
+
+
+def moved(boxes, trans):
+    return {key: trans * box for key, box in boxes.items()}
+
+
+def gate_resistor(draw, gate, riser):
+    """10 kOhm gate resistor above a gate bar, fed from a control riser on Metal4."""
+    ends = rppd(draw, 0.5, 19, gate.right + 3, gate.top + 0.6)
+    draw.box("Metal1", gate.right - 1, gate.bottom, ends["a"].right, ends["a"].top)
+    pad = draw.box("Metal1", ends["b"].left, ends["b"].bottom, ends["b"].right, ends["b"].bottom + 0.9)
+    draw.stack("Metal1", "Metal4", pad.left, pad.bottom, pad.right, pad.top)
+    draw.box("Metal4", min(pad.left, riser[0]), pad.bottom, max(pad.right, riser[1]), pad.top)
+    draw.stack("Metal3", "Metal4", riser[0], pad.bottom, riser[1], pad.top)
+
+
+def draw_side(layout):
+    draw = Canvas(layout, layout.create_cell("attenuator_side"))
+    ties = []
+
+    # pin trunk, control risers and their half of the south buses
+    draw.box("Metal3", TRUNK[0], 40, TRUNK[1], 240)
+    for riser, bus in ((HG_RISER, HG_BUS), (LG_RISER, LG_BUS)):
+        draw.box("Metal3", riser[0], bus[0], riser[1], CORE.top)
+        draw.stack("Metal3", "Metal4", riser[0], bus[0], riser[1], bus[1])
+        draw.box("Metal4", riser[0], bus[0], CORE.center().x, bus[1])
+
+    # series switch, drain to the trunk, source to the amplifier path
+    switch, local = draw_switch(layout, "series_switch", 400, 80)
+    pins = moved(local, draw.place(switch, db.DTrans(20.0, 190.0)))
+    drain, source = pins["d"], pins["s"]
+    draw.stack("Metal1", "Metal3", drain.left, drain.bottom, drain.right, drain.top)
+    draw.box("Metal3", TRUNK[0], drain.bottom, drain.left + 1, drain.top)
+    draw.stack("Metal1", "Metal3", source.left, source.bottom, source.right, source.top)
+    gate_resistor(draw, pins["g"], HG_RISER)
+    ties.append(pins["tie"])
+    path = source
+
+    # shunt arm, two units and a switch to gnd
+    first = rppd(draw, 8, 0.86, 18, 226)
+    second = rppd(draw, 8, 0.86, 18, 228)
+    entry = first["a"]
+    draw.box("Metal1", entry.left, entry.bottom - 1.2, entry.right, entry.top)
+    draw.stack("Metal1", "Metal3", entry.left, entry.bottom - 1.2, entry.right, entry.bottom - 0.1)
+    draw.box("Metal3", TRUNK[0], entry.bottom - 1.2, entry.left + 1, entry.bottom - 0.1)
+    draw.box("Metal1", first["b"].left, first["b"].bottom, first["b"].right, second["a"].top)
+    switch, local = draw_switch(layout, "shunt_switch", 60, 12, source_to_tie=True)
+    pins = moved(local, draw.place(switch, db.DTrans(32.0, 232.0)))
+    exit_ = second["b"]
+    draw.box("Metal1", exit_.left, exit_.bottom, exit_.right, exit_.top + 0.6)
+    draw.box("Metal1", exit_.right - 1, exit_.bottom, exit_.right, pins["d"].top)
+    draw.box("Metal1", exit_.right - 1, pins["d"].bottom, pins["d"].left + 1, pins["d"].top)
+    gate_resistor(draw, pins["g"], LG_RISER)
+    ties.append(pins["tie"])
+
+    # series arm end: switch from the trunk, one unit toward the middle
+    switch, local = draw_switch(layout, "arm_switch", 60, 12)
+    pins = moved(local, draw.place(switch, db.DTrans(20.0, 62.0)))
+    drain, source = pins["d"], pins["s"]
+    draw.stack("Metal1", "Metal3", drain.left, drain.bottom, drain.right, drain.top)
+    draw.box("Metal3", TRUNK[0], drain.bottom, drain.left + 1, drain.top)
+    gate_resistor(draw, pins["g"], LG_RISER)
+    ties.append(pins["tie"])
+    unit = rppd(draw, 8, 0.86, 34, 52)
+    draw.box("Metal1", source.right - 1, source.bottom, unit["b"].left + 1, source.top)
+    draw.box("Metal1", unit["b"].left, unit["b"].bottom, unit["b"].left + 1, source.top)
+    end = unit["a"]
+    draw.box("Metal1", end.left, MID[0], end.right, end.top)
+    draw.stack("Metal1", "Metal2", end.left, MID[0], end.right, MID[1])
+    draw.box("Metal2", end.left, MID[0], CORE.center().x, MID[1])
+
+    # ties to the ring on Metal2
+    for tie in ties:
+        draw.stack("Metal1", "Metal2", tie.left, tie.bottom, tie.right, tie.top)
+        draw.box("Metal2", CORE.left, tie.bottom, tie.left + 1, tie.top)
+    return draw.cell, {"path": path}
+
+
+# -----------------------------------------------------------------------------
+# Core: ring, centre region, attenuator sides, Cin, Cout, returns and pins
+# -----------------------------------------------------------------------------
+
+def draw_ring(draw):
+    width, height = CORE.width(), CORE.top
+    # The north side stops short of the centre region, whose vcc and chk
+    # leave the core there on Metal2.
+    sides = [(0, 0, width, RING), (0, 0, RING, height), (width - RING, 0, width, height),
+             (0, height - RING, 108, height), (332, height - RING, width, height)]
+    for x1, y1, x2, y2 in sides:
+        draw.box("Metal1", x1, y1, x2, y2)
+        draw.box("Metal2", x1, y1, x2, y2)
+    ties = [(0.5, 0.5, width - 0.5, 1.5), (0.5, 1.5, 1.5, height - 0.5),
+            (width - 1.5, 1.5, width - 0.5, height - 0.5),
+            (1.5, height - 1.5, 108, height - 0.5), (332, height - 1.5, width - 1.5, height - 0.5)]
+    for tie in ties:
+        draw.tie(*tie)
+
+    # Metal1 and Metal2 joined every 20 um
+    for step in range(1, int(width // 20)):
+        draw.cuts("Via1", step * 20 + 0.05, 1.85, step * 20 + 1.95, 3.75)
+    for step in range(1, int(height // 20)):
+        for x in (1.8, width - 3.8):
+            draw.cuts("Via1", x + 0.05, step * 20 + 5.05, x + 1.95, step * 20 + 6.95)
+
+
+def draw_core(layout, points):
+    draw = Canvas(layout, layout.create_cell("lna_core"))
+    draw_ring(draw)
+    middle = CORE.center().x
+    side, local = draw_side(layout)
+    west = moved(local, draw.place(side, db.DTrans()))
+    east = moved(local, draw.place(side, db.DTrans(2, True, CORE.width(), 0)))
+
+    # Cin: bottom plate on lna_in, top plate to the lb_in pin
+    cin = cmim(draw, 57.7, 40, 100)
+    draw.box("Metal3", 44, 160, 52, west["path"].top)
+    draw.box("Metal5", 44, cin["bottom"].top - 1, 52, 166)
+    draw.stack("Metal3", "Metal5", 44, 160, 52, 166)
+    lb_in = draw.box("TopMetal1", 80, 0, 90, cin["top"].bottom + 2)
+
+    # Cout: bottom plate on coll, top plate on lna_out
+    cout = cmim(draw, 28.3, 345, 66)
+    path = east["path"]
+    draw.box("Metal3", 380, 72, 388, path.top)
+    draw.stack("Metal3", "TopMetal1", 380, 72, 388, 79)
+    draw.box("TopMetal1", cout["top"].right - 8, 72, 388, 79)
+    coll = points["coll_east"][1]
+    draw.stack("Metal3", "Metal5", coll.left - 4, coll.bottom, coll.right, coll.top)
+    draw.box("Metal5", coll.left - 4, coll.bottom, cout["bottom"].left + 1, coll.top)
+
+    # rfin return and rfout shunt
+    ends = rppd(draw, 0.5, 19.6, 18, 100)
+    draw.stack("Metal1", "Metal3", 8, ends["b"].bottom, 13, ends["b"].bottom + 1)
+    draw.box("Metal1", 8, ends["b"].bottom, ends["b"].right, ends["b"].bottom + 1)
+    draw.box("Metal1", 0, ends["a"].bottom - 0.4, ends["a"].right, ends["a"].top)
+    ends = rppd(draw, 1, 7.6, 421, 100)
+    draw.stack("Metal1", "Metal3", 427, ends["b"].bottom, 432, ends["b"].bottom + 1)
+    draw.box("Metal1", ends["b"].left, ends["b"].bottom, 432, ends["b"].bottom + 1)
+    draw.box("Metal1", ends["a"].left, ends["a"].bottom - 0.4, CORE.right, ends["a"].top)
+
+    # T switch at the middle of the series arm, gate from the hg_on bus
+    switch, local = draw_switch(layout, "tee_switch", 40, 8, source_to_tie=True)
+    tee = moved(local, draw.place(switch, db.DTrans(210.0, 30.0)))
+    drain = tee["d"]
+    draw.stack("Metal1", "Metal2", drain.left, drain.bottom, drain.right, drain.top)
+    draw.box("Metal2", drain.left, drain.bottom, drain.left + 2, MID[1])
+    draw.box("Metal1", tee["tie"].left, 0, tee["tie"].left + 1, tee["tie"].top)
+    gate = tee["g"]
+    ends = rppd(draw, 0.5, 19, gate.right + 3, gate.top + 0.6)
+    draw.box("Metal1", gate.right - 1, gate.bottom, ends["a"].right, ends["a"].top)
+    pad = ends["b"]
+    draw.box("Metal1", pad.left, pad.bottom, pad.right, pad.bottom + 0.9)
+    draw.stack("Metal1", "Metal4", pad.left - 0.3, pad.bottom, pad.right + 0.3, pad.bottom + 0.9)
+    draw.box("Metal4", pad.left - 0.3, HG_BUS[0], pad.right + 0.3, pad.bottom + 0.9)
+
+    # control bypasses, top plate on the riser, bottom plate on the ring
+    lg_riser = (CORE.width() - LG_RISER[1], CORE.width() - LG_RISER[0])
+    for x, riser, ring_x in ((56, HG_RISER, 0), (CORE.width() - 92, lg_riser, CORE.width() - RING)):
+        plates = cmim(draw, 36, x, 290)
+        draw.box("TopMetal1", min(plates["top"].right - 4, riser[0]), 300,
+                 max(plates["top"].left + 4, riser[1]), 304)
+        draw.stack("Metal3", "TopMetal1", riser[0], 300, riser[1], 304)
+        draw.box("Metal5", min(ring_x, plates["bottom"].right - 1), 292,
+                 max(ring_x + RING, plates["bottom"].left + 1), 296)
+        draw.stack("Metal2", "Metal5", ring_x, 292, ring_x + RING, 296)
+
+    # centre region gnd to the ring
+    for name in ("gnd_west_m2", "gnd_east_m2"):
+        spine = points[name][1]
+        x1, x2 = (0, spine.right) if spine.left < middle else (spine.left, CORE.right)
+        draw.box("Metal2", x1, GND_STRAP[0], x2, GND_STRAP[1])
+        draw.box("Metal2", spine.left, GND_STRAP[0], spine.right, spine.top)
+    for name in ("gnd_west_m1", "gnd_east_m1"):
+        tie_row = points[name][1]
+        draw.box("Metal1", tie_row.left + 0.5, 0, tie_row.left + 2.0, tie_row.top)
+
+    # pins
+    pins = {
+        "rfin": ("Metal3", draw.box("Metal3", 0, 170, TRUNK[1], 180)),
+        "rfout": ("Metal3", draw.box("Metal3", CORE.right - TRUNK[1], 170, CORE.right, 180)),
+        "lb_in": ("TopMetal1", lb_in),
+        "hg_on": ("Metal3", db.DBox(HG_RISER[0], CORE.top - 4, HG_RISER[1], CORE.top)),
+        "lg_on": ("Metal3", db.DBox(lg_riser[0], CORE.top - 4, lg_riser[1], CORE.top)),
+        "gnd": ("Metal2", db.DBox(150, 0, 160, RING)),
+    }
+    for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed"):
+        pins[name] = points[name]
+    pins["base"] = ("TopMetal1", draw.box("TopMetal1", pins["base"][1].left, 0,
+                                          pins["base"][1].right, pins["base"][1].top))
+    pins["emit"] = ("Metal5", draw.box("Metal5", pins["emit"][1].left, 0,
+                                       pins["emit"][1].right, pins["emit"][1].top))
+    pins["coll"] = ("Metal3", draw.box("Metal3", pins["coll"][1].left, 0,
+                                       pins["coll"][1].right, pins["coll"][1].top))
+    for name, (layer, box) in pins.items():
+        edge = box
+        if box.bottom <= CORE.bottom + 1e-6:
+            edge = db.DBox(box.left, 0, box.right, min(box.top, 2.0))
+        draw.label(layer, name, edge)
+    return draw.cell
+
+
+def draw_centre(layout):
+    draw = Canvas(layout, layout.create_cell("gain_bias"))
+    points, loop = draw_gain_stage(draw)
+    points.update(draw_bias(draw))
+    mim_strip = draw_mim_block(draw)
+    points.update(draw_collector_feed(draw))
+    points.update(draw_ties(draw, mim_strip))
+    return draw.cell, points, loop
+
+
+def build():
+    # The kit's PCell library writes preprocessed modules under one fixed name
+    # in the temporary folder and deletes them, so parallel runs must not
+    # share that folder.
+    with tempfile.TemporaryDirectory(prefix="pycell_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = None
+
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    centre, points, loop = draw_centre(layout)
+    top = draw_core(layout, points)
+    top.insert(db.DCellInstArray(centre.cell_index(), db.DTrans()))
+    return layout, top, points, loop
+
+
+def cbe_in_netlist(path):
+    """True when a netlist holds Cbe with its top plate on base, bottom on emit.
+
+    The loop figure assumes that plate order (TopMetal1 on the base side,
+    Metal5 on the emitter side), so it is printed only for a circuit that
+    has it.
+    """
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.lower().split()
+            if len(words) < 4 or words[3] != "cap_cmim" or words[1:3] != ["base", "emit"]:
+                continue
+            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            if all(abs(float(sizes.get(key, "0").rstrip("u")) - CBE_SIDE) < 0.01 for key in ("w", "l")):
+                return True
+    return False
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the LNA core")
+    parser.add_argument("--loop-resistance", action="store_true", help="print the Cbe loop resistance only")
+    parser.add_argument("--netlist", help="with --loop-resistance: a netlist that must hold Cbe")
+    parser.add_argument("--points", action="store_true", help="print the connection points")
+    parser.add_argument("--out", default=GDS_PATH)
+    args = parser.parse_args()
+
+    with contextlib.redirect_stdout(io.StringIO()):
+        layout, top, points, loop = build()
+
+    if args.loop_resistance:
+        try:
+            found = args.netlist is None or cbe_in_netlist(args.netlist)
+        except (OSError, ValueError) as error:
+            sys.exit(f"lna_core: cannot read {args.netlist}: {error}")
+        if not found:
+            sys.exit(f"lna_core: {args.netlist} holds no Cbe from base to emit")
+        print(f"cbe_loop_ohm = {loop:.3f}")
+        return
+    if args.points:
+        for name, (layer, box) in points.items():
+            print(f"{name:12s} {layer:10s} {box.left:8.2f} {box.bottom:8.2f} {box.right:8.2f} {box.top:8.2f}")
+
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    layout.write(args.out)
+
+
+if __name__ == "__main__":
+    main()
