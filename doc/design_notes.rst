@@ -194,3 +194,69 @@ Start-up settling (µs)               0.59           0.54         0.55          
 ==================================== ============== ============ ================== ================== ======== =======
 
 Fast transistors with slow passives give the longest overlap of the two paths (9.0 ns), because the logic is fast and the 10 kΩ gate resistors are high, and the largest bias-hold shift of the crossings. Slow transistors with fast passives give the worst S11 of any corner run (-10.4 dB, against -12.1 dB at slow_hot), because the smaller MIM values move the input match, while their noise figure (2.60 dB) stays below that of slow_hot. sparam, noise and bias_hold at fast_slow_passives and slow_fast_passives were run a second time once R2 had been redrawn as four straight segments, and the table holds the second run.
+
+The crossings above were run on the schematic, before the core was drawn. crossings/lna.toml now simulates the extracted core, as sign-off does, because the bias_loop and function benches reach inner nets by their extracted names. The crossings have not been run again on the extracted core.
+
+8. Layout
+=========
+
+8.1 Floorplan
+-------------
+
+layout/lna_core.py draws lna_core with klayout.db and the PDK's PCells (SG13_dev) into build/gds/lna_core.gds. The core is 440 µm by 340 µm. A gnd ring of Metal1 and Metal2 over a substrate tie runs round the edge, except on the north side over the centre region, where vcc and chk leave the core on Metal2. The table lists the regions.
+
+=============== ===================== ==============================================================================
+Region          x (µm)                Contents
+=============== ===================== ==============================================================================
+West            0 to 110              rfin trunk (Metal3), Msi, the input shunt arm, Msa, the 10 kΩ return, Cin, the hg_on bypass
+Centre          110 to 330            Q1 row with Q2 at its end, Cbe, R1 and R2, the clamp, the six 20 pF MIM units, Rc
+East            330 to 440            mirror of the west with Mso, the output shunt arm, Msb, the 2 kΩ shunt, Cout, the lg_on bypass
+South           below 60              the series arm middle with Mt, the hg_on and lg_on buses, the base, emit, coll and lb_in pins
+=============== ===================== ==============================================================================
+
+The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, between 17 and 36 µm from the nearest Q1 device, with the gnd pin beside emit for Le's return.
+
+Each switch carries its own substrate tie strip, and layout/rules.py finds no N+ area farther than 20 µm from a contacted tie. The emitter, collector and vcc paths are sized for 6.4 mA by the PDK's current-density limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut), which are stated for 105 C and so also hold at 85 C.
+
+8.2 Loop of Cbe and Q1
+----------------------
+
+Cbe sits directly above the Q1 row. Each Q1 base rises through its own stack to a TopMetal1 band that runs into Cbe's top plate, with 186 cuts a level on Via1 to Via4 and 54 TopVia1 cuts. Each emitter rises to a Metal5 comb with 124 cuts a level, and the comb runs into Cbe's bottom plate. The layout script computes the loop's resistance from the boxes and cut arrays that it draws, with the PDK's typical sheet and cut resistances, each Q1 device as one path and the four paths in parallel. ``python3 layout/lna_core.py --loop-resistance`` prints 0.211 Ω against the 0.5 Ω of row cbe_loop. The PDK gives no resistance for Vmim, the MIM's top-plate cut, so TopVia1's 2.2 Ω is used. With the metal temperature coefficient at 85 C the figure is 0.223 Ω, and with the PDK's largest via resistances as well it is 0.405 Ω. These two are one-off calculations, not part of the script. At about 0.07 of F - 1 an ohm, 0.211 Ω adds about 0.015 to F - 1 at slow_hot, about 0.05 dB over the extracted noise figure, which does not hold this resistance.
+
+8.3 Extracted wire loads
+------------------------
+
+The extraction gives capacitance only. The table lists the capacitance to gnd of the nets that the schematic had estimated, from build/extracted/lna_core.spice of ``signoff extract signoff/lna_core.toml lna_core``.
+
+=========== ============== ==============
+Net         Estimate (fF)  Extracted (fF)
+=========== ============== ==============
+rfin        40             53
+rfout       40             53
+base        30             29
+emit        25             33
+coll        30             56
+iref        10             75
+lb_in       40             21
+chk         40             21
+cfeed       40             47
+lna_in      20             46
+lna_out     20             34
+=========== ============== ==============
+
+The extraction finds no capacitance between rfin and rfout, against 2 fF estimated. The largest coupling across the amplifier is 1.7 fF from base to coll. On the extracted core at tt, S21 is 15.5 dB, S22 is -13.2 dB against -11.4 dB on the schematic with estimated loads, and the least high-gain μ is 1.062, as on the schematic (``signoff sim signoff/lna.toml sparam --corner tt``).
+
+8.4 Layout failures
+-------------------
+
+Via arrays of more than three rows and three columns need 0.29 µm between cuts (V1.b1 to V4.b1), not 0.22 µm. The first drawing of the attenuator used 0.22 µm everywhere and gave about 21,000 markers, and the PDK's extra rules took 262 s on one thread to report them. With 0.29 µm across every array, DRC of the whole core takes about 8 s.
+
+Where a gnd stack was placed over the ring's own Via1 array, the two arrays overlapped off grid and broke V1.a, V1.b and M2.c1. Stacks on the ring now start at Metal2, and the ring joins its Metal1 and Metal2 every 20 µm.
+
+The drain of Mt was first taken up to the series arm's middle on a Metal1 strip that crossed Mt's own gate bar, which shorted mid to gate_t. LVS showed one net too few. The drain now rises on Metal2 from a Via1 row on the drain bar.
+
+The north side of the gnd ring first ran the whole width of the core on Metal1 and Metal2, across vcc and chk, which leave the centre region on Metal2, and across the vcc end of Rc. The ring now stops short of the centre region on the north side.
+
+The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.
+
+On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.

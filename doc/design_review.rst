@@ -128,3 +128,48 @@ The first simulations changed the plan in two places: a collector feed resistor 
      - function bench at every corner (row function).
 
 The reviewers found sound: the Iref pin's headroom to vcc (0.19 V at slow_cold against 0.15 V), Rollett K in both modes from 10 MHz to 20 GHz (least 1.48 at 3.2 GHz at fast_cold), the Lc and cfeed resonance near 0.48 GHz, the Q2 and R2 loop (phase margin 81° at tt and 63° at fast_cold, broken at Q2's collector), the break-before-make mode decoder, and the state of about 4.5 ns in which both paths are partly on when leaving high gain (least K 1.13 at tt). The input 1 dB compression point is about -14 dBm at slow_cold, which no row bounds. IIP3, mismatch, K in power-down, supply and bond-wire impedance, and start-up from a vcc ramp were not reviewed.
+
+4. Findings on the layout, model and logic plan
+===============================================
+
+The plan for the layout, the model and the logic was reviewed as in section 1, by hand, after the first circuit was built. Independent runs of the first circuit's benches added finding 24. The table lists what was found and what now covers each case. Findings 20 and 22 bear on the model, which is not built yet, and finding 21 partly on the logic flow, which is not built yet either. signoff/pending lists both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The extraction gives capacitance only, so the metal and via resistance in the loop of Cbe and Q1's base and emitter is never simulated, while each ohm there adds about 0.07 to F - 1. With 4 by 4 via arrays between Metal1 and Cbe's plates the loop has about 4.8 Ω, and NF at slow_hot reaches about 3.7 dB while the extracted noise bench still prints 3.0 dB.
+     - high
+     - Cbe drawn directly above the Q1 row, each base and emitter with its own stack of at least 124 cuts a level, wide TopMetal1 and Metal5 bands into the plates. The layout script computes the loop from its own geometry (0.211 Ω).
+     - row cbe_loop (0.5 Ω) in the analog configuration; planted fault cbe_base_vias, which draws the base stacks' cuts over a 1.6 µm piece of each strap (0.748 Ω); noise bench on the extracted core at every corner.
+   * - 20
+     - A fit of the whole gain_stage block counts Cbe, which the model adds again. At tt the fitted Cπ is about 2.1 pF plus 1.94 pF, the input resonance moves to about 1.76 GHz, and the model's S21 is about 3 dB low.
+     - medium
+     - The hybrid-π is to be fitted on Q1's four devices without Cbe, with the schematic block files included in the model bench.
+     - not built yet (signoff/pending: model, model_agreement).
+   * - 21
+     - The stock logic flow removes the delay cell as a buffer, and the PDK's Verilog gives it no delay, so no RTL test can see the order of the edges. At a change from high to low gain Msi and Mso turn off in about 7 ns while the Π turns on in about 2 ns with Q1 still biased.
+     - medium
+     - The function bench prints both_on_ns, the time in which an amplifier-path gate and a Π gate are both above 0.3 V. The state is shown stable rather than removed, which would need a delay of about 12 ns in the decoder. The delay cell's dont_touch belongs to the flow, not built yet.
+     - function bench (both_on_ns, 7.6 ns at tt on the extracted core); sparam_both bench with rows k_both and mu_both at every corner; the flow is listed in signoff/pending (rtl).
+   * - 22
+     - The model's TX sweep was to fit its avalanche and saturation terms at -20 dBm, where neither occurs. At -15 dBm the collector trough reaches about 0 V at slow_cold and the peak reaches 1.6 V at fast_cold, where avalanche grows about 16 times.
+     - medium
+     - Avalanche is to be taken from the PDK's VBIC card, and a recorded make target is to run bias_hold at -25, -20 and -15 dBm beside the model's curve.
+     - not built yet (signoff/pending: model).
+   * - 23
+     - Magic writes one device per gate finger, so the extracted core holds about 250 devices against 30 in the schematic and the transient benches slow down three to five times, while a planted circuit fault reruns its bench at every corner.
+     - medium
+     - The function bench keeps its 1 µs record, the clamp fault aims at the typical-only row function_typical, and the layout fault at a geometric row that runs once.
+     - CI time of a clean clone, given in the README.
+   * - 24
+     - K above 1 is unconditional only with \|Δ\| below 1, and the rows printed K alone. In high gain at 0.1 GHz \|Δ\| is about 0.90 and μ about 1.05, the least margin of the sweep, away from where K is least.
+     - medium
+     - The sparam bench prints the least Edwards-Sinsky μ of each mode over 0.1 to 10 GHz.
+     - rows mu_hg and mu_lg at every corner, on the extracted core (least 1.057 at slow_hot, at 0.1 GHz).
