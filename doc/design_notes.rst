@@ -260,3 +260,5 @@ The north side of the gnd ring first ran the whole width of the core on Metal1 a
 The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.
 
 On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.
+
+The planted fault clamp_on_hg_on rewires the clamp to hg_on in circuit/lna_core.sp. Once the benches simulate the extracted core, the patched schematic no longer matches the unchanged layout, the benches run the layout with the clamp still on bias_off, and no row fails. The fault stays in as a listed miss. The same slip is now planted where the benches do simulate the schematic, in the decoder's bias_off driver (bias_off_from_hg), and the sparam bench catches it.

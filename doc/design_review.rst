@@ -166,7 +166,7 @@ The plan for the layout, the model and the logic was reviewed as in section 1, b
    * - 23
      - Magic writes one device per gate finger, so the extracted core holds about 250 devices against 30 in the schematic and the transient benches slow down three to five times, while a planted circuit fault reruns its bench at every corner.
      - medium
-     - The function bench keeps its 1 µs record, the clamp fault aims at the typical-only row function_typical, and the layout fault at a geometric row that runs once.
+     - The function bench keeps its 1 µs record, both circuit faults aim at the sparam bench, and the layout fault at a geometric row that runs once.
      - CI time of a clean clone, given in the README.
    * - 24
      - K above 1 is unconditional only with \|Δ\| below 1, and the rows printed K alone. In high gain at 0.1 GHz \|Δ\| is about 0.90 and μ about 1.05, the least margin of the sweep, away from where K is least.

@@ -6,6 +6,10 @@ This is hard IP for the receive low-noise amplifier of a WCDMA band I transceive
 
 Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc, bypassed at cfeed, keeps the collector peak low under the TX tone. The supply is 1.14 to 1.26 V and the temperature range is -20 to 85 C. Iref is a DC current from the transceiver. The four coils are lumped models with a Q of 10 and sit outside the core.
 
+The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed and the pin returns) is drawn by layout/lna_core.py with klayout.db and the PDK's PCells, 440 µm by 340 µm, and every bench but IIP3 simulates its extracted netlist with the lumped coils. The picture below is made by `make plot`.
+
+![Drawn core](doc/lna_core.png)
+
 ```
                                                            vcc
                                                             |
@@ -38,47 +42,79 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit c749503, on the schematic transistors with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and no model figure exists yet.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit d943bc0. Every row but IIP3 was simulated on the extracted core (capacitance only) with the lumped coils. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. No model figure exists yet.
 
-| Row                                       | Limit          | Worst       | Corner     | Status            |
-|-------------------------------------------|----------------|-------------|------------|-------------------|
-| High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.1 dB     | slow_hot   | met, schematic    |
-| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.00 dB     | slow_hot   | met, schematic    |
-| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -12.1 dB    | slow_hot   | met, schematic    |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.7 %       | fast_cold  | met, schematic    |
-| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.9 dBm    | slow_hot   | met, schematic    |
-| Supply power with Iref, 20 samples        | 10 mW max      | 8.62 mW     | tt         | met, schematic    |
-| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.50        | fast_cold  | met, schematic    |
-| Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.4 dB    | slow_hot   | met, schematic    |
-| Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, schematic    |
-| Whole-circuit tone gain after mode cycle  | 11 dB min      | 14.0 dB     | slow_hot   | met, schematic    |
-| High-gain S22, 2.11 to 2.17 GHz (own row) | -8 dB max      | -10.8 dB    | fast_cold  | met, schematic    |
-| Vce peak under the TX tone (own row)      | 1.6 V max      | 1.30 V      | fast_cold  | met, schematic    |
-| IIP3, stretch                             | -5 dBm min     | -0.9 dBm    | slow_hot   | met, schematic    |
-| Gain step, stretch                        | 24 dB min      | 26.5 dB     | slow_hot   | met, schematic    |
+| Row                                       | Limit          | Worst       | Corner     | Status             |
+|-------------------------------------------|----------------|-------------|------------|--------------------|
+| High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.1 dB     | slow_hot   | met, extracted     |
+| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.07 dB     | slow_hot   | met, extracted     |
+| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -12.0 dB    | slow_hot   | met, extracted     |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.3 %       | fast_cold  | met, extracted     |
+| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.9 dBm    | slow_hot   | met, schematic     |
+| Supply power with Iref, 20 samples        | 10 mW max      | 8.53 mW     | tt         | met, extracted     |
+| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.55        | fast_cold  | met, extracted     |
+| Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.5 dB    | slow_hot   | met, extracted     |
+| Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, extracted     |
+| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.9 dB     | slow_hot   | met, extracted     |
+| IIP3, stretch                             | -5 dBm min     | -0.9 dBm    | slow_hot   | met, schematic     |
+| Gain step, stretch                        | 24 dB min      | 26.6 dB     | slow_hot   | met, extracted     |
 
-The model, the mode decoder's RTL and flow, and the layout are not built yet. signoff/pending lists them with every other open item.
+The project's own rows are listed below, from the same run.
+
+| Row                                             | Limit        | Worst       | Corner     | Status          |
+|-------------------------------------------------|--------------|-------------|------------|-----------------|
+| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -12.2 dB    | slow_hot   | met, extracted  |
+| Vce peak under the TX tone                      | 1.6 V max    | 1.30 V      | fast_cold  | met, extracted  |
+| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.057       | slow_hot   | met, extracted  |
+| Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.94        | slow_hot   | met, extracted  |
+| High-gain S21, 20 mismatch samples              | 11 dB min    | 15.4 dB     | tt         | met, extracted  |
+| Low-gain S21, 20 mismatch samples               | -15 to -9 dB | -12.4 dB    | tt         | met, extracted  |
+| K with both paths on, nine forced states        | 1 min        | 1.86        | slow_cold  | met, extracted  |
+| μ with both paths on, nine forced states        | 1 min        | 1.13        | slow_cold  | met, extracted  |
+| Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted  |
+| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted  |
+
+The function bench also prints the time in which both paths conduct at a change from high to low gain, from 7.3 ns (fast_cold) to 8.2 ns (slow_hot), which no row bounds. The state is held stable by the two rows with both paths on.
+
+`signoff run signoff/lna_core.toml` in the same run gave zero DRC errors and an LVS match for the drawn core, whose area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists.
+
+| Row                                               | Limit      | Figure  |
+|---------------------------------------------------|------------|---------|
+| Resistance of the loop of Cbe and Q1, typical     | 0.5 Ω max  | 0.211 Ω |
+| N+ areas beyond 20 µm of a substrate tie (LU.b)   | 0          | 0       |
+| Metal1 wide-line spacing violations               | 0          | 0       |
+| Metal2 to Metal5 wide-line spacing violations     | 0          | 0       |
+| TopMetal2 wide-line spacing violations            | 0          | 0       |
+
+The planted layout fault cbe_base_vias and the decoder fault bias_off_from_hg were caught. The older fault clamp_on_hg_on, which rewires the clamp in the schematic of lna_core, is missed, because the benches simulate the extracted layout, and signoff/pending lists it. The whole .ci/run took 10 min 41 s on 8 cores.
+
+The model, the mode decoder's RTL and flow, and the planted model and logic faults are not built yet. signoff/pending lists them with every other open item.
 
 ## 4. Use
 
-The sign-off tool `signoff` must be installed on the machine, with ngspice 45 and the SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are listed in requirements.txt.
+The sign-off tool `signoff` must be installed on the machine, with ngspice 45, KLayout, Magic and Netgen, and the SG13G2 PDK under $PDK_ROOT. It signs off two configurations: signoff/lna.toml (kind models) holds the specification's rows on the whole circuit, and signoff/lna_core.toml (kind analog) holds DRC, LVS, the extraction and the layout rows of the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are listed in requirements.txt.
 
 | Command                  | Action                                                        |
 |--------------------------|---------------------------------------------------------------|
+| `make layout`            | draws the core into build/gds/lna_core.gds                    |
+| `make plot`              | writes doc/lna_core.png from the drawn core                   |
 | `make typical`           | runs the whole circuit at typical and prints its figures     |
-| `make test`              | runs the tests of the measurement package                    |
+| `make test`              | runs the tests of the measurement package and the rule script |
 | `make benches CORNER=tt` | runs every bench at one corner                                |
-| `make signoff`           | runs `signoff run signoff/lna.toml` over every corner         |
+| `make signoff`           | runs `signoff run` on every configuration in signoff/         |
+| `make crossings`         | runs the short benches at the crossing corners, outside CI    |
 
 ## 5. Files
 
 The project is laid out as follows.
 
-| Folder         | Contents                                                              |
-|----------------|-----------------------------------------------------------------------|
-| circuit/       | one hand-written SPICE subcircuit per block                           |
-| benches/       | ngspice benches, one per figure group                                 |
-| measure/       | post steps of the benches (numpy, scipy, scikit-rf)                   |
-| tests/         | tests of the measurement package and planted faults                   |
-| signoff/       | sign-off configuration, the locked limits and the open items          |
-| doc/           | design review and design notes                                        |
+| Folder     | Contents                                                                 |
+|------------|--------------------------------------------------------------------------|
+| circuit/   | one hand-written SPICE subcircuit per block                              |
+| layout/    | the core's drawing script, the LU.b and wide-metal rule script, the plot |
+| benches/   | ngspice benches, one per figure group                                    |
+| measure/   | post steps of the benches (numpy, scipy, scikit-rf)                      |
+| tests/     | tests of the measurement package and rule script, and planted faults     |
+| signoff/   | sign-off configurations, the locked limits and the open items            |
+| crossings/ | configuration of the crossing corners, run outside CI                    |
+| doc/       | design review and design notes                                           |
