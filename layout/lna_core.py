@@ -382,35 +382,31 @@ def draw_bias(draw):
 
     # R1 and R2 side by side, all segments in one width and orientation
     columns = [RES_X + index * RES_PITCH for index in range(5)]
-    r1, r1_trans = draw.pcell("rppd", {"w": "0.5u", "l": "15.5u", "b": 0}, columns[0], RES_Y)
-    r1_ends = draw.shapes_of(r1, r1_trans, 8, 0)
-    r2_ends = []
-    for x in columns[1:]:
-        variant, trans = draw.pcell("rppd", {"w": "0.5u", "l": f"{R2_SEGMENT_L}u", "b": 0}, x, RES_Y)
-        r2_ends.append(draw.shapes_of(variant, trans, 8, 0))
+    r1_ends = rppd(draw, 0.5, 15.5, columns[0], RES_Y)
+    r2_ends = [rppd(draw, 0.5, R2_SEGMENT_L, x, RES_Y) for x in columns[1:]]
 
     def join(a, b):
         draw.box("Metal1", a.left, a.bottom, b.right, a.top)
 
-    join(r1_ends[0], r2_ends[0][0])                      # iref at the bottom
-    join(r2_ends[0][1], r2_ends[1][1])
-    join(r2_ends[1][0], r2_ends[2][0])
-    join(r2_ends[2][1], r2_ends[3][1])
+    join(r1_ends["a"], r2_ends[0]["a"])                  # iref at the bottom
+    join(r2_ends[0]["b"], r2_ends[1]["b"])
+    join(r2_ends[1]["a"], r2_ends[2]["a"])
+    join(r2_ends[2]["b"], r2_ends[3]["b"])
 
     # iref hub under R1 and R2a
-    iref_end = r1_ends[0]
-    draw.box("Metal1", iref_end.left, hub_y, r2_ends[0][0].right, iref_end.top)
-    draw.stack("Metal1", "Metal2", iref_end.left, hub_y, r2_ends[0][0].right, hub_y + 1.5)
-    draw.box("Metal2", iref_x[0], hub_y, r2_ends[0][0].right, hub_y + 1.5)
+    iref_end = r1_ends["a"]
+    draw.box("Metal1", iref_end.left, hub_y, r2_ends[0]["a"].right, iref_end.top)
+    draw.stack("Metal1", "Metal2", iref_end.left, hub_y, r2_ends[0]["a"].right, hub_y + 1.5)
+    draw.box("Metal2", iref_x[0], hub_y, r2_ends[0]["a"].right, hub_y + 1.5)
 
     # nb2 to the bottom of R2d
-    nb2_end = r2_ends[3][0]
+    nb2_end = r2_ends[3]["a"]
     draw.box("Metal1", nb2_end.left, nb2_y, nb2_end.right, nb2_end.top)
     draw.stack("Metal1", "Metal3", nb2_end.left - 0.3, nb2_y, nb2_end.right + 0.3, nb2_y + 1.5)
     draw.box("Metal3", nb2_x[0], nb2_y, nb2_end.right + 0.3, nb2_y + 1.5)
 
     # chk from the top of R1
-    chk_end = r1_ends[1]
+    chk_end = r1_ends["b"]
     chk_y = chk_end.top + 1.0
     draw.box("Metal1", chk_end.left, chk_end.bottom, chk_end.right, chk_y + 1.0)
     draw.stack("Metal1", "Metal2", chk_end.left - 0.2, chk_y, chk_end.right + 0.2, chk_y + 1.0)
@@ -509,9 +505,8 @@ def draw_mim_block(draw):
 # -----------------------------------------------------------------------------
 
 def draw_collector_feed(draw):
-    variant, trans = draw.pcell("rppd", {"w": "10u", "l": "2.0u", "b": 0}, RC_X, RC_Y)
-    ends = draw.shapes_of(variant, trans, 8, 0)
-    cfeed_end, vcc_end = ends[0], ends[1]
+    ends = rppd(draw, 10, 2.0, RC_X, RC_Y)
+    cfeed_end, vcc_end = ends["a"], ends["b"]
 
     # vcc end up to the north edge on Metal2
     draw.box("Metal1", vcc_end.left, vcc_end.bottom, vcc_end.right, vcc_end.bottom + 1.8)
