@@ -13,7 +13,15 @@ CROSSINGS         = crossings/lna.toml
 CROSSING_CORNERS  = slow_cold_high fast_hot_low fast_slow_passives slow_fast_passives mim_high mim_low
 CROSSING_BENCHES  = sparam noise bias_hold power function sparam_both bias_loop startup
 
-.PHONY: all layout plot typical benches test signoff crossings pending clean
+# datasheet curves and Touchstone files, outside CI
+CURVES         = build/curves
+CURVES_CONFIG  = benches/curves.toml
+CURVE_CORNERS  = tt,slow_cold,slow_hot,fast_cold
+IP3_POWERS     = -40,-35,-30,-25,-20
+TOUCHSTONE     = build/touchstone
+CIRCUIT        = $(wildcard circuit/*.sp) benches/supply.inc benches/mode_hg.inc
+
+.PHONY: all layout plot typical benches test signoff crossings curves touchstone pending clean
 
 all: test signoff
 
@@ -54,6 +62,34 @@ crossings: layout
 		done; \
 	done; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+# Each run folder gets one signoff sim on two cores, and make must not be run
+# with -j here, to stay within two. The record written after a good run names
+# the configuration and bench for the plot captions, and is the make target.
+
+define simulate
+	signoff sim $(1) $(2) --corner $(3) --samples 0 -j 2 --out $(@D) $(4)
+	printf 'config = %s\nbench  = %s\n' $(1) $(2) > $@
+endef
+
+$(CURVES)/sparam/sim.txt: $(GDS) $(CONFIG) benches/sparam.sp $(CIRCUIT)
+	$(call simulate,$(CONFIG),sparam,$(CURVE_CORNERS))
+
+$(CURVES)/noise_wide/sim.txt: $(GDS) $(CURVES_CONFIG) benches/noise_wide.sp $(CIRCUIT)
+	$(call simulate,$(CURVES_CONFIG),noise_wide,$(CURVE_CORNERS))
+
+# IIP3 is judged on the schematic core, so this sweep needs no layout
+$(CURVES)/ip3_sweep/sim.txt: $(CURVES_CONFIG) benches/ip3.sp benches/ip3_schematic.sh benches/ip3_sweep.sh $(CIRCUIT)
+	$(call simulate,$(CURVES_CONFIG),ip3_sweep,tt,--at pin=$(IP3_POWERS))
+
+curves: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt $(CURVES)/ip3_sweep/sim.txt
+	python3 datasheet/curves.py --runs $(CURVES) --out doc
+
+touchstone: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt
+	python3 datasheet/touchstone.py --sparam $(CURVES)/sparam --noise $(CURVES)/noise_wide --out $(TOUCHSTONE)
 
 pending:
 	@cat signoff/pending
