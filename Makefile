@@ -5,6 +5,7 @@
 CONFIG  = signoff/lna.toml
 CONFIGS = $(wildcard signoff/*.toml)
 GDS     = build/gds/lna_core.gds
+LOGIC   = build/logic
 BENCHES = sparam noise bias_hold ip3 power function sparam_both bias_loop startup
 CORNER  = tt
 
@@ -13,7 +14,7 @@ CROSSINGS         = crossings/lna.toml
 CROSSING_CORNERS  = slow_cold_high fast_hot_low fast_slow_passives slow_fast_passives mim_high mim_low
 CROSSING_BENCHES  = sparam noise bias_hold power function sparam_both bias_loop startup
 
-.PHONY: all layout plot typical benches test signoff crossings pending clean
+.PHONY: all layout logic netlist plot typical benches test signoff crossings pending clean
 
 all: test signoff
 
@@ -22,6 +23,17 @@ layout: $(GDS)
 
 $(GDS): layout/lna_core.py
 	python3 layout/lna_core.py --out $@
+
+# mode decoder through the stock OpenROAD flow, never committed
+logic: $(LOGIC)/lna_ctrl.sp
+
+$(LOGIC)/lna_ctrl.sp: rtl/lna_ctrl.sv $(wildcard flow/*)
+	bash flow/run.sh $(LOGIC)
+
+# The committed decoder netlist is checked against the built one at sign-off,
+# so copy it after every change of the RTL or the flow.
+netlist: logic
+	cp $(LOGIC)/lna_ctrl.sp circuit/lna_ctrl.sp
 
 plot: $(GDS)
 	python3 layout/plot.py $(GDS) doc/lna_core.png
