@@ -57,7 +57,7 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, limits files aside
-signoff: layout
+signoff: layout logic
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || status=1; \
