@@ -13,7 +13,7 @@ CROSSINGS         = crossings/lna.toml
 CROSSING_CORNERS  = slow_cold_high fast_hot_low fast_slow_passives slow_fast_passives mim_high mim_low
 CROSSING_BENCHES  = sparam noise bias_hold power function sparam_both bias_loop startup
 
-.PHONY: all layout plot typical benches test signoff crossings pending clean
+.PHONY: all layout plot typical benches test signoff crossings txsweep pending clean
 
 all: test signoff
 
@@ -54,6 +54,11 @@ crossings: layout
 		done; \
 	done; \
 	exit $$status
+
+# TX leakage sweep at every corner, outside CI: bias_hold at -25, -20 and
+# -15 dBm beside the model's curve. Failed runs stay in the table.
+txsweep: layout
+	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt
 
 pending:
 	@cat signoff/pending

@@ -10,8 +10,9 @@ LNA bias hold bench
 .include supply.inc
 .include mode_hg.inc
 
-* -20 dBm available from 50 Ω is 63.2 mV peak EMF
-vs    src    0      dc 0 sin(0 63.2m 1.95g 300n 0 0)
+* -20 dBm available from 50 Ω is 63.2 mV peak EMF; make txsweep sets others
+.param tone_emf = 63.2m
+vs    src    0      dc 0 sin(0 {tone_emf} 1.95g 300n 0 0)
 rs    src    rfin   50
 rl    rfout  0      50
 

@@ -1,0 +1,279 @@
+#!/usr/bin/env bash
+# =============================================================================
+# model.sh  Block simulations and the LNA model at one corner
+# =============================================================================
+# The whole circuit runs on the extracted core from $SIGNOFF_NETLIST. The
+# extracted netlist names no devices, so Q1, the bias cell and the
+# attenuator are simulated from their schematic block files, which this
+# script includes itself. Q1 is taken as its four npn13G2 lines alone,
+# without Cbe, because the model adds Cbe as its own element.
+
+set -euo pipefail
+root=$PWD
+run=$SIGNOFF_DIR
+circuit=$root/circuit
+benches=$root/benches
+
+fail() {
+  echo "model: $*" >&2
+  exit 1
+}
+
+# -----------------------------------------------------------------------------
+# ngspice
+# -----------------------------------------------------------------------------
+
+cat > "$run/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+
+simulate() {
+  local deck=$1
+  ( cd "$run" && ngspice -b "$deck.cir" > "$deck.log" 2>&1 ) \
+    || fail "ngspice failed on $deck, see $run/$deck.log"
+  if grep -qiE '^(error|.*fatal)|simulation\(s\) aborted|no convergence' "$run/$deck.log"; then
+    fail "ngspice reported an error on $deck, see $run/$deck.log"
+  fi
+}
+
+# -----------------------------------------------------------------------------
+# Whole circuit
+# -----------------------------------------------------------------------------
+# Top level of lna.sp with the core, coils and decoder from the netlist.
+# Operating point and high-gain S-parameters, then a DC current injected
+# into Q1's base for the bias network's source resistance. The noise deck
+# is benches/noise.sp on the same top level.
+
+sed -e '/^\.include/d' "$circuit/lna.sp" > "$run/lna_top.sp"
+
+cat > "$run/circuit.cir" <<DECK
+LNA model bench, whole circuit on the extracted core
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $run/lna_top.sp
+.include $benches/supply.inc
+.include $benches/mode_hg.inc
+
+v1    rfin   0   dc 0 ac 1 portnum 1 z0 50
+v2    rfout  0   dc 0 ac 0 portnum 2 z0 50
+xdut rfin rfout hg en iref vcc 0 lna
+iinj  0      xdut.base  dc 0
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let vbe   = v(xdut.base) - v(xdut.emit)
+let vce   = v(xdut.coll) - v(xdut.emit)
+let vcb   = v(xdut.coll) - v(xdut.base)
+let ic1   = i(l.xdut.xlc.l1)
+let ib1   = i(l.xdut.xlchk.l1)
+let ie1   = i(l.xdut.xle.l1)
+let vchk  = v(xdut.chk)
+let vnodeb = v(iref)
+let vhgon = v(xdut.hg_on)
+let vlgon = v(xdut.lg_on)
+print vbe vce vcb ic1 ib1 ie1 vchk vnodeb vhgon vlgon > op.txt
+
+sp lin 7 2.11g 2.17g
+wrdata hg.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+dc iinj -1u 1u 0.5u
+wrdata inject.txt i(l.xdut.xlc.l1) i(l.xdut.xlchk.l1) v(xdut.base)
+.endc
+
+.end
+DECK
+simulate circuit
+
+{
+  echo "LNA model bench, noise on the extracted core"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  sed -e 1d \
+      -e "s#^\.include \.\./circuit/lna\.sp#.include $run/lna_top.sp#" \
+      -e "s#^\.include \([a-z_]*\.inc\)#.include $benches/\1#" \
+      "$benches/noise.sp"
+} > "$run/noise.cir"
+simulate noise
+
+read -r vbe vce ib1 ic1 vchk vhgon vlgon < <(python3 -m model.spice op "$run/op.txt" vbe vce ib1 ic1 vchk vhgon vlgon) \
+  || fail "no operating point in $run/op.txt"
+
+# -----------------------------------------------------------------------------
+# Q1 alone
+# -----------------------------------------------------------------------------
+# The four npn13G2 lines of gain_stage.sp at the whole circuit's Vbe and
+# Vce, emitter and substrate grounded. A second run 2 mV higher gives the
+# part of Cpi that follows the collector current. The .sp ports carry their
+# own 50 Ohm at DC too, so their DC levels add the drop of the whole
+# circuit's base and collector currents.
+
+read -r vport1 vport2 vstep < <(python3 -c "print($vbe + 50 * $ib1, $vce + 50 * $ic1, $vbe + 50 * $ib1 + 2e-3)")
+
+{
+  echo ".subckt q1 base emit coll gnd"
+  grep -E '^xq1[a-z]* .*npn13G2' "$circuit/gain_stage.sp"
+  echo ".ends q1"
+} > "$run/q1.sp"
+[ "$(grep -c npn13G2 "$run/q1.sp")" -eq 4 ] || fail "gain_stage.sp does not hold four npn13G2 lines"
+
+cat > "$run/q1.cir" <<DECK
+LNA model bench, Q1 without Cbe
+.include $SIGNOFF_HEADER
+.include $run/q1.sp
+
+v1    base   0   dc $vport1 ac 1 portnum 1 z0 50
+v2    coll   0   dc $vport2 ac 0 portnum 2 z0 50
+xq1 base 0 coll 0 q1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let ic = -i(v2)
+let ib = -i(v1)
+let vbe = v(base)
+let vce = v(coll)
+print ic ib vbe vce > q1_op.txt
+sp dec 10 200meg 10g
+wrdata q1.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+alter v1 dc = $vstep
+op
+let ic = -i(v2)
+let ib = -i(v1)
+let vbe = v(base)
+let vce = v(coll)
+print ic ib vbe vce > q1_step_op.txt
+sp dec 10 200meg 10g
+wrdata q1_step.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+
+.end
+DECK
+simulate q1
+
+# -----------------------------------------------------------------------------
+# Bias cell
+# -----------------------------------------------------------------------------
+# bias.sp as drawn, Iref from the benches' supply, chk held at the whole
+# circuit's voltage with an AC drive for the impedance seen from Lchk.
+
+cat > "$run/bias.cir" <<DECK
+LNA model bench, bias cell seen from chk
+.include $SIGNOFF_HEADER
+.include $circuit/bias.sp
+.include $benches/supply.inc
+
+vchk  chk    0   dc $vchk ac 1
+xbias iref chk 0 0 bias
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1meg 10g
+wrdata bias.txt i(vchk)
+.endc
+
+.end
+DECK
+simulate bias
+
+# -----------------------------------------------------------------------------
+# Passives
+# -----------------------------------------------------------------------------
+# Each coil instance of lna.sp with the netlist's coil, and the MIMs and the
+# collector feed of the core's schematic, one port each, other end grounded.
+
+{
+  awk '$4 == "coil" { print "v" $1, "p" $1, "0 dc 0 ac 1"; print $1, "p" $1, "0 coil", $5 }' "$circuit/lna.sp"
+  for name in xcin xcout; do
+    awk -v name=$name '$1 == name { print "v" $1, "p" $1, "0 dc 0 ac 1"; $2 = "p" $1; $3 = "0"; print }' "$circuit/lna_core.sp"
+  done
+  awk '$1 == "xcbe" { print "v" $1, "p" $1, "0 dc 0 ac 1"; $2 = "p" $1; $3 = "0"; print }' "$circuit/gain_stage.sp"
+  echo "vfeed pfeed 0 dc 0 ac 1"
+  awk '$1 ~ /^x(rc|cfeed)/ { for (i = 2; i <= 4; i++) { if ($i == "cfeed") $i = "pfeed"; else if ($i ~ /^(vcc|gnd)$/) $i = "0" } print }' "$circuit/lna_core.sp"
+} > "$run/passives.sp"
+
+for name in xlb xle xlc xlchk xcin xcout xcbe; do
+  grep -q "^v$name " "$run/passives.sp" || fail "no $name found for the passives deck"
+done
+[ "$(grep -cE '^x(rc|cfeed)' "$run/passives.sp")" -ge 2 ] || fail "no collector feed found in lna_core.sp"
+
+cat > "$run/passives.cir" <<DECK
+LNA model bench, coils, MIMs and collector feed
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $run/passives.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1meg 1meg
+wrdata passives_low.txt i(vxlb) i(vxle) i(vxlc) i(vxlchk) i(vxcin) i(vxcout) i(vxcbe) i(vfeed)
+ac lin 1 2.14g 2.14g
+wrdata passives.txt i(vxlb) i(vxle) i(vxlc) i(vxlchk) i(vxcin) i(vxcout) i(vxcbe) i(vfeed)
+.endc
+
+.end
+DECK
+simulate passives
+
+# -----------------------------------------------------------------------------
+# Attenuator
+# -----------------------------------------------------------------------------
+# attenuator.sp with the gate levels of the whole circuit, and the core's
+# 10 kOhm rfin return and 2 kOhm rfout shunt. Ports: rfin, lna_in, lna_out,
+# rfout.
+
+awk '$1 == "xrin" || $1 == "xrout" { for (i = 2; i <= 4; i++) if ($i == "gnd") $i = "0"; print }' \
+  "$circuit/lna_core.sp" > "$run/returns.sp"
+[ "$(wc -l < "$run/returns.sp")" -eq 2 ] || fail "no rfin return and rfout shunt found in lna_core.sp"
+
+cat > "$run/attenuator.cir" <<DECK
+LNA model bench, path switches in high gain
+.include $SIGNOFF_HEADER
+.include $circuit/attenuator.sp
+.include $run/returns.sp
+
+v1    rfin    0   dc 0 ac 1 portnum 1 z0 50
+v2    lna_in  0   dc 0 ac 0 portnum 2 z0 50
+v3    lna_out 0   dc 0 ac 0 portnum 3 z0 50
+v4    rfout   0   dc 0 ac 0 portnum 4 z0 50
+vhgon hg_on   0   dc $vhgon
+vlgon lg_on   0   dc $vlgon
+xatt rfin rfout lna_in lna_out hg_on lg_on 0 attenuator
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin 1 2.14g 2.14g
+wrdata attenuator.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+.endc
+
+.end
+DECK
+simulate attenuator
+
+# -----------------------------------------------------------------------------
+# Parameters and model
+# -----------------------------------------------------------------------------
+
+python3 -m model.fit "$run" --temp "$SIGNOFF_TEMP" \
+  --out "$run/params.toml"
+python3 -m model "$run/params.toml" --sparam "$run/hg.txt" --noise "$run/noise.txt"

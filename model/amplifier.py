@@ -1,0 +1,81 @@
+# =============================================================================
+# amplifier.py  High-gain LNA as a nodal network of its two-ports
+# =============================================================================
+
+from collections import namedtuple
+
+import numpy as np
+
+from model import params as parameters
+from model.network import Circuit, Z0, series_rc, series_rl, shunt_gc, y_to_s
+
+NODES = ["rfin", "lna_in", "lb_in", "base", "chk", "bi", "ei", "emit",
+         "coll", "cfeed", "lna_out", "rfout"]
+
+Branch = namedtuple("Branch", "name a b y")
+
+
+def bias_impedance(bias, omega):
+    """R1 with its own capacitance, in series with node B's decoupled resistance."""
+    r1 = bias["r_series"] / (1 + 1j * omega * bias["r_series"] * bias["c_series"])
+    node = bias["r_node"] / (1 + 1j * omega * bias["r_node"] * bias["c_node"])
+    return r1 + node
+
+
+def feed_admittance(feed, omega):
+    return 1 / feed["r_feed"] + 1 / series_rc(omega, feed["r_bypass"], feed["c_bypass"])
+
+
+def passive_branches(values, omega):
+    """Every branch outside Q1, each with its own thermal noise."""
+    coils, caps, switches = values["coils"], values["capacitors"], values["switches"]
+    return [
+        # input: Msi's pi with the rfin return, Cin, Lb
+        Branch("rfin shunt",     "rfin",    "0",       shunt_gc(omega, switches["g_rfin"], switches["c_rfin"])),
+        Branch("Msi",            "rfin",    "lna_in",  1 / series_rl(omega, switches["r_si"], switches["l_si"])),
+        Branch("lna_in shunt",   "lna_in",  "0",       shunt_gc(omega, switches["g_lna_in"], switches["c_lna_in"])),
+        Branch("Cin",            "lna_in",  "lb_in",   1 / series_rc(omega, caps["r_cin"], caps["cin"])),
+        Branch("Lb",             "lb_in",   "base",    1 / series_rl(omega, coils["r_lb"], coils["lb"])),
+
+        # base and emitter
+        Branch("Lchk",           "base",    "chk",     1 / series_rl(omega, coils["r_lchk"], coils["lchk"])),
+        Branch("bias",           "chk",     "0",       1 / bias_impedance(values["bias"], omega)),
+        Branch("Cbe",            "base",    "emit",    1 / series_rc(omega, caps["r_cbe"], caps["cbe"])),
+        Branch("Le",             "emit",    "0",       1 / series_rl(omega, coils["r_le"], coils["le"])),
+
+        # output: Lc to the bypassed feed, Cout, Mso's pi with the 2 kOhm shunt
+        Branch("Lc",             "coll",    "cfeed",   1 / series_rl(omega, coils["r_lc"], coils["lc"])),
+        Branch("feed",           "cfeed",   "0",       feed_admittance(values["feed"], omega)),
+        Branch("Cout",           "coll",    "lna_out", 1 / series_rc(omega, caps["r_cout"], caps["cout"])),
+        Branch("lna_out shunt",  "lna_out", "0",       shunt_gc(omega, switches["g_lna_out"], switches["c_lna_out"])),
+        Branch("Mso",            "lna_out", "rfout",   1 / series_rl(omega, switches["r_so"], switches["l_so"])),
+        Branch("rfout shunt",    "rfout",   "0",       shunt_gc(omega, switches["g_rfout"], switches["c_rfout"])),
+    ]
+
+
+def build(values, frequency, device=None, terminated=False):
+    """Nodal network at one frequency; terminated adds the 50 Ohm source and load."""
+    device = parameters.device(values) if device is None else device
+    omega = 2 * np.pi * frequency
+    circuit = Circuit(NODES)
+    branches = passive_branches(values, omega)
+    for branch in branches:
+        circuit.admittance(branch.a, branch.b, branch.y)
+    device.stamp(circuit, omega, "base", "emit", "coll", "bi", "ei")
+    if terminated:
+        circuit.admittance("rfin", "0", 1 / Z0)
+        circuit.admittance("rfout", "0", 1 / Z0)
+    return circuit, branches
+
+
+def s_params(values, frequency, device=None):
+    frequency = np.atleast_1d(frequency)
+    result = np.empty((len(frequency), 2, 2), dtype=complex)
+    for n, f in enumerate(frequency):
+        circuit, _ = build(values, f, device)
+        result[n] = y_to_s(circuit.port_admittance(["rfin", "rfout"]))
+    return result
+
+
+def db(value):
+    return 20 * np.log10(abs(value))

@@ -1,0 +1,198 @@
+# =============================================================================
+# fit.py  Model parameters from the model bench's block simulations
+# =============================================================================
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure.wrdata import MeasureError, read
+from model import hybrid_pi, params
+from model.network import BOLTZMANN, CHARGE, s_to_y
+from model.spice import read_printed
+
+SPOT = 2.14e9
+CARD = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
+AVALANCHE = ("avc1", "avc2", "pc", "mc", "tavc", "tnom", "eaic", "nf")
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def two_port_y(path, columns=4, pair=0):
+    """Y of one two-port from a wrdata file of S vectors (50 Ohm ports)."""
+    frequency, vectors = read(path, ["complex"] * columns, min_points=1)
+    s11, s21, s12, s22 = vectors[4 * pair:4 * pair + 4]
+    s = np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+    return frequency, np.array([s_to_y(matrix) for matrix in s])
+
+
+def port_impedances(path, count):
+    """Impedance of each one-port driven by a 1 V AC source, Z = -1/i(source)."""
+    frequency, currents = read(path, ["complex"] * count, min_points=1)
+    return frequency[0], [-1 / current[0] for current in currents]
+
+
+def card_parameters(pdk_root):
+    """Avalanche and junction values of npn13G2's VBIC card, as the kit gives them."""
+    path = Path(pdk_root) / CARD
+    try:
+        text = path.read_text(encoding="latin-1")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    start = text.find(".subckt npn13G2 ")
+    model = text.find(".model npn13G2_NX_vbic", start)
+    if start < 0 or model < 0:
+        raise MeasureError(f"{path}: no VBIC card of npn13G2")
+    values = {}
+    for line in text[model:].splitlines()[1:]:
+        if not line.startswith("+"):
+            break
+        match = re.match(r"\+\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in AVALANCHE:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}: {match[1]} = {match[2]} is not a plain number")
+    missing = [name for name in AVALANCHE if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: the npn13G2 card gives no {', '.join(missing)}")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Blocks
+# -----------------------------------------------------------------------------
+
+def slope_voltage(temp_c, nf):
+    return nf * BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def fit_q1(run, temp_c, nf):
+    vt = slope_voltage(temp_c, nf)
+    fits = []
+    for name in ("q1", "q1_step"):
+        op = read_printed(run / f"{name}_op.txt")
+        frequency, y = two_port_y(run / f"{name}.txt")
+        device, rms = hybrid_pi.fit(frequency, y, op["ic"], op["ib"], vt)
+        fits.append((device, rms))
+    (device, rms), (stepped, _) = fits
+    return hybrid_pi.with_tau_f(device, stepped), rms
+
+
+def fit_bias(run):
+    """R1 with its own capacitance, in series with node B's resistance and decoupling, seen from chk."""
+    frequency, (current,) = read(run / "bias.txt", ["complex"], min_points=5)
+    inside = frequency <= 5e9
+    frequency, impedance = frequency[inside], -1 / current[inside]
+    omega = 2 * np.pi * frequency
+
+    def model(logs):
+        r_series, c_series, r_node, c_node = np.exp(logs)
+        return (r_series / (1 + 1j * omega * r_series * c_series)
+                + r_node / (1 + 1j * omega * r_node * c_node))
+
+    def residual(logs):
+        error = (model(logs) - impedance) / abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    middle = np.interp(np.log(3e8), np.log(frequency), impedance.real)
+    start = np.log([middle, 1e-15, max(impedance[0].real - middle, 1.0), 20e-12])
+    r_series, c_series, r_node, c_node = np.exp(least_squares(residual, start, method="lm").x)
+    return {"r_series": r_series, "c_series": c_series, "r_node": r_node, "c_node": c_node}
+
+
+def injection(run):
+    """Source resistance at the base and Ic1 against a DC current into the base."""
+    injected, (collector, choke, base) = read(run / "inject.txt", ["real"] * 3, min_points=3)
+    r_source = -np.polyfit(choke, base, 1)[0]
+    per_injected = np.polyfit(injected, collector, 1)[0]
+    return {"r_source": r_source, "ic_per_injected": per_injected}
+
+
+def passives(run):
+    frequency, (lb, le, lc, lchk, cin, cout, cbe, feed) = port_impedances(run / "passives.txt", 8)
+    low, (*_, feed_low) = port_impedances(run / "passives_low.txt", 8)
+    omega, omega_low = 2 * np.pi * frequency, 2 * np.pi * low
+
+    coils = {}
+    for name, z in (("lb", lb), ("le", le), ("lc", lc), ("lchk", lchk)):
+        coils[name], coils[f"r_{name}"] = z.imag / omega, z.real
+    capacitors = {}
+    for name, z in (("cin", cin), ("cout", cout), ("cbe", cbe)):
+        capacitors[name], capacitors[f"r_{name}"] = -1 / (omega * z.imag), z.real
+
+    # Rc in parallel with the bypass: Rc and C from 1 MHz, the ESR at 2.14 GHz
+    r_feed = 1 / (1 / feed_low).real
+    bypass = 1 / (1 / feed - 1 / r_feed)
+    return coils, capacitors, {"r_feed": r_feed, "c_bypass": (1 / feed_low).imag / omega_low,
+                               "r_bypass": bypass.real}
+
+
+def switches(run):
+    """Pi of each series switch at 2.14 GHz, with the pin's shunts."""
+    result = {}
+    for pair, (series, outer, inner) in enumerate((("si", "rfin", "lna_in"), ("so", "rfout", "lna_out"))):
+        frequency, y = two_port_y(run / "attenuator.txt", columns=8, pair=pair)
+        y = y[0]
+        omega = 2 * np.pi * frequency[0]
+        # the Mso pair is ordered lna_out, rfout
+        y_outer, y_inner = (y[0, 0], y[1, 1]) if series == "si" else (y[1, 1], y[0, 0])
+        z_series = -1 / y[0, 1]
+        result[f"r_{series}"] = z_series.real
+        result[f"l_{series}"] = z_series.imag / omega
+        for node, shunt in ((outer, y_outer + y[0, 1]), (inner, y_inner + y[0, 1])):
+            result[f"g_{node}"] = shunt.real
+            result[f"c_{node}"] = shunt.imag / omega
+    return result
+
+
+def parameters(run, temp_c, pdk_root):
+    run = Path(run)
+    card = card_parameters(pdk_root)
+    op = read_printed(run / "op.txt")
+    device, rms = fit_q1(run, temp_c, card["nf"])
+    coils, capacitors, feed = passives(run)
+    values = {
+        "corner":     {"temp_c": temp_c},
+        "q1":         hybrid_pi.as_dict(device),
+        "operating":  {"vbe": op["vbe"], "vce": op["vce"], "ie": op["ie1"]},
+        "bias":       {**fit_bias(run), **injection(run)},
+        "coils":      coils,
+        "capacitors": capacitors,
+        "feed":       feed,
+        "switches":   switches(run),
+        "avalanche":  {name: card[name] for name in params.SCHEMA["avalanche"]},
+    }
+    return values, rms
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.fit",
+                                     description="Write the model's parameter file from the block simulations in RUN.")
+    parser.add_argument("run")
+    parser.add_argument("--temp", type=float, required=True, help="corner temperature in C")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root:
+            raise MeasureError("PDK_ROOT is not set")
+        values, rms = parameters(args.run, args.temp, pdk_root)
+        if rms > 0.05:
+            raise MeasureError(f"hybrid-pi fit of Q1 leaves {rms:.3f} rms of the Y-parameters")
+        params.dump(values, args.out)
+    except (MeasureError, params.ModelError) as error:
+        print(f"model.fit: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,87 @@
+# =============================================================================
+# params.py  Parameter file of the model, one per corner
+# =============================================================================
+
+import math
+import tomllib
+from pathlib import Path
+
+from model.hybrid_pi import HybridPi
+
+
+class ModelError(Exception):
+    """The model cannot be evaluated from its inputs."""
+
+
+# Every section and key the model reads, with the sign it must have.
+# "any" allows zero and negative values (lumped reactances fitted at 2.14 GHz).
+SCHEMA = {
+    "corner":     {"temp_c": "any"},
+    "q1":         {name: "positive" for name in HybridPi.__dataclass_fields__},
+    "operating":  {"vbe": "positive", "vce": "positive", "ie": "positive"},
+    "bias":       {"r_source": "positive", "r_series": "positive", "c_series": "positive",
+                   "r_node": "positive",
+                   "c_node": "positive", "ic_per_injected": "positive"},
+    "coils":      {"lb": "positive", "r_lb": "positive", "le": "positive", "r_le": "positive",
+                   "lc": "positive", "r_lc": "positive", "lchk": "positive", "r_lchk": "positive"},
+    "capacitors": {"cin": "positive", "r_cin": "positive", "cout": "positive",
+                   "r_cout": "positive", "cbe": "positive", "r_cbe": "positive"},
+    "feed":       {"r_feed": "positive", "c_bypass": "positive", "r_bypass": "positive"},
+    "switches":   {"r_si": "positive", "l_si": "any", "g_rfin": "any", "c_rfin": "any",
+                   "g_lna_in": "any", "c_lna_in": "any",
+                   "r_so": "positive", "l_so": "any", "g_rfout": "any", "c_rfout": "any",
+                   "g_lna_out": "any", "c_lna_out": "any"},
+    "avalanche":  {"avc1": "positive", "avc2": "positive", "pc": "positive", "mc": "positive",
+                   "tavc": "any", "tnom": "any", "eaic": "positive"},
+}
+
+# tau_f may come out zero or slightly negative where Cpi barely moves with Ic
+SIGNED_Q1 = {"tau_f"}
+
+
+def check(values, source="parameters"):
+    for section, keys in SCHEMA.items():
+        if section not in values or not isinstance(values[section], dict):
+            raise ModelError(f"{source}: no [{section}] section")
+        for key, sign in keys.items():
+            if key not in values[section]:
+                raise ModelError(f"{source}: no {section}.{key}")
+            value = values[section][key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ModelError(f"{source}: {section}.{key} is not a number")
+            if not math.isfinite(value):
+                raise ModelError(f"{source}: {section}.{key} is not finite")
+            if sign == "positive" and value <= 0 and not (section == "q1" and key in SIGNED_Q1):
+                raise ModelError(f"{source}: {section}.{key} = {value} must be positive")
+    return values
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not a text file")
+    try:
+        values = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: not a valid parameter file ({error})")
+    return check(values, str(path))
+
+
+def dump(values, path):
+    check(values)
+    lines = []
+    for section, keys in SCHEMA.items():
+        lines.append(f"[{section}]")
+        width = max(len(key) for key in keys)
+        for key in keys:
+            lines.append(f"{key:<{width}} = {float(values[section][key])!r}")
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def device(values):
+    return HybridPi(**{key: float(values["q1"][key]) for key in HybridPi.__dataclass_fields__})
