@@ -164,6 +164,30 @@ wrdata q1_step.txt s_1_1 s_2_1 s_1_2 s_2_2
 DECK
 simulate q1
 
+# Q1's own noise between noiseless 50 Ohm terminations, at the same bias
+cat > "$run/q1_noise.cir" <<DECK
+LNA model bench, noise of Q1 without Cbe
+.include $SIGNOFF_HEADER
+.include $run/q1.sp
+
+vb    source 0      dc $vport1 ac 1
+rs    source base   50 noisy=0
+vc    supply 0      dc $vport2
+rl    supply coll   50 noisy=0
+xq1 base 0 coll 0 q1
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(coll) vb lin 7 2.11g 2.17g
+setplot noise1
+wrdata q1_noise.txt inoise_spectrum
+.endc
+
+.end
+DECK
+simulate q1_noise
+
 # -----------------------------------------------------------------------------
 # Bias cell
 # -----------------------------------------------------------------------------

@@ -6,13 +6,16 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from measure import noise as measured_noise
+from measure import sweep
 from measure.wrdata import MeasureError, read
-from model import hybrid_pi, params
+from model import hybrid_pi, noise, params
 from model.network import BOLTZMANN, CHARGE, s_to_y
 from model.spice import read_printed
 
@@ -83,7 +86,25 @@ def fit_q1(run, temp_c, nf):
         device, rms = hybrid_pi.fit(frequency, y, op["ic"], op["ib"], vt)
         fits.append((device, rms))
     (device, rms), (stepped, _) = fits
-    return hybrid_pi.with_tau_f(device, stepped), rms
+    device = hybrid_pi.with_tau_f(device, stepped)
+    return base_noise(run, device, temp_c), rms
+
+
+def base_noise(run, device, temp_c):
+    """r_b_noise that gives Q1's own simulated noise factor at 2.14 GHz.
+
+    F is linear in r_b_noise, so two evaluations of the model give it.
+    """
+    frequency, (inoise,) = read(run / "q1_noise.txt", ["real"], min_points=3)
+    simulated = 10 ** (measured_noise.noise_figure_db(sweep.spot(frequency, inoise, SPOT), 50.0) / 10)
+    kelvin = temp_c + 273.15
+    without = noise.device_noise_factor(replace(device, r_b_noise=0.0), SPOT, kelvin)
+    per_ohm = noise.device_noise_factor(replace(device, r_b_noise=1.0), SPOT, kelvin) - without
+    r_b_noise = (simulated - without) / per_ohm
+    if r_b_noise <= 0:
+        raise MeasureError(f"Q1's simulated noise factor {simulated:.3f} is below its shot and "
+                           f"re noise alone ({without:.3f})")
+    return replace(device, r_b_noise=r_b_noise)
 
 
 def fit_bias(run):

@@ -17,6 +17,7 @@ class HybridPi:
     c_pi:  float   # F
     c_mu:  float   # F, internal base to collector
     r_b:   float   # Ohm
+    r_b_noise: float   # Ohm, base resistance as its thermal noise shows
     r_e:   float   # Ohm
     r_o:   float   # Ohm
     c_cs:  float   # F, collector to substrate
@@ -76,7 +77,7 @@ def first_guess(frequency, y, ic, ib, vt):
     c_mu = -y[0, 0, 1].imag / omega
     gm = ic / vt
     return HybridPi(gm=gm, r_pi=ic / ib / gm, c_pi=max(y[0, 0, 0].imag / omega - c_mu, 1e-13),
-                    c_mu=c_mu, r_b=5.0, r_e=1.0, r_o=30e3, c_cs=5e-14, r_sub=300.0, tau_f=0.0, ic=ic, ib=ib)
+                    c_mu=c_mu, r_b=5.0, r_b_noise=5.0, r_e=1.0, r_o=30e3, c_cs=5e-14, r_sub=300.0, tau_f=0.0, ic=ic, ib=ib)
 
 
 def fit(frequency, y, ic, ib, vt):

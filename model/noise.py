@@ -6,11 +6,21 @@ import numpy as np
 
 from model import amplifier
 from model import params as parameters
-from model.network import BOLTZMANN, CHARGE, T0, Z0, thermal_current_psd
+from model.network import BOLTZMANN, CHARGE, T0, Z0, Circuit, thermal_current_psd
 
 
 def kelvin(values):
     return values["corner"]["temp_c"] + 273.15
+
+
+def device_sources(device, temperature, base="base", collector="coll", emitter="emit"):
+    """Q1's own sources. rb's is the voltage 4kT·r_b_noise in series with r_b, as a current across it."""
+    return [
+        ("Q1 rb",              base,      "bi",    4 * BOLTZMANN * temperature * device.r_b_noise / device.r_b ** 2),
+        ("Q1 re",              "ei",      emitter, 4 * BOLTZMANN * temperature / device.r_e),
+        ("Q1 base shot",       "bi",      "ei",    2 * CHARGE * device.ib),
+        ("Q1 collector shot",  collector, "ei",    2 * CHARGE * device.ic),
+    ]
 
 
 def sources(values, branches, device):
@@ -18,13 +28,7 @@ def sources(values, branches, device):
     temperature = kelvin(values)
     listed = [(branch.name, branch.a, branch.b, thermal_current_psd(branch.y, temperature))
               for branch in branches]
-    listed += [
-        ("Q1 rb",              "base", "bi",   4 * BOLTZMANN * temperature / device.r_b),
-        ("Q1 re",              "ei",   "emit", 4 * BOLTZMANN * temperature / device.r_e),
-        ("Q1 base shot",       "bi",   "ei",   2 * CHARGE * device.ib),
-        ("Q1 collector shot",  "coll", "ei",   2 * CHARGE * device.ic),
-    ]
-    return listed
+    return listed + device_sources(device, temperature)
 
 
 def contributions(values, frequency, device=None):
@@ -44,3 +48,19 @@ def noise_figure_db(values, frequency, device=None):
     frequency = np.atleast_1d(frequency)
     factor = [1 + sum(contributions(values, f, device).values()) for f in frequency]
     return 10 * np.log10(factor)
+
+
+def device_noise_factor(device, frequency, temperature):
+    """F of Q1 alone, emitter grounded, between 50 Ohm terminations."""
+    circuit = Circuit(["b", "c", "bi", "ei"])
+    device.stamp(circuit, 2 * np.pi * frequency, "b", "0", "c", "bi", "ei")
+    circuit.admittance("b", "0", 1 / Z0)
+    circuit.admittance("c", "0", 1 / Z0)
+    transfer = np.linalg.inv(circuit.y)[circuit.index["c"]]
+
+    def output(a, b, psd):
+        return psd * abs(transfer @ circuit.injection(a, b)) ** 2
+
+    source = output("b", "0", 4 * BOLTZMANN * T0 / Z0)
+    listed = device_sources(device, temperature, base="b", collector="c", emitter="0")
+    return 1 + sum(output(a, b, psd) for _, a, b, psd in listed) / source

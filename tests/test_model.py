@@ -45,7 +45,7 @@ def test_avalanche_current_raises_the_shift():
 
 def bare_transconductor(gm, r_pi):
     """gm with r_pi at its input, every other element negligible."""
-    return hybrid_pi.HybridPi(gm=gm, r_pi=r_pi, c_pi=0.0, c_mu=0.0, r_b=1e-9, r_e=1e-9,
+    return hybrid_pi.HybridPi(gm=gm, r_pi=r_pi, c_pi=0.0, c_mu=0.0, r_b=1e-9, r_b_noise=1e-9, r_e=1e-9,
                               r_o=1e15, c_cs=1e-30, r_sub=1.0, tau_f=0.0, ic=gm * 0.026,
                               ib=gm * 0.026 / (gm * r_pi))
 
@@ -74,7 +74,7 @@ def test_emitter_resistance_degenerates_gm():
 
 
 def test_fit_recovers_a_known_device():
-    known = hybrid_pi.HybridPi(gm=0.24, r_pi=3400.0, c_pi=1.7e-13, c_mu=6e-14, r_b=2.5, r_e=1.2,
+    known = hybrid_pi.HybridPi(gm=0.24, r_pi=3400.0, c_pi=1.7e-13, c_mu=6e-14, r_b=2.5, r_b_noise=2.5, r_e=1.2,
                                r_o=5e4, c_cs=1e-14, r_sub=2000.0, tau_f=0.0, ic=0.24 * 0.0262,
                                ib=0.24 * 0.0262 / (0.24 * 3400.0))
     frequency = np.logspace(np.log10(2e8), 10, 17)

@@ -2,18 +2,19 @@
 temp_c = 27.0
 
 [q1]
-gm    = 0.23878800451788496
-r_pi  = 3407.5741077653515
-c_pi  = 1.6949770975519014e-13
-c_mu  = 6.012803831200777e-14
-r_b   = 2.5512785729178336
-r_e   = 1.2371544020611387
-r_o   = 53809.77108248277
-c_cs  = 9.418002640769142e-15
-r_sub = 2144.48244688233
-tau_f = 3.423496429590083e-13
-ic    = 0.0062874062278
-ib    = 7.9747310521e-06
+gm        = 0.23878800451788496
+r_pi      = 3407.5741077653515
+c_pi      = 1.6949770975519014e-13
+c_mu      = 6.012803831200777e-14
+r_b       = 2.5512785729178336
+r_b_noise = 4.354363110672079
+r_e       = 1.2371544020611387
+r_o       = 53809.77108248277
+c_cs      = 9.418002640769142e-15
+r_sub     = 2144.48244688233
+tau_f     = 3.423496429590083e-13
+ic        = 0.0062874062278
+ib        = 7.9747310521e-06
 
 [operating]
 vbe = 0.81071758037
