@@ -5,6 +5,7 @@
 import argparse
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ CORNERS        = ("tt", "slow_cold", "slow_hot", "fast_cold")
 BENCH_POWERS   = (-25.0, -20.0, -15.0)
 MODEL_POWERS   = (-35.0, -30.0, -25.0, -20.0, -15.0)
 COMMAND        = "make txsweep"
+RUNS_AT_ONCE   = 3
 
 
 def emf(power_dbm):
@@ -29,7 +31,7 @@ def signoff(config, bench, corner, out, *extra):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
                "--out", str(out), *extra]
     process = subprocess.run(command, capture_output=True, text=True)
-    (Path(out).parent / f"{bench}.log").write_text(process.stdout + process.stderr)
+    Path(out).with_suffix(".log").write_text(process.stdout + process.stderr)
     return process.returncode
 
 
@@ -40,22 +42,24 @@ def model_values(runs, config, corner):
     return params.load(path)
 
 
-def bench_points(runs, config, corner):
-    """bias_hold at each bench power, three runs at once; a failed run gives its reason."""
-    out = runs / corner / "bias_hold"
-    levels = ",".join(f"{emf(power):.6g}" for power in BENCH_POWERS)
-    signoff(config, "bias_hold", corner, out, "-j", "3", "--at", f"tone_emf={levels}")
-    points = {}
-    for power in BENCH_POWERS:
-        folder = out / "spec" / "bias_hold" / f"{corner}_tone_emf_{emf(power):.6g}"
-        try:
-            figures = read_printed(folder / "post.log")
-            quiet, tone = figures["ic_quiet_ma"], figures["ic_tone_ma"]
-            points[power] = {"ic_shift_pct": 100 * (tone - quiet) / quiet,
-                             "vce_peak_v": figures["vce_peak_v"]}
-        except (MeasureError, KeyError) as error:
-            points[power] = {"failure": f"no bench figures ({error})"}
-    return points
+def bench_run(runs, config, corner, power):
+    out = runs / corner / f"bias_hold_{power:.0f}dbm"
+    signoff(config, "bias_hold", corner, out, "--at", f"tone_emf={emf(power):.6g}")
+    folder = out / "spec" / "bias_hold" / f"{corner}_tone_emf_{emf(power):.6g}"
+    try:
+        figures = read_printed(folder / "post.log")
+        quiet, tone = figures["ic_quiet_ma"], figures["ic_tone_ma"]
+        return {"ic_shift_pct": 100 * (tone - quiet) / quiet, "vce_peak_v": figures["vce_peak_v"]}
+    except (MeasureError, KeyError) as error:
+        return {"failure": f"no bench figures ({error})"}
+
+
+def bench_points(runs, config, corners):
+    """bias_hold at each corner and bench power, at most RUNS_AT_ONCE at a time, loudest first."""
+    jobs = [(corner, power) for power in sorted(BENCH_POWERS, reverse=True) for corner in corners]
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {job: pool.submit(bench_run, runs, config, *job) for job in jobs}
+    return {job: future.result() for job, future in futures.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -109,22 +113,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
     runs = Path(args.runs)
 
-    rows, notes, failed = [], [], False
-    for corner in args.corner or CORNERS:
+    corners = args.corner or CORNERS
+    curves, notes, failed = {}, [], False
+    for corner in corners:
         try:
             values = model_values(runs, args.config, corner)
-            curve = {point.power_dbm: point for point in hold.sweep(values, MODEL_POWERS)}
+            curves[corner] = {point.power_dbm: point for point in hold.sweep(values, MODEL_POWERS)}
         except (params.ModelError, ValueError) as error:
             notes.append(f"{corner}: model failed ({error})")
-            curve, failed = {}, True
-        bench = bench_points(runs, args.config, corner)
-        for power, point in bench.items():
-            if "failure" in point:
+            curves[corner], failed = {}, True
+    bench = bench_points(runs, args.config, corners)
+
+    rows = []
+    for corner in corners:
+        for power in MODEL_POWERS:
+            point = bench.get((corner, power))
+            if point and "failure" in point:
                 notes.append(f"{corner} {power:.0f} dBm: {point['failure']}")
                 failed = True
-        for power in MODEL_POWERS:
-            rows.append(row(corner, power, bench.get(power), curve.get(power)))
-        print(f"txsweep: {corner} done", file=sys.stderr)
+            rows.append(row(corner, power, point, curves[corner].get(power)))
 
     write(args.out, rows, notes)
     return 1 if failed else 0
