@@ -199,3 +199,32 @@ def test_command_prints_its_figures():
     names = [line.split(" = ")[0] for line in process.stdout.splitlines()]
     assert names == ["s21_hg_db", "s11_hg_max_db", "nf_db", "iip3_dbm",
                      "tx_ic_shift_pct", "tx_vce_peak_v"]
+
+
+# -----------------------------------------------------------------------------
+# Weak avalanche of the card
+# -----------------------------------------------------------------------------
+
+CARD = {"avc1": 2.4, "avc2": 10.81, "pc": 0.558, "mc": 0.12, "tavc": -0.00188, "tnom": 27.0,
+        "eaic": 1.12}
+
+
+def test_junction_potential_is_the_card_value_at_tnom():
+    assert hold.junction_potential(0.558, 27.0, 27.0, 1.12) == pytest.approx(0.558, abs=1e-9)
+
+
+def test_junction_potential_rises_when_cold():
+    assert hold.junction_potential(0.558, -20.0, 27.0, 1.12) > 0.558
+
+
+def test_avalanche_factor_by_hand_at_tnom():
+    # vcb = 1 V: vl = pc + 1 (the smoothing adds under 1e-3 V), avc2 at tnom
+    vl = 0.5 * (np.sqrt(1.558 ** 2 + 0.01) + 1.558)
+    hand = 2.4 * vl * np.exp(-10.81 * vl ** (0.12 - 1))
+    assert hold.avalanche_factor(-1.0, CARD, 27.0) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(2.5e-3, rel=0.01)
+
+
+def test_avalanche_grows_with_the_collector_voltage():
+    low, high = hold.avalanche_factor(np.array([-0.5, -1.0]), CARD, 27.0)
+    assert high > 10 * low
