@@ -109,6 +109,27 @@ clip the collector once Q1 saturates.
 corner, three runs at a time, beside the model's curve from -35 to -15 dBm, and writes
 tx_sweep.txt. A run that fails stays in the table with its reason. The tone level is the
 parameter tone_emf of benches/bias_hold.sp, whose default is the -20 dBm of the bench.
+One sweep takes about 35 minutes on three cores.
+
+The table below compares the model with the bias_hold runs of the committed
+tx_sweep.txt at -20 and -15 dBm.
+
+| Corner    | Shift at -20 dBm, bench / model (%) | Shift at -15 dBm, bench / model (%) | Vce peak at -15 dBm, bench / model (V) |
+|-----------|-------------------------------------|-------------------------------------|----------------------------------------|
+| tt        | 1.25 / 1.94                         | 2.87 / 6.63                         | 1.411 / 1.441                          |
+| slow_cold | 0.80 / 1.33                         | -0.22 / 3.73                        | 1.284 / 1.311                          |
+| slow_hot  | 0.30 / 0.77                         | 0.29 / 2.40                         | 1.217 / 1.238                          |
+| fast_cold | 3.32 / 4.68                         | 8.26 / 17.89                        | 1.614 / 1.657                          |
+
+The collector peak agrees within 0.05 V at every point, so the swing of the linear
+network holds up to -15 dBm. The current shift does not. The model is 1.4 to 2.7 times
+high already at -25 dBm, where avalanche is negligible, so the hold equation itself
+misses a mechanism that the card holds. Two are likely and neither is in the model: the
+card's high-injection knee (ikf), which weakens the rectification by roughly 4·Ic/ikf,
+and the cooling of Q1 under the tone, because the power delivered to the load comes out
+of the device's dissipation. Both are estimates, not simulated. At slow_cold the
+transistors' current falls at -15 dBm, where the model's Vce trough reaches 0.07 V, and
+the model's reverse transport term is too weak to show it.
 
 ## 6. Limits
 
