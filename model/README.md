@@ -122,7 +122,7 @@ tx_sweep.txt at -20 and -15 dBm.
 | fast_cold | 3.32 / 4.68                         | 8.26 / 17.89                        | 1.614 / 1.657                          |
 
 The collector peak agrees within 0.05 V at every point, so the swing of the linear
-network holds up to -15 dBm. The current shift does not. The model is 1.4 to 2.7 times
+network holds up to -15 dBm. The current shift does not. The model is 1.5 to 2.7 times
 high already at -25 dBm, where avalanche is negligible, so the hold equation itself
 misses a mechanism that the card holds. Two are likely and neither is in the model: the
 card's high-injection knee (ikf), which weakens the rectification by roughly 4·Ic/ikf,
