@@ -22,7 +22,7 @@ IP3_POWERS     = -40,-35,-30,-25,-20
 TOUCHSTONE     = build/touchstone
 CIRCUIT        = $(wildcard circuit/*.sp) benches/supply.inc benches/mode_hg.inc
 
-.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone pending clean
+.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone txsweep pending clean
 
 all: test signoff
 
@@ -102,6 +102,11 @@ curves: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt $(CURVES)/ip3_swee
 
 touchstone: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt
 	python3 datasheet/touchstone.py --sparam $(CURVES)/sparam --noise $(CURVES)/noise_wide --out $(TOUCHSTONE)
+
+# TX leakage sweep at every corner, outside CI: bias_hold at -25, -20 and
+# -15 dBm beside the model's curve. Failed runs stay in the table.
+txsweep: layout
+	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt
 
 pending:
 	@cat signoff/pending
