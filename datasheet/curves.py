@@ -204,6 +204,81 @@ def plot_two_tone(runs, path, corner="tt"):
 
 
 # -----------------------------------------------------------------------------
+# TX leakage
+# -----------------------------------------------------------------------------
+
+TX_TABLE = Path("model/tx_sweep.txt")
+TX_COLUMNS = ("corner", "power_dbm", "bench_ic_shift_pct", "bench_vce_peak_v",
+              "model_ic_shift_pct", "model_s21_db", "flag")
+
+
+def read_tx_table(path):
+    """Rows of the committed TX sweep table, keyed by its header names."""
+    lines = [line for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: no table")
+    header = lines[0].split()
+    missing = [name for name in TX_COLUMNS if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        rows.append(dict(zip(header, fields)))
+    return rows
+
+
+def column(rows, corner, name):
+    """Power and value of one column at one corner, points without a value left out."""
+    points = []
+    for row in rows:
+        if row["corner"] == corner and row[name] != "-":
+            try:
+                points.append((float(row["power_dbm"]), float(row[name])))
+            except ValueError:
+                raise MeasureError(f"{TX_TABLE}: {name} of {corner} at "
+                                   f"{row['power_dbm']} dBm is {row[name]!r}") from None
+    if not points:
+        raise MeasureError(f"{TX_TABLE}: no {name} at {corner}")
+    return tuple(map(list, zip(*sorted(points))))
+
+
+def plot_tx_leakage(runs, path, table=TX_TABLE):
+    rows = read_tx_table(table)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    summary = []
+    for corner in CORNERS:
+        style = corner_style(corner)
+        power, s21 = column(rows, corner, "model_s21_db")
+        top.plot(power, s21, label=corner, **style)
+        power, shift = column(rows, corner, "model_ic_shift_pct")
+        bottom.plot(power, shift, **style)
+        bench_power, bench_shift = column(rows, corner, "bench_ic_shift_pct")
+        flagged = {float(row["power_dbm"]) for row in rows
+                   if row["corner"] == corner and row["flag"] != "-"}
+        for x, y in zip(bench_power, bench_shift):
+            bottom.plot([x], [y], marker="o", linestyle="none", color=style["color"],
+                        fillstyle="none" if x in flagged else "full")
+        at_20 = dict(zip(bench_power, bench_shift)).get(-20.0)
+        if at_20 is not None:
+            summary.append(f"{corner} {at_20:.2f} %")
+
+    top.set_title("High gain under a TX tone at 1.95 GHz")
+    top.set_ylabel("Model S21 at 2.14 GHz (dB)")
+    top.legend(loc="best", ncol=4)
+    bottom.axhline(5, color="gray", linewidth=0.8, linestyle="--")
+    bottom.set_ylabel("Collector current shift (%)")
+    bottom.set_xlabel("TX tone, available power (dBm)")
+    caption = (f"{TX_TABLE} (make txsweep): lines model, dots bias_hold on the extracted core, "
+               "open dots Vce above 1.6 V; dashed 5 % limit at -20 dBm")
+    finish(figure, caption, path)
+    return f"bench shift at -20 dBm: {', '.join(summary)}"
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -212,6 +287,7 @@ PLOTS = {
     "sparam_lg.png": plot_sparameters_lg,
     "nf_hg.png":     plot_noise_figure,
     "ip3_sweep.png": plot_two_tone,
+    "tx_leakage.png": plot_tx_leakage,
 }
 
 

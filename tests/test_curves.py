@@ -12,6 +12,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "datasheet"))
 
+import curves  # noqa: E402
 import runs  # noqa: E402
 import touchstone  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
@@ -107,3 +108,47 @@ def test_readback_against_another_figure_fails(tmp_path, write_wrdata):
     path = touchstone.write_sparameters(run, "tt", "hg", tmp_path)
     with pytest.raises(MeasureError, match="the bench printed"):
         touchstone.check_readback(path, run, "tt", "hg")
+
+
+# -----------------------------------------------------------------------------
+# TX sweep table
+# -----------------------------------------------------------------------------
+
+
+TX_TABLE = """\
+# Made by make txsweep
+corner power_dbm bench_ic_shift_pct bench_vce_peak_v model_ic_shift_pct model_s21_db flag
+tt     -25       0.36               0.987            0.60               15.56        -
+tt     -20       1.25               1.144            1.94               15.59        -
+tt     -35       -                  -                0.06               15.54        -
+"""
+
+
+def test_tx_table_columns_sorted_by_power(tmp_path):
+    path = tmp_path / "tx_sweep.txt"
+    path.write_text(TX_TABLE)
+    rows = curves.read_tx_table(path)
+    assert curves.column(rows, "tt", "bench_ic_shift_pct") == ([-25.0, -20.0], [0.36, 1.25])
+    assert curves.column(rows, "tt", "model_ic_shift_pct")[0] == [-35.0, -25.0, -20.0]
+
+
+def test_tx_table_missing_column_fails(tmp_path):
+    path = tmp_path / "tx_sweep.txt"
+    path.write_text(TX_TABLE.replace("model_s21_db", "s21"))
+    with pytest.raises(MeasureError, match="model_s21_db"):
+        curves.read_tx_table(path)
+
+
+def test_tx_table_short_line_fails(tmp_path):
+    path = tmp_path / "tx_sweep.txt"
+    path.write_text(TX_TABLE + "tt -15 2.87\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        curves.read_tx_table(path)
+
+
+def test_tx_table_garbled_value_fails(tmp_path):
+    path = tmp_path / "tx_sweep.txt"
+    path.write_text(TX_TABLE.replace("1.94", "1,94"))
+    rows = curves.read_tx_table(path)
+    with pytest.raises(MeasureError, match="1,94"):
+        curves.column(rows, "tt", "model_ic_shift_pct")
