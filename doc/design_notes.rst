@@ -262,3 +262,50 @@ The PDK's PCell library writes its preprocessed modules under one fixed name in 
 On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.
 
 The planted fault clamp_on_hg_on rewires the clamp to hg_on in circuit/lna_core.sp. Once the benches simulate the extracted core, the patched schematic no longer matches the unchanged layout, the benches run the layout with the clamp still on bias_off, and no row fails. The fault stays in as a listed miss. The same slip is now planted where the benches do simulate the schematic, in the decoder's bias_off driver (bias_off_from_hg), and the sparam bench catches it.
+
+9. Model
+========
+
+9.1 Fit of Q1
+-------------
+
+The model bench biases Q1's four npn13G2 instances alone through the ports of an .sp run. A port's 50 Ω carries DC as well, and at first it took 0.4 mV off Vbe, so Q1 ran at 6.06 mA against 6.29 mA in the whole circuit at tt. The DC levels of the two ports now add 50·Ib and 50·Ic of the whole circuit's operating point, and Q1's current agrees within 0.01 %.
+
+A free fit of the hybrid-π to Q1's Y-parameters drove re to zero and returned the external transconductance (0.184 S), because gm and re cannot be told apart in Y at these frequencies. gm is now held at Ic/(nf·kT/q) with nf of the PDK's card, and re is fitted (1.24 Ω at tt).
+
+The source impedance of the bias cell was first fitted as one resistance with an RC at node B. R1's own capacitance (0.78 fF) bends that impedance above 1 GHz, and the fit split R1 into 3.8 kΩ and 4.3 kΩ. With that capacitance in the form, R1 fits at 8.01 kΩ and node B at 213 Ω with 17 pF.
+
+9.2 Noise figure read low
+-------------------------
+
+The base resistance fitted to Y (2.2 to 2.6 Ω) is lower than the one whose thermal noise the card gives, and the model's noise figure came out 0.25 to 0.6 dB below the transistors'. The model now takes the base noise resistance from Q1's own .noise run (3.4 to 5.6 Ω over the corners), and the gap is 0.12 to 0.16 dB, with the model low.
+
+9.3 Card file encoding
+----------------------
+
+The PDK's HBT model card holds a byte that is not UTF-8 (0xb5, a micro sign in a comment), and the first read of its avalanche parameters stopped there. The card is now read as Latin-1.
+
+10. Mode decoder
+================
+
+10.1 Drivers and the stock flow
+-------------------------------
+
+hg_on and lg_on drive 3.4 pF and 2.5 pF of bypass and switch gates, above the 1.2 pF max_capacitance of sg13g2_buf_4. Left to its own sizing, the flow replaced the drivers with buf_16 and added wire buffers, so the gates of the whole-circuit benches would no longer be the signed-off ones. The drivers are therefore instantiated by name in the RTL like the delay cell and kept dont_touch from the PRE FLOORPLAN hook on, and the SDC carries the loads with set_load so that the slack counts them. The flow's final report then lists two max-slew and two max-capacitance violations on hg_on and lg_on, which no row judges. The edges at the switch gates are set by the 10 kΩ gate resistors and are verified by the function and sparam_both benches.
+
+A run without the hook showed the flow's buffer removal at floorplan take out u_delay, and flow/run.sh stopped with "u_delay is missing". With the hook, all four kept cells survive the floorplan and timing-driven placement.
+
+10.2 Icarus and the testbench
+-----------------------------
+
+Icarus refused a force on the decoder's inner nets while they were declared logic and driven by a cell's output port, and it allows no automatic variable in a procedural force. The inner nets are declared wire, and the bench keeps the old level of hg in a module variable. The PDK's delay cell has no delay in Verilog, so the bench forces hg_late to the old level for 2 ns after each change of hg, which is how it sees break-before-make. Icarus also warns that it does not support ifnone with an edge-sensitive path in many of the PDK's cell models. Those paths carry zero delay, so the warnings are kept in the bench's log and left out of its output.
+
+10.3 Flow inside sign-off
+-------------------------
+
+flow/run.sh first emptied its whole output folder. Under sign-off that folder is the run folder, which also holds sign-off's own log of the command, and sign-off stopped with a missing file. The script now removes only the flow's own folders and outputs.
+
+11. Datasheet curves
+====================
+
+The first PNG files were about 96 kB each. datasheet/curves.py now stores them with a 64-colour palette, 12 to 24 kB each.
