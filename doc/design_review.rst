@@ -132,7 +132,7 @@ The reviewers found sound: the Iref pin's headroom to vcc (0.19 V at slow_cold a
 4. Findings on the layout, model and logic plan
 ===============================================
 
-The plan for the layout, the model and the logic was reviewed as in section 1, by hand, after the first circuit was built. Independent runs of the first circuit's benches added finding 24. The table lists what was found and what now covers each case. Findings 20 and 22 bear on the model, which is not built yet, and finding 21 partly on the logic flow, which is not built yet either. signoff/pending lists both.
+The plan for the layout, the model and the logic was reviewed as in section 1, by hand, after the first circuit was built. Independent runs of the first circuit's benches added finding 24. The table lists what was found and what now covers each case. Findings 20 to 22 were closed once the model and the logic flow were built (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -151,18 +151,18 @@ The plan for the layout, the model and the logic was reviewed as in section 1, b
    * - 20
      - A fit of the whole gain_stage block counts Cbe, which the model adds again. At tt the fitted Cπ is about 2.1 pF plus 1.94 pF, the input resonance moves to about 1.76 GHz, and the model's S21 is about 3 dB low.
      - medium
-     - The hybrid-π is to be fitted on Q1's four devices without Cbe, with the schematic block files included in the model bench.
-     - not built yet (signoff/pending: model, model_agreement).
+     - The hybrid-π is fitted on Q1's four devices without Cbe. The model bench includes the schematic block files of Q1, the bias cell and the attenuator itself, because the extracted core names no devices, and says so.
+     - model bench at every corner (row model_agreement, S21 error 0.02 to 0.05 dB).
    * - 21
      - The stock logic flow removes the delay cell as a buffer, and the PDK's Verilog gives it no delay, so no RTL test can see the order of the edges. At a change from high to low gain Msi and Mso turn off in about 7 ns while the Π turns on in about 2 ns with Q1 still biased.
      - medium
-     - The function bench prints both_on_ns, the time in which an amplifier-path gate and a Π gate are both above 0.3 V. The state is shown stable rather than removed, which would need a delay of about 12 ns in the decoder. The delay cell's dont_touch belongs to the flow, not built yet.
-     - function bench (both_on_ns, 7.6 ns at tt on the extracted core); sparam_both bench with rows k_both and mu_both at every corner; the flow is listed in signoff/pending (rtl).
+     - The function bench prints both_on_ns, the time in which an amplifier-path gate and a Π gate are both above 0.3 V. The state is shown stable rather than removed, which would need a delay of about 12 ns in the decoder. flow/keep.tcl marks the delay cell dont_touch in the PRE FLOORPLAN hook, and flow/run.sh stops when the cell is missing from the final netlist. The Icarus bench forces the delayed copy of hg to its old level for 2 ns after each change to see the order of the edges.
+     - function bench (both_on_ns, 7.6 ns at tt on the extracted core); sparam_both bench with rows k_both and mu_both at every corner; logic_flow bench; planted fault lg_without_delay, caught by logic_bench.
    * - 22
      - The model's TX sweep was to fit its avalanche and saturation terms at -20 dBm, where neither occurs. At -15 dBm the collector trough reaches about 0 V at slow_cold and the peak reaches 1.6 V at fast_cold, where avalanche grows about 16 times.
      - medium
-     - Avalanche is to be taken from the PDK's VBIC card, and a recorded make target is to run bias_hold at -25, -20 and -15 dBm beside the model's curve.
-     - not built yet (signoff/pending: model).
+     - Avalanche is taken from the PDK's VBIC card with its own parameters at each corner, never fitted. ``make txsweep`` runs bias_hold at -25, -20 and -15 dBm at every corner beside the model's curve and flags collector peaks above 1.6 V.
+     - the committed sweep table of ``make txsweep`` (fast_cold at -15 dBm flagged at 1.614 V on the transistors); row model_vce_peak on the model's collector peak at every corner.
    * - 23
      - Magic writes one device per gate finger, so the extracted core holds about 250 devices against 30 in the schematic and the transient benches slow down three to five times, while a planted circuit fault reruns its bench at every corner.
      - medium
@@ -173,3 +173,43 @@ The plan for the layout, the model and the logic was reviewed as in section 1, b
      - medium
      - The sparam bench prints the least Edwards-Sinsky μ of each mode over 0.1 to 10 GHz.
      - rows mu_hg and mu_lg at every corner, on the extracted core (least 1.057 at slow_hot, at 0.1 GHz).
+
+5. Findings on the model, the decoder and the datasheet
+=======================================================
+
+The model, the decoder's RTL and flow, and the datasheet's runs were read against the specification and against the transistor runs once each part worked at typical. Each finding below was shown by a run, named in the last column. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - hg_on and lg_on drive 3.4 pF and 2.5 pF, above the 1.2 pF max_capacitance of sg13g2_buf_4. The stock flow resized the drivers to buf_16 with wire buffers, so the gates that the whole-circuit benches simulate would not be the signed-off ones.
+     - medium
+     - The three drivers are instantiated by name and kept dont_touch like the delay cell, and the SDC sets the loads so that the slack counts them. The flow's two max-slew and two max-capacitance reports on hg_on and lg_on stand, and no row judges them.
+     - logic_flow bench (setup slack 3.0 ns with the loads); flow/run.sh stops when a kept cell is missing; function bench on the generated netlist at every corner.
+   * - 26
+     - The transistor netlist of the decoder was typed by hand, so the gates of the whole-circuit run need not be those that the flow signed off, and a slip planted in the old netlist would not reach the RTL.
+     - medium
+     - flow/write_spice.py writes circuit/lna_ctrl.sp from the flow's final netlist, and a rebuilt entry compares it with a fresh build. The decoder fault bias_off_from_hg is now planted in the RTL, and its build step reruns the flow and rewrites the netlist in the copy.
+     - rebuilt check of signoff/lna.toml; planted fault bias_off_from_hg, caught by row s21_hg.
+   * - 27
+     - A port of an .sp run carries DC through its 50 Ω, which took 0.4 mV off Q1's Vbe in the model bench, so Q1 was fitted at 6.06 mA against 6.29 mA in the whole circuit.
+     - low
+     - The ports' DC levels add the drop of Q1's own base and collector currents.
+     - model bench at every corner (row model_agreement).
+   * - 28
+     - The base resistance that fits Q1's Y-parameters is lower than the one whose noise the card gives, so the model's noise figure was 0.25 to 0.6 dB below the transistors'.
+     - low
+     - The model takes the base noise resistance from Q1's own .noise run. The model is now 0.12 to 0.16 dB low.
+     - model bench prints nf_db beside nf_transistor_db at every corner (no row).
+   * - 29
+     - sign-off's table marks every row of signoff/lna.toml "met on the schematic", because the coils and the decoder are SPICE netlists, while lna_core in that run is the extracted layout. A figure that took its source from that column would be named wrongly.
+     - low
+     - The datasheet's plot script reads the netlist that each run simulated and names the extracted core or the schematic from it. The table of electrical characteristics names the source of each row.
+     - tests of datasheet/runs.py; the datasheet's captions.
