@@ -1,0 +1,160 @@
+=========================================================
+SG13G2 receive LNA for WCDMA band I, 2.11 to 2.17 GHz
+=========================================================
+
+1. Description
+==============
+
+The LNA is hard IP for the receive path of a WCDMA band I transceiver on IHP SG13G2. One common-emitter npn13G2 stage (Q1, 32 emitters) with inductive emitter degeneration amplifies 2.11 to 2.17 GHz in high gain. In low gain the stage is biased off, two series MOS switches isolate it, and a MOS switched Π attenuator carries the signal at about -12.4 dB. The bias is a resistor-and-inductor network that acts as a predistorter. Q2 (2 emitters, base resistor R2) feeds Q1 through R1 and an RF choke with the asymmetric ballast R1·N1 = α·R2·N2 (α = 1.27), so the drop across R1 rises with the rectified base current and the operating point holds while transmitter leakage at 1.92 to 1.98 GHz arrives through the duplexer.
+
+The drawn core (lna_core) is 440 µm by 340 µm. Its four coils are placed off the core and are specified here as lumped parts with a Q of 10 at 2.14 GHz. A mode decoder of the PDK's standard cells, synthesised from SystemVerilog through the PDK's stock OpenROAD flow, drives the switches and the bias clamp. No figure is trimmed.
+
+Features:
+
+- high-gain S21 of 14.1 dB or more and noise figure of 3.07 dB or less over every corner, coil losses included
+- IIP3 of -0.9 dBm or better in high gain (schematic transistors)
+- collector current within 3.3 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
+- low-gain S21 of -12.4 to -12.5 dB, a gain step of 26.6 dB or more
+- unconditionally stable from 0.1 to 10 GHz in both modes and while the mode changes
+- 8.5 mW or less from 1.14 to 1.26 V at typical, Iref included, and power-down with the pins isolated
+- -20 to 85 C
+
+.. figure:: lna_core.png
+   :width: 60 %
+
+   The drawn core, from ``make plot`` (layout/lna_core.py, then layout/plot.py).
+
+2. Pins
+=======
+
+The IP has the pins below. Its top level is lna in circuit/lna.sp, which holds the drawn core, the four coils and the mode decoder.
+
+========= ========= ============================================================================
+Pin       Type      Function
+========= ========= ============================================================================
+rfin      RF in     50 Ω input from the duplexer, DC returned to gnd through 10 kΩ inside the core
+rfout     RF out    50 Ω output to the mixer, 2 kΩ to gnd inside the core
+en        input     enable, low for power-down
+hg        input     gain mode, high for high gain
+iref      input     bias reference current, 0.5 mA into the pin
+vcc       supply    1.14 to 1.26 V
+gnd       supply    ground
+========= ========= ============================================================================
+
+The drawn core has further pins for the off-core coils and the decoder, listed below.
+
+========= ============================================================================
+Pin       Connection
+========= ============================================================================
+lb_in     Lb to base (Cin's top plate)
+base      Q1's base, to Lb and Lchk
+emit      Q1's emitter, Le to gnd
+coll      Q1's collector, Lc to cfeed
+cfeed     the 60 Ω collector feed from vcc, bypassed by 20 pF inside the core
+chk       R1's end, Lchk to base
+hg_on     decoder output, Msi, Mso and Mt gates through 10 kΩ each
+lg_on     decoder output, Π switch gates through 10 kΩ each
+bias_off  decoder output, the clamp at node B
+========= ============================================================================
+
+3. Electrical characteristics
+=============================
+
+The conditions are vcc of 1.14 to 1.26 V, -20 to 85 C, 50 Ω ports, Iref of 0.5 mA from a source with 100 kΩ in parallel, and the coils of section 5. The four corners below cover those ranges.
+
+=========== ======== ====== ========= ================ ======
+Corner      MOS      HBT    Passives  vcc              Temp
+=========== ======== ====== ========= ================ ======
+tt          tt       typ    typ       1.20 V           27 C
+slow_cold   ss       wcs    wcs       1.14 V           -20 C
+slow_hot    ss       wcs    wcs       1.14 V           85 C
+fast_cold   ff       bcs    bcs       1.26 V           -20 C
+=========== ======== ====== ========= ================ ======
+
+@@RUN@@
+
+.. include:: characteristics_lna.rst
+
+The drawn core's own rows are computed from the drawing, not simulated, in the same run of ``signoff run signoff/lna_core.toml``, which also gave zero DRC errors and an LVS match.
+
+.. include:: characteristics_core.rst
+
+4. Typical curves
+=================
+
+Each curve is drawn by datasheet/curves.py from the output of the runs that ``make curves`` makes with ``signoff sim`` into build/curves. The caption of each plot names its configuration, bench and corners, and whether the run simulated the extracted core or the schematic.
+
+.. figure:: sparam_hg.png
+
+   High-gain S21, S11 and S22 against frequency, extracted core, four corners (``signoff sim signoff/lna.toml sparam``).
+
+.. figure:: sparam_lg.png
+
+   Low-gain S21, S11 and S22 against frequency, extracted core, four corners.
+
+.. figure:: nf_hg.png
+
+   High-gain noise figure from 1.5 to 3 GHz, extracted core, four corners (bench noise_wide of benches/curves.toml).
+
+.. figure:: ip3_sweep.png
+
+   Fundamental and IM3 output against the power of each of two tones at 2.135 and 2.145 GHz, schematic core at tt (bench ip3_sweep of benches/curves.toml).
+
+@@TX@@
+
+5. Application circuit
+======================
+
+The core is used with four coils at its pins, each a lumped inductor with the series resistance of a Q of 10 at 2.14 GHz (circuit/coil.sp). The base and emitter routes inside the core are under 40 µm and add about 0.04 nH each, which the values below include.
+
+======= ================== ========= ====================================================
+Coil    Between            Value     Purpose
+======= ================== ========= ====================================================
+Lb      lb_in and base     3.0 nH    input resonance with Cin and Cbe
+Le      emit and gnd       0.6 nH    50 Ω real part of the input
+Lc      cfeed and coll     5.5 nH    output match with Cout, at most 6 nH for the collector swing
+Lchk    chk and base       15 nH     isolates R1 and node B from the base at RF
+======= ================== ========= ====================================================
+
+Iref is a DC current of 0.5 mA into the iref pin, set by the transceiver. The pin sits at about 0.88 V at tt and 0.93 V at slow_cold. Iref must be switched off in power-down, because the bias clamp then holds node B at about 30 mV and sinks whatever Iref supplies. With Iref present from the start of a 1 µs vcc ramp, Q1's current settles within 2 % in 0.64 µs at the slowest corner.
+
+The mode pins are static controls from the transceiver's control bus and need no timing of their own beyond the table below. The decoder passes a change of hg within a few nanoseconds. After low gain or power-down Q1's bias restarts through R1 and the base capacitance with a time constant of about 60 to 80 ns, and the gain is within 0.1 % of its settled value 400 ns after the return to high gain at every corner. At a change from high to low gain both paths conduct for 7.3 to 8.2 ns while the gates of Msi and Mso discharge, and the circuit is stable in every state of that change (K of 1.86 and μ of 1.13 or more).
+
+=========== ====== ====== ======= ======= ========== ====================
+Mode        en     hg     hg_on   lg_on   bias_off   Supply current
+=========== ====== ====== ======= ======= ========== ====================
+power-down  0      x      0       0       1          leakage, Iref off
+high gain   1      1      1       0       0          about 6.4 mA and Iref
+low gain    1      0      0       1       1          leakage and Iref
+=========== ====== ====== ======= ======= ========== ====================
+
+6. Model
+========
+
+@@MODEL@@
+
+7. Mode decoder
+===============
+
+The mode decoder (lna_ctrl) is combinational logic of the PDK's standard cells, written as SystemVerilog in rtl/lna_ctrl.sv. A path is enabled only while hg and a delayed copy of it agree, so a change of hg drops the old path at once and raises the new one a delay later. The delay is one sg13g2_dlygate4sd3_1, and the three output drivers (sg13g2_buf_4 on hg_on and lg_on, sg13g2_buf_2 on bias_off) are instantiated by name as well, because their loads are analog: 3.4 pF of bypass and gate on hg_on and 2.5 pF on lg_on.
+
+The stock OpenROAD flow of the PDK places and routes the decoder in a 140 µm by 140 µm block (``make logic``, flow/run.sh). It times the decoder against a 50 MHz virtual clock of the transceiver's control bus with 30 % input and output delays, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The delay cell and the drivers are marked dont_touch before the floorplan, where the flow would otherwise remove the delay cell as a buffer, and the script stops if any of them is missing from the final netlist. flow/write_spice.py writes circuit/lna_ctrl.sp, the transistor netlist that every whole-circuit bench simulates, from the flow's final netlist. The final netlist holds eight logic cells and fill cells, which carry no devices and are left out of the SPICE netlist.
+
+The table lists the figures of the decoder from @@LOGICRUN@@.
+
+==================================== ========== ========== ==============================
+Figure                               Value      Limit      Source
+==================================== ========== ========== ==============================
+Bench failures                       @@FAIL@@   0          RTL, Icarus, 50 checks
+Unknown outputs after reset          @@UNK@@    0          RTL, Icarus
+Setup slack, slow and fast corners   @@SETUP@@  ≥ 0 ns     stock flow, with the pin loads
+Hold slack, slow and fast corners    @@HOLD@@   ≥ 0 ns     stock flow
+Violations after detailed routing    @@ROUTE@@  0          stock flow
+==================================== ========== ========== ==============================
+
+The testbench compares the RTL with a separate model of the truth table over every change between the five input states (en low with hg low, high or unknown, and en high with hg low or high), checks that no path is enabled together with the other while Q1 is biased, and drives en low with hg unknown and then floating at power-up. The PDK's Verilog gives the delay cell no delay, so the bench holds the delayed copy at its old level for 2 ns after each change of hg. The order of the edges at the switches is a property of the transistors and is measured by the function bench (section 5). The flow reports two max-slew and two max-capacitance violations on hg_on and lg_on, because their loads exceed the Liberty limits of buf_4. No row judges them, and the edges at the switch gates, which the 10 kΩ gate resistors set, are simulated at every corner.
+
+8. Views for the integrator
+===========================
+
+``make touchstone`` writes Touchstone files of both modes at every corner from the extracted core's S-parameter runs, and the high-gain noise figure beside them, into build/touchstone (not kept in the repository). The files are lna_hg_CORNER.s2p and lna_lg_CORNER.s2p (0.1 to 10 GHz, 991 points, 50 Ω, real and imaginary parts) and lna_hg_CORNER_nf.csv (frequency in Hz and noise figure in dB from 1.5 to 3 GHz). The S-parameters come from the sign-off sparam bench, the noise figure from the wider noise_wide bench of benches/curves.toml. datasheet/touchstone.py reads every file back and compares its S21 at 2.14 GHz with the figure that the bench printed.
