@@ -105,8 +105,10 @@ touchstone: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt
 
 # TX leakage sweep at every corner, outside CI: bias_hold at -25, -20 and
 # -15 dBm beside the model's curve. Failed runs stay in the table.
+# REUSE=1 keeps the bias_hold points in build/txsweep and reruns only
+# the model bench.
 txsweep: layout
-	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt
+	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt $(if $(REUSE),--reuse)
 
 pending:
 	@cat signoff/pending

@@ -82,7 +82,8 @@ let vchk  = v(xdut.chk)
 let vnodeb = v(iref)
 let vhgon = v(xdut.hg_on)
 let vlgon = v(xdut.lg_on)
-print vbe vce vcb ic1 ib1 ie1 vchk vnodeb vhgon vlgon > op.txt
+let vfeed = v(vcc) - v(xdut.coll)
+print vbe vce vcb ic1 ib1 ie1 vchk vnodeb vhgon vlgon vfeed > op.txt
 
 sp lin 7 2.11g 2.17g
 wrdata hg.txt s_1_1 s_2_1 s_1_2 s_2_2

@@ -3,6 +3,8 @@
 # =============================================================================
 
 import argparse
+import ast
+import operator
 import os
 import re
 import sys
@@ -22,6 +24,10 @@ from model.spice import read_printed
 SPOT = 2.14e9
 CARD = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 AVALANCHE = ("avc1", "avc2", "pc", "mc", "tavc", "tnom", "eaic", "nf")
+JUNCTION  = ("nei", "xis", "xii", "ea", "eaie")
+SCALED    = ("ikf", "rth")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow}
 
 
 # -----------------------------------------------------------------------------
@@ -42,8 +48,26 @@ def port_impedances(path, count):
     return frequency[0], [-1 / current[0] for current in currents]
 
 
+def card_expression(text, names):
+    """Value of a card expression such as '0.009*(Nx*0.25)' with the instance's parameters."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise ValueError(text)
+    return float(value(ast.parse(text.strip("'\""), mode="eval").body))
+
+
 def card_parameters(pdk_root):
-    """Avalanche and junction values of npn13G2's VBIC card, as the kit gives them."""
+    """Avalanche and junction values of npn13G2's VBIC card, as the kit gives them.
+
+    ikf and rth scale with Nx, so they are kept as expressions.
+    """
     path = Path(pdk_root) / CARD
     try:
         text = path.read_text(encoding="latin-1")
@@ -58,12 +82,14 @@ def card_parameters(pdk_root):
         if not line.startswith("+"):
             break
         match = re.match(r"\+\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in AVALANCHE:
+        if match and match[1].lower() in SCALED:
+            values[match[1].lower()] = match[2]
+        elif match and match[1].lower() in AVALANCHE + JUNCTION:
             try:
                 values[match[1].lower()] = float(match[2])
             except ValueError:
                 raise MeasureError(f"{path}: {match[1]} = {match[2]} is not a plain number")
-    missing = [name for name in AVALANCHE if name not in values]
+    missing = [name for name in AVALANCHE + JUNCTION + SCALED if name not in values]
     if missing:
         raise MeasureError(f"{path}: the npn13G2 card gives no {', '.join(missing)}")
     return values
@@ -174,6 +200,27 @@ def switches(run):
     return result
 
 
+def q1_instances(run):
+    """Emitter count Nx and number of Q1's npn13G2 lines in the bench's q1.sp."""
+    text = (run / "q1.sp").read_text()
+    sizes = re.findall(r"^x\S*\s.*npn13G2\s+Nx=(\d+)", text, flags=re.M | re.I)
+    if not sizes or len(set(sizes)) != 1:
+        raise MeasureError(f"{run / 'q1.sp'}: Q1 is not a set of npn13G2 lines of one Nx")
+    return int(sizes[0]), len(sizes)
+
+
+def junction(card, run):
+    """Card values of Q1's junction; ikf of all its devices, rth of one device over their number."""
+    nx, count = q1_instances(run)
+    names = {"Nx": nx, "selft": 1}
+    try:
+        ikf, rth = (card_expression(card[name], names) for name in SCALED)
+    except (SyntaxError, ValueError, ZeroDivisionError) as error:
+        raise MeasureError(f"the npn13G2 card's ikf or rth is not a plain expression ({error})")
+    return {"nf": card["nf"], **{name: card[name] for name in JUNCTION},
+            "ikf": ikf * count, "rth": rth / count}
+
+
 def parameters(run, temp_c, pdk_root):
     run = Path(run)
     card = card_parameters(pdk_root)
@@ -187,9 +234,10 @@ def parameters(run, temp_c, pdk_root):
         "bias":       {**fit_bias(run), **injection(run)},
         "coils":      coils,
         "capacitors": capacitors,
-        "feed":       feed,
+        "feed":       {**feed, "r_dc": op["vfeed"] / op["ic1"]},
         "switches":   switches(run),
         "avalanche":  {name: card[name] for name in params.SCHEMA["avalanche"]},
+        "junction":   junction(card, run),
     }
     return values, rms
 

@@ -10,7 +10,7 @@ from scipy.special import i0e
 
 from model import amplifier, distortion
 from model import params as parameters
-from model.network import BOLTZMANN, CHARGE, Z0
+from model.network import BOLTZMANN, CHARGE, Z0, Circuit
 
 TONE      = 1.95e9
 SPOT      = 2.14e9
@@ -58,17 +58,51 @@ def avalanche_factor(vbc, card, temp_c):
 
 
 # -----------------------------------------------------------------------------
+# Card terms of the junction
+# -----------------------------------------------------------------------------
+
+def knee(forward, ikf):
+    """Collector transport current If/qb of VBIC, qb = (1 + sqrt(1 + 4·If/ikf))/2."""
+    return 2 * forward / (1 + np.sqrt(1 + 4 * forward / ikf))
+
+
+def card_amplitude(x, w):
+    """Junction amplitude of the card for the fitted amplitude x, at w = Ic/ikf.
+
+    The fit holds gm at Ic/vt. Below the knee the card's Ic = If/qb with
+    If = Ic·(1 + Ic/ikf), so its dIc/dvbe is Ic/vt·(1 + w)/(1 + 2w), and the
+    same collector swing needs an amplitude larger by (1 + 2w)/(1 + w).
+    """
+    return x * (1 + 2 * w) / (1 + w)
+
+
+def temperature_slope(vbe, vt, gap, exponent, ideality, kelvin):
+    """d ln I/dT at fixed vbe of a VBIC saturation current (is with xis and ea, ibei with xii and eaie)."""
+    return (exponent * vt + gap - vbe) / (ideality * vt * kelvin)
+
+
+def absorbed_power(device, omega, voltages):
+    """Mean power that Q1 takes from the network at one frequency, from its peak node voltages."""
+    alone = Circuit(["base", "emit", "coll", "bi", "ei"])
+    device.stamp(alone, omega, "base", "emit", "coll", "bi", "ei")
+    currents = alone.port_admittance(["base", "emit", "coll"]) @ voltages
+    return 0.5 * float(np.real(np.sum(voltages * np.conj(currents))))
+
+
+# -----------------------------------------------------------------------------
 # Operating point under the tone
 # -----------------------------------------------------------------------------
 
 @dataclass
 class TonePoint:
     power_dbm:     float
-    junction_mv:   float   # junction amplitude
+    junction_mv:   float   # junction amplitude of the fitted hybrid-pi
     delta:         float   # rise of the forward transport current
     ic_ma:         float   # mean collector current
     ic_shift_pct:  float
+    ib_shift_pct:  float
     avalanche_na:  float   # mean avalanche current into the base
+    heating_k:     float   # change of Q1's temperature
     vce_peak_v:    float
     vce_trough_v:  float
     s21_db:        float   # small-signal gain at 2.14 GHz at the shifted current
@@ -78,83 +112,135 @@ def tone_point(values, power_dbm, tone=TONE):
     """Collector current and gain under a tone of available power power_dbm.
 
     Under a pure voltage drive the junction current averages I0(x) times its
-    quiet value, x the junction amplitude over VT. The rise lowers the DC Vbe
-    by the extra base current through the source resistance R_s at the base
-    and the extra emitter current through re and Le, so with δ the rise of
-    the forward transport current
+    quiet value, x the junction amplitude over the slope voltage. The rise
+    lowers the DC junction voltage by s·vt through the source resistance R_s
+    at the base and through re and Le:
 
-        1 + δ = I0(x) · exp(-(δ·Ib·R_s + δ·Ie·(re + R_Le)) / VT)
-        ln(1 + δ) + k·δ = ln I0(x),  k = [Ib·R_s + Ie·(re + R_Le)] / VT.
+        s·vt = -(Ib - Ib0)·R_s - (Ie - Ie0)·(re + R_Le).
+
+    With Ib and Ic rising alike by δ this is the hold equation
+    ln(1 + δ) + k·δ = ln I0(x), k = [Ib0·R_s + Ie0·(re + R_Le)]/vt. The card
+    parts the two currents in three ways.
+
+    Knee. Ic = If/qb with If = Is·exp(vbe/vt), so the fitted amplitude x is
+    raised to the card's x_j (card_amplitude) and the collector's mean is
+    taken over the cycle through the knee, If0 = Ic0·(1 + Ic0/ikf):
+
+        Ic = <If/qb(If)>,  If(t) = If0·exp(s + θf·ΔT + x_j·cos ωt).
+
+    The fit puts the knee's loss of gm into re, so re here is the fitted
+    value less vt/Ic0·w/(1 + w).
+
+    Base ideality. The base current follows exp(vbe/(nei·VT)) while vt is
+    nf·VT, so it rectifies with x_j·nf/nei and moves with s·nf/nei:
+
+        Ib = Ib0·I0(x_j·nf/nei)·exp(s·nf/nei + θb·ΔT).
+
+    Near the knee Ib rises more than Ic, so R_s holds the collector harder
+    than the plain hold equation says.
+
+    Self-heating. Q1's temperature moves by ΔT = Rth·ΔP, with ΔP the change
+    of its DC power plus the power P_rf that it takes from the network at the
+    tone (negative, since it delivers power to the load). θf and θb are the
+    card's d ln I/dT at fixed voltage (temperature_slope). The DC of Vce
+    falls by ΔIc·(R_dc + R_Le), R_dc the whole circuit's DC resistance from
+    the supply to the collector, which enters ΔP and the swing.
+    Because Ib warms with Ic, R_s cancels most of the cooling.
 
     Weak avalanche at the collector-base junction adds a current Iavl into
     the base from inside the device, which the bias network no longer has to
-    supply, so the Vbe drop falls by <Iavl>·R_s:
-
-        ln(1 + δ) + k·δ = ln I0(x) + <Iavl>·R_s / VT,
-
-    with Iavl(t) = Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) of the kit's card
-    and <> the mean over one cycle of the tone. The collector swings against
-    the junction with the phase of the linear network, and where Vce nears
-    zero the reverse transport current If·exp(-Vce/VT) of Ebers and Moll
-    takes its share of the forward current, so the collector's mean is
-
-        Ic = <If(t)·(1 - exp(-Vce(t)/VT))> + <Iavl>,
-        If(t) = Ic0·(1 + δ)·exp(x·cos ωt) / I0(x).
-
-    The swing is that of the linear network at the quiet bias, so the model
-    does not clip the collector once Q1 saturates.
+    supply, Iavl(t) = Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) of the kit's card:
+    the base terminal carries Ib - <Iavl> and the collector Ic + <Iavl>.
+    Where Vce nears zero the reverse transport current takes the share
+    exp(-Vce/VT) of the forward current, as in Ebers and Moll. The swing is
+    that of the linear network at the quiet bias, so the model does not clip
+    the collector once Q1 saturates.
     """
     device = parameters.device(values)
     card = values["avalanche"]
+    junction = values["junction"]
     temp_c = values["corner"]["temp_c"]
+    kelvin = temp_c + 273.15
     vt = device.vt
+    thermal_vt = vt / junction["nf"]
     ic0, ib0 = device.ic, device.ib
     ie0 = values["operating"]["ie"]
     vce0 = values["operating"]["vce"]
     vbe0 = values["operating"]["vbe"]
     r_source = values["bias"]["r_source"]
-    k = (ib0 * r_source + ie0 * (device.r_e + values["coils"]["r_le"])) / vt
+    r_le = values["coils"]["r_le"]
+    r_collector = values["feed"]["r_dc"] + r_le
+
+    # card's junction below the knee
+    ikf = junction["ikf"]
+    w = ic0 / ikf
+    r_e = device.r_e - vt / ic0 * w / (1 + w)
+    base_ratio = junction["nf"] / junction["nei"]
+    vbe_inner = vbe0 - ie0 * r_e - ib0 * device.r_b
+    slope_forward = temperature_slope(vbe_inner, thermal_vt, junction["ea"], junction["xis"],
+                                      junction["nf"], kelvin)
+    slope_base = temperature_slope(vbe_inner, thermal_vt, junction["eaie"], junction["xii"],
+                                   junction["nei"], kelvin)
 
     # swings per volt of EMF at the tone
     circuit, _ = amplifier.build(values, tone, device, terminated=True)
     solution = circuit.solve(circuit.injection("rfin", "0", 1 / Z0))
-    junction = circuit.voltage(solution, "bi", "ei")
+    junction_swing = circuit.voltage(solution, "bi", "ei")
     collector = circuit.voltage(solution, "coll", "emit")
     base = circuit.voltage(solution, "base", "emit")
 
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
-    x = abs(junction) * emf / vt
+    x = abs(junction_swing) * emf / vt
+    x_j = card_amplitude(x, w)
+    nodes = np.array([circuit.voltage(solution, node) for node in ("base", "emit", "coll")])
+    p_rf = absorbed_power(device, 2 * np.pi * tone, emf * nodes)
+
     phase = np.linspace(0, 2 * np.pi, PHASES, endpoint=False)
-    rotation = np.exp(1j * (phase - np.angle(junction)))
-    vce = vce0 + emf * np.real(collector * rotation)
-    vbc = vbe0 + emf * np.real(base * rotation) - vce
-    shape = np.exp(x * np.cos(phase) - x) / i0e(x)      # exp(x cos) / I0(x)
-    avalanche = avalanche_factor(vbc, card, temp_c)
+    rotation = np.exp(1j * (phase - np.angle(junction_swing)))
+    swing = emf * np.real(collector * rotation)
+    vbc = vbe0 + emf * np.real(base * rotation) - vce0 - swing
+    forward0 = ic0 * (1 + w)
+    shape = np.exp(x_j * np.cos(phase))
 
-    def mean_avalanche(delta):
-        return np.mean(ic0 * (1 + delta) * shape * avalanche)
+    def currents(s, heating, drop):
+        vce = vce0 - drop + swing
+        transport = knee(forward0 * np.exp(s + slope_forward * heating) * shape, ikf)
+        avalanche = np.mean(transport * avalanche_factor(vbc + drop, card, temp_c))
+        ic = np.mean(transport * (1 - np.exp(-np.maximum(vce, 0) / thermal_vt))) + avalanche
+        ib = ib0 * np.exp(log_i0(x_j * base_ratio) + s * base_ratio + slope_base * heating) - avalanche
+        return ic, ib, avalanche
 
-    delta = 0.0
+    def balance(s, heating, drop):
+        ic, ib, _ = currents(s, heating, drop)
+        return s * vt + (ib - ib0) * r_source + (ic + ib - ic0 - ib0) * (r_e + r_le)
+
+    s, heating, drop = 0.0, 0.0, 0.0
     for _ in range(50):
-        updated = hold_shift(x, k, mean_avalanche(delta) * r_source / vt)
-        if abs(updated - delta) < 1e-9:
+        s = brentq(balance, -x_j - 20, 5.0, args=(heating, drop), xtol=1e-14)
+        ic, ib, avalanche = currents(s, heating, drop)
+        updated_drop = (ic - ic0) * r_collector
+        power = (vce0 - updated_drop) * ic - vce0 * ic0 + p_rf
+        updated = junction["rth"] * power
+        settled = abs(updated - heating) < 1e-7 and abs(updated_drop - drop) < 1e-9
+        heating, drop = updated, updated_drop
+        if settled:
             break
-        delta = updated
-    delta = updated
 
-    forward = ic0 * (1 + delta) * shape
-    ic = np.mean(forward * (1 - np.exp(-np.maximum(vce, 0) / vt))) + mean_avalanche(delta)
-    s = amplifier.s_params(values, SPOT, device.at_current(ic))
+    ic, ib, avalanche = currents(s, heating, drop)
+    vce = vce0 - drop + swing
+    gain = amplifier.s_params(values, SPOT, device.at_current(ic))
     return TonePoint(
         power_dbm=power_dbm,
-        junction_mv=1e3 * abs(junction) * emf,
-        delta=delta,
+        junction_mv=1e3 * abs(junction_swing) * emf,
+        delta=float(np.exp(log_i0(x_j) + s + slope_forward * heating) - 1),
         ic_ma=1e3 * ic,
         ic_shift_pct=100 * (ic - ic0) / ic0,
-        avalanche_na=1e9 * mean_avalanche(delta),
+        ib_shift_pct=100 * (ib - ib0) / ib0,
+        avalanche_na=1e9 * avalanche,
+        heating_k=heating,
         vce_peak_v=float(vce.max()),
         vce_trough_v=float(vce.min()),
-        s21_db=float(amplifier.db(s[0, 1, 0])),
+        s21_db=float(amplifier.db(gain[0, 1, 0])),
     )
 
 

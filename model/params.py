@@ -26,13 +26,16 @@ SCHEMA = {
                    "lc": "positive", "r_lc": "positive", "lchk": "positive", "r_lchk": "positive"},
     "capacitors": {"cin": "positive", "r_cin": "positive", "cout": "positive",
                    "r_cout": "positive", "cbe": "positive", "r_cbe": "positive"},
-    "feed":       {"r_feed": "positive", "c_bypass": "positive", "r_bypass": "positive"},
+    "feed":       {"r_feed": "positive", "c_bypass": "positive", "r_bypass": "positive",
+                   "r_dc": "positive"},
     "switches":   {"r_si": "positive", "l_si": "any", "g_rfin": "any", "c_rfin": "any",
                    "g_lna_in": "any", "c_lna_in": "any",
                    "r_so": "positive", "l_so": "any", "g_rfout": "any", "c_rfout": "any",
                    "g_lna_out": "any", "c_lna_out": "any"},
     "avalanche":  {"avc1": "positive", "avc2": "positive", "pc": "positive", "mc": "positive",
                    "tavc": "any", "tnom": "any", "eaic": "positive"},
+    "junction":   {"nf": "positive", "nei": "positive", "ikf": "positive", "rth": "any",
+                   "xis": "any", "xii": "any", "ea": "positive", "eaie": "positive"},
 }
 
 # tau_f may come out zero or slightly negative where Cpi barely moves with Ic

@@ -42,9 +42,10 @@ def model_values(runs, config, corner):
     return params.load(path)
 
 
-def bench_run(runs, config, corner, power):
+def bench_run(runs, config, corner, power, reuse=False):
     out = runs / corner / f"bias_hold_{power:.0f}dbm"
-    signoff(config, "bias_hold", corner, out, "--at", f"tone_emf={emf(power):.6g}")
+    if not reuse:
+        signoff(config, "bias_hold", corner, out, "--at", f"tone_emf={emf(power):.6g}")
     folder = out / "spec" / "bias_hold" / f"{corner}_tone_emf_{emf(power):.6g}"
     try:
         figures = read_printed(folder / "post.log")
@@ -54,9 +55,11 @@ def bench_run(runs, config, corner, power):
         return {"failure": f"no bench figures ({error})"}
 
 
-def bench_points(runs, config, corners):
+def bench_points(runs, config, corners, reuse=False):
     """bias_hold at each corner and bench power, at most RUNS_AT_ONCE at a time, loudest first."""
     jobs = [(corner, power) for power in sorted(BENCH_POWERS, reverse=True) for corner in corners]
+    if reuse:
+        return {job: bench_run(runs, config, *job, reuse=True) for job in jobs}
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         futures = {job: pool.submit(bench_run, runs, config, *job) for job in jobs}
     return {job: future.result() for job, future in futures.items()}
@@ -91,11 +94,12 @@ def row(corner, power, bench, model):
             number(model and model.s21_db, 2), ",".join(flags) or "-")
 
 
-def write(path, rows, notes):
+def write(path, rows, notes, command=COMMAND):
     widths = [max(len(str(item)) for item in column) for column in zip(HEADER, *rows)]
-    lines = [f"# Made by `{COMMAND}` (python3 -m model.txsweep), bias_hold on the extracted core",
+    lines = [f"# Made by `{command}` (python3 -m model.txsweep), bias_hold on the extracted core",
              "# and the model from the same corner's model bench. Tone at 1.95 GHz, power available",
-             "# from 50 Ohm; shifts are signed, of the mean collector current.",
+             "# from 50 Ohm; shifts are signed, the bench's of the mean supply current and the",
+             "# model's of Q1's mean collector current.",
              *[f"# {note}" for note in notes],
              "  ".join(f"{name:<{width}}" for name, width in zip(HEADER, widths))]
     lines += ["  ".join(f"{item:<{width}}" for item, width in zip(line, widths)) for line in rows]
@@ -110,6 +114,8 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/txsweep")
     parser.add_argument("--out", default="model/tx_sweep.txt")
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the bias_hold points already in RUNS and rerun only the model bench")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
 
@@ -122,7 +128,7 @@ def main(argv=None):
         except (params.ModelError, ValueError) as error:
             notes.append(f"{corner}: model failed ({error})")
             curves[corner], failed = {}, True
-    bench = bench_points(runs, args.config, corners)
+    bench = bench_points(runs, args.config, corners, args.reuse)
 
     rows = []
     for corner in corners:
@@ -133,7 +139,7 @@ def main(argv=None):
                 failed = True
             rows.append(row(corner, power, point, curves[corner].get(power)))
 
-    write(args.out, rows, notes)
+    write(args.out, rows, notes, f"{COMMAND} REUSE=1" if args.reuse else COMMAND)
     return 1 if failed else 0
 
 

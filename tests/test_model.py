@@ -11,11 +11,11 @@ import numpy as np
 import pytest
 from scipy.special import i0
 
-from model import distortion, hold, hybrid_pi, params
+from model import distortion, fit, hold, hybrid_pi, params
 from model.network import BOLTZMANN, CHARGE, Z0, y_to_s
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt.toml")
+CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt_junction.toml")
 
 
 # -----------------------------------------------------------------------------
@@ -37,6 +37,87 @@ def test_hold_factor_shrinks_the_shift():
 
 def test_avalanche_current_raises_the_shift():
     assert hold.hold_shift(0.5, 2.0, extra=0.01) > hold.hold_shift(0.5, 2.0)
+
+
+# -----------------------------------------------------------------------------
+# Card terms of the junction
+# -----------------------------------------------------------------------------
+
+def test_knee_at_twice_ikf():
+    # If = 2·ikf: qb = (1 + sqrt(9))/2 = 2, so Ic = ikf
+    assert hold.knee(0.036, 0.018) == pytest.approx(0.018, rel=1e-12)
+
+
+def test_knee_inverts_the_forward_current():
+    ic, ikf = 6.3e-3, 0.072
+    assert hold.knee(ic * (1 + ic / ikf), ikf) == pytest.approx(ic, rel=1e-12)
+
+
+def test_card_amplitude_by_hand():
+    # x = 0.5 at w = 0.1: 0.5·1.2/1.1
+    assert hold.card_amplitude(0.5, 0.1) == pytest.approx(0.545454545, rel=1e-8)
+    assert hold.card_amplitude(0.5, 0.0) == 0.5
+
+
+def test_temperature_slope_by_hand():
+    # (2.3·0.025 + 1.056 - 0.8)/(1.018·0.025·300) = 0.3135/7.635
+    slope = hold.temperature_slope(0.8, 0.025, 1.056, 2.3, 1.018, 300.0)
+    assert slope == pytest.approx(0.041061, rel=1e-4)
+
+
+def test_temperature_slope_against_the_card_mapping():
+    # is(T) = is·((T/Tnom)^xis·exp(-ea·(1 - T/Tnom)/VT))^(1/nf) times exp(V/(nf·VT))
+    def current(kelvin):
+        vt = BOLTZMANN * kelvin / CHARGE
+        return np.exp((2.3 * np.log(kelvin / 300) - 1.056 * (1 - kelvin / 300) / vt + 0.8 / vt) / 1.018)
+    numeric = (np.log(current(300.01)) - np.log(current(299.99))) / 0.02
+    vt = BOLTZMANN * 300 / CHARGE
+    assert hold.temperature_slope(0.8, vt, 1.056, 2.3, 1.018, 300.0) == pytest.approx(numeric, rel=1e-4)
+
+
+def test_absorbed_power_of_a_resistor():
+    # r_pi alone between base and emitter, 10 mV peak: 0.5·0.01²/1000 = 50 nW
+    device = hybrid_pi.HybridPi(gm=0.0, r_pi=1000.0, c_pi=0.0, c_mu=0.0, r_b=1e-3, r_b_noise=1e-3,
+                                r_e=1e-3, r_o=1e15, c_cs=1e-30, r_sub=1.0, tau_f=0.0, ic=1e-3,
+                                ib=1e-6)
+    voltages = np.array([0.01, 0.0, 0.0])
+    assert hold.absorbed_power(device, 2 * np.pi * 1.95e9, voltages) == pytest.approx(5e-8, rel=1e-5)
+
+
+def test_card_expression_by_hand():
+    names = {"Nx": 8, "selft": 1}
+    assert fit.card_expression("'0.009*(Nx*0.25)'", names) == pytest.approx(0.018)
+    # 3260·0.5^0.9 = 1746.99
+    assert fit.card_expression("'1*selft*3.26E+03*(4/Nx)**0.9'", names) == pytest.approx(1746.99, rel=1e-5)
+    with pytest.raises(ValueError):
+        fit.card_expression("'__import__(\"os\")'", names)
+
+
+def ideal_case():
+    """The tt case with the card's terms switched off: no knee, nei = nf, no heating."""
+    values = params.load(CASE)
+    values["junction"].update(ikf=1e12, nei=values["junction"]["nf"], rth=0.0)
+    values["avalanche"]["avc1"] = 1e-30
+    return values
+
+
+def test_ideal_card_gives_the_plain_hold_equation():
+    values = ideal_case()
+    device = params.device(values)
+    point = hold.tone_point(values, -25.0)
+    x = point.junction_mv * 1e-3 / device.vt
+    k = (device.ib * values["bias"]["r_source"]
+         + values["operating"]["ie"] * (device.r_e + values["coils"]["r_le"])) / device.vt
+    # the Ie0 of the file differs from Ic0 + Ib0 by under 1e-6
+    assert point.ib_shift_pct == pytest.approx(100 * hold.hold_shift(x, k), rel=1e-3)
+
+
+def test_card_terms_lower_the_shift():
+    plain = hold.tone_point(ideal_case(), -20.0)
+    card = hold.tone_point(params.load(CASE), -20.0)
+    assert 0 < card.ic_shift_pct < plain.ic_shift_pct
+    assert card.ib_shift_pct > card.ic_shift_pct
+    assert card.heating_k < 0
 
 
 # -----------------------------------------------------------------------------

@@ -34,9 +34,10 @@ the parameter file and their sources.
 | bias       | source resistance at the base, Ic1 per injected base current, bias cell impedance from chk | whole circuit, .dc of a current into the base; bias.sp, .ac from chk |
 | coils      | L and series R of Lb, Le, Lc, Lchk                    | coil of the netlist with the values of lna.sp, .ac                |
 | capacitors | C and series R of Cin, Cout, Cbe                      | the MIM lines of lna_core.sp and gain_stage.sp, .ac               |
-| feed       | Rc, bypass C and its series R                         | the feed lines of lna_core.sp, .ac at 1 MHz and 2.14 GHz          |
+| feed       | Rc, bypass C and its series R, DC resistance from the supply to the collector | the feed lines of lna_core.sp, .ac at 1 MHz and 2.14 GHz; whole circuit, .op |
 | switches   | Π of Msi and Mso at 2.14 GHz with the pin returns     | attenuator.sp at the whole circuit's gate levels, 4-port .sp      |
 | avalanche  | avc1, avc2, pc, mc, tavc, tnom, eaic                  | read from the npn13G2 card of the PDK, never fitted               |
+| junction   | nf, nei, xis, xii, ea, eaie, ikf and rth of Q1        | read from the npn13G2 card, ikf and rth at Q1's Nx and device count from q1.sp |
 
 r_b_noise is the base resistance as its thermal noise shows. It is set so that the model
 of Q1 alone between 50 Ω terminations gives the noise factor of Q1's own .noise run at
@@ -83,8 +84,8 @@ each corner, about 10 s of CPU each.
 | Model NF, worst (dB)            | 1.99   | 2.06      | 2.91     | 1.37      |
 | Transistor NF, worst (dB)       | 2.14   | 2.20      | 3.07     | 1.49      |
 | Model IIP3 (dBm)                | 1.5    | 1.4       | 0.8      | 2.0       |
-| Model shift at -20 dBm (%)      | 1.9    | 1.3       | 0.8      | 4.7       |
-| Model Vce peak at -20 dBm (V)   | 1.15   | 1.04      | 1.00     | 1.31      |
+| Model shift at -20 dBm (%)      | 1.29   | 0.72      | 0.30     | 3.71      |
+| Model Vce peak at -20 dBm (V)   | 1.15   | 1.04      | 1.00     | 1.30      |
 
 The model's noise figure stays 0.12 to 0.16 dB below the transistors'. The model's IIP3
 is about 1.7 dB above the worst schematic figure of the ip3 bench (-0.9 dBm at slow_hot).
@@ -92,44 +93,60 @@ is about 1.7 dB above the worst schematic figure of the ip3 bench (-0.9 dBm at s
 ## 5. TX hold
 
 Under a pure voltage drive the junction current averages I0(x) times its quiet value,
-where x is the junction amplitude over VT. The extra base and emitter currents lower the
-DC Vbe through the source resistance at the base and through re and Le, which gives the
-hold equation
+where x is the junction amplitude over the slope voltage vt = nf·kT/q. The rise lowers the
+DC junction voltage by s·vt through the source resistance Rs at the base and through re and
+Le. If the base and collector currents rose alike, this would give the hold equation
 
-    ln(1 + δ) + k·δ = ln I0(x) + <Iavl>·Rs/VT,   k = [Ib·Rs + Ie·(re + R_Le)]/VT.
+    ln(1 + δ) + k·δ = ln I0(x),   k = [Ib·Rs + Ie·(re + R_Le)]/vt.
 
-Rs is the source resistance of the injection run. <Iavl> is the mean over one cycle of the
-card's weak-avalanche current, Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)), at the collector-base
-voltage that the linear network gives at 1.95 GHz. The collector's mean also loses the
-reverse transport current If·exp(-Vce/VT) where the trough nears zero. hold.py derives
-these terms in its docstring. The swing is that of the quiet bias, so the model does not
-clip the collector once Q1 saturates.
+The card parts the two currents, and the model follows the card in three terms, each
+derived in the docstring of hold.tone_point:
+
+- The high-injection knee (ikf) compresses the collector current. The fit holds gm at Ic/vt,
+  so the card's junction amplitude is x·(1 + 2w)/(1 + w) with w = Ic/ikf, and the
+  collector's mean is taken over the cycle through If/qb.
+- The base current has its own ideality nei, so it rectifies with x·nf/nei of the card's
+  amplitude and follows the DC shift by nf/nei. Because the knee compresses only the
+  collector, the base current rises more than the collector current, and Rs holds the
+  collector harder than the hold equation says.
+- Q1 cools under the tone, because the power that it delivers to the load comes out of its
+  dissipation. Its temperature moves by Rth·ΔP, and the card's temperature slopes of is
+  and ibei move both currents. Since the base current warms with the collector current,
+  Rs cancels most of the effect.
+
+Rs is the source resistance of the injection run, and the collector's DC falls by ΔIc times
+the whole circuit's DC resistance from the supply to the collector. The card's weak
+avalanche adds a current Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) into the base, at the
+collector-base voltage that the linear network gives at 1.95 GHz, and the collector's mean
+loses the reverse transport current If·exp(-Vce/VT) where the trough nears zero. The swing
+is that of the quiet bias, so the model does not clip the collector once Q1 saturates.
 
 `make txsweep` runs bias_hold on the extracted core at -25, -20 and -15 dBm at every
 corner, three runs at a time, beside the model's curve from -35 to -15 dBm, and writes
 tx_sweep.txt. A run that fails stays in the table with its reason. The tone level is the
 parameter tone_emf of benches/bias_hold.sp, whose default is the -20 dBm of the bench.
-One sweep takes about 35 minutes on three cores.
+One sweep takes about 35 minutes on three cores. `make txsweep REUSE=1` reads the bias_hold
+points already in build/txsweep and reruns only the model bench, in about a minute.
 
-The table below compares the model with the bias_hold runs of the committed
-tx_sweep.txt at -20 and -15 dBm.
+The table below compares the model with the bias_hold runs of the committed tx_sweep.txt.
 
-| Corner    | Shift at -20 dBm, bench / model (%) | Shift at -15 dBm, bench / model (%) | Vce peak at -15 dBm, bench / model (V) |
-|-----------|-------------------------------------|-------------------------------------|----------------------------------------|
-| tt        | 1.25 / 1.94                         | 2.87 / 6.63                         | 1.411 / 1.441                          |
-| slow_cold | 0.80 / 1.33                         | -0.22 / 3.73                        | 1.284 / 1.311                          |
-| slow_hot  | 0.30 / 0.77                         | 0.29 / 2.40                         | 1.217 / 1.238                          |
-| fast_cold | 3.32 / 4.68                         | 8.26 / 17.89                        | 1.614 / 1.657                          |
+| Corner    | Shift at -25 dBm, bench / model (%) | Shift at -20 dBm, bench / model (%) | Shift at -15 dBm, bench / model (%) | Vce peak at -15 dBm, bench / model (V) |
+|-----------|-------------------------------------|-------------------------------------|-------------------------------------|----------------------------------------|
+| tt        | 0.36 / 0.39                         | 1.25 / 1.29                         | 2.87 / 4.32                         | 1.411 / 1.422                          |
+| slow_cold | 0.24 / 0.22                         | 0.80 / 0.72                         | -0.22 / 1.79                        | 1.284 / 1.303                          |
+| slow_hot  | 0.09 / 0.09                         | 0.30 / 0.30                         | 0.29 / 1.00                         | 1.217 / 1.233                          |
+| fast_cold | 0.93 / 1.10                         | 3.32 / 3.71                         | 8.26 / 10.97                        | 1.614 / 1.614                          |
 
-The collector peak agrees within 0.05 V at every point, so the swing of the linear
-network holds up to -15 dBm. The current shift does not. The model is 1.5 to 2.7 times
-high already at -25 dBm, where avalanche is negligible, so the hold equation itself
-misses a mechanism that the card holds. Two are likely and neither is in the model: the
-card's high-injection knee (ikf), which weakens the rectification by roughly 4·Ic/ikf,
-and the cooling of Q1 under the tone, because the power delivered to the load comes out
-of the device's dissipation. Both are estimates, not simulated. At slow_cold the
-transistors' current falls at -15 dBm, where the model's Vce trough reaches 0.07 V, and
-the model's reverse transport term is too weak to show it.
+At -25 and -20 dBm the model is within 18 % of the transistors at every corner. At -15 dBm it stays 1.3 to 3.5 times high. At slow_cold the transistors'
+current falls at -15 dBm, where the model's Vce trough reaches 0.07 V, and the model keeps
+the wrong sign, because it neither clips the collector nor counts the drop across the
+card's collector resistances, which saturates the internal junction earlier.
+
+bias_hold takes the collector current from the supply current. Under the tone at tt and
+-20 dBm the mean current in Lc rises by 1.43 % while the supply current rises by 1.25 %,
+although both carry the same DC and the decoder draws nothing. The 11.5 µA between them is
+likely the error of the gear integration on the RF current of the collector network, so
+the bench's shift should be read to about 0.2 percentage points.
 
 ## 6. Limits
 
