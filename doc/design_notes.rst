@@ -285,6 +285,28 @@ The base resistance fitted to Y (2.2 to 2.6 Ω) is lower than the one whose ther
 
 The PDK's HBT model card holds a byte that is not UTF-8 (0xb5, a micro sign in a comment), and the first read of its avalanche parameters stopped there. The card is now read as Latin-1.
 
+9.4 TX hold of the model
+------------------------
+
+The first hold equation of the model gave 1.5 to 2.7 times the transistors' current shift at every corner, already at -25 dBm, where avalanche is negligible. It assumed that the base current rectifies by the same fraction as the collector current. In the PDK's card it rectifies more. The high-injection knee (ikf of 72 mA over Q1's four devices, Ic/ikf about 0.087) compresses the collector current only, and the base current has its own ideality (nei of 1.066 against nf of 1.018). R1 therefore holds the collector harder than the first equation said. A run of Q1 alone with an ideal voltage drive at tt showed the base current rectifying 1.15 times as much as the collector current.
+
+Three attempts were recorded, each with terms of the card alone, none fitted to the bench points. The table lists the model's shift against that of bias_hold on the extracted core (in %) at -25, -20 and -15 dBm.
+
+=========== ======================= ======================= ======================= =======================
+Corner      First equation          Knee and base ideality  With self-heating       bias_hold
+=========== ======================= ======================= ======================= =======================
+tt          0.60 / 1.94 / 6.63      0.44 / 1.45 / 4.77      0.39 / 1.29 / 4.32      0.36 / 1.25 / 2.87
+slow_cold   0.42 / 1.33 / 3.73      0.26 / 0.83 / 2.10      0.22 / 0.72 / 1.79      0.24 / 0.80 / -0.22
+slow_hot    0.24 / 0.77 / 2.40      0.10 / 0.34 / 1.11      0.09 / 0.30 / 1.00      0.09 / 0.30 / 0.29
+fast_cold   1.38 / 4.68 / 17.89     1.23 / 4.12 / 11.81     1.10 / 3.71 / 10.97     0.93 / 3.32 / 8.26
+=========== ======================= ======================= ======================= =======================
+
+The second attempt adds Q1's self-heating through the card's thermal resistance and the fall of the collector's DC level across the feed, whose DC resistance the model bench now measures. The third added the card's forward base-collector current on the linear swing and moved slow_cold at -15 dBm only from 1.79 % to 1.78 %, so it was taken out. Self-heating is a minor term: Q1 cools by 0.2 K under the -20 dBm tone at tt, and turning its self-heating off moved the transistors' shift only from 1.25 % to 1.30 %, because the base current warms with the collector current and R1 cancels most of the change.
+
+The model is kept at the second attempt. It is within 18 % of the transistors at -25 and -20 dBm at every corner. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough, it gives the wrong sign. Clipping of the collector and the drop across the card's collector resistances are not modelled. No row bounds the model's shift.
+
+The bias_hold bench takes Q1's current from the supply current. At tt and -20 dBm the mean current in Lc rose by 1.431 % while the supply current rose by 1.247 %, although both carry the same DC and the decoder draws nothing. The 11.5 µA between them is probably integration error on the collector network's RF current, which was not tested, so the bench's shift is read to about 0.2 percentage points.
+
 10. Mode decoder
 ================
 

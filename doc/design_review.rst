@@ -213,3 +213,13 @@ The model, the decoder's RTL and flow, and the datasheet's runs were read agains
      - low
      - The datasheet's plot script reads the netlist that each run simulated and names the extracted core or the schematic from it. The table of electrical characteristics names the source of each row.
      - tests of datasheet/runs.py; the datasheet's captions.
+   * - 30
+     - The model's hold equation took the base current to rectify by the same fraction as the collector current. With the card's high-injection knee and base ideality it rectifies more, so the model's current shift was 1.5 to 2.7 times the transistors' at every corner and tone level, and at slow_hot 2.7 times at -20 dBm.
+     - medium
+     - The hold equation takes the knee, the base ideality, Q1's self-heating and the feed's DC drop from the card and the model bench. The model is within 18 % at -25 and -20 dBm. At -15 dBm it stays high, and at slow_cold it misses the fall that saturation causes, which is stated with the sweep.
+     - the committed sweep table of ``make txsweep``; tests of each term with hand-computed values.
+   * - 31
+     - The model's planted fault returns Lc to vcc and is caught only at fast_cold, by the model's collector peak. Before the model measured the feed's DC resistance, the patched copy gave 1.605 V against the 1.6 V row, a margin of 5 mV.
+     - low
+     - The model bench measures the DC resistance from the supply to the collector in the whole circuit, and the patched copy now gives 1.648 V at fast_cold.
+     - planted fault lc_to_vcc, caught by row model_vce_peak.

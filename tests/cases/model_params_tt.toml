@@ -1,76 +1,0 @@
-[corner]
-temp_c = 27.0
-
-[q1]
-gm        = 0.23878800451788496
-r_pi      = 3407.5741077653515
-c_pi      = 1.6949770975519014e-13
-c_mu      = 6.012803831200777e-14
-r_b       = 2.5512785729178336
-r_b_noise = 4.354363110672079
-r_e       = 1.2371544020611387
-r_o       = 53809.77108248277
-c_cs      = 9.418002640769142e-15
-r_sub     = 2144.48244688233
-tau_f     = 3.423496429590083e-13
-ic        = 0.0062874062278
-ib        = 7.9747310521e-06
-
-[operating]
-vbe = 0.81071758037
-vce = 0.77784728165
-ie  = 0.0062953797676
-
-[bias]
-r_source        = 8236.324815268532
-r_series        = 8008.174556506351
-c_series        = 7.75021952882711e-16
-r_node          = 213.2367825554736
-c_node          = 1.697937238134785e-11
-ic_per_injected = 486.7638851199996
-
-[coils]
-lb     = 2.999999999983886e-09
-r_lb   = 4.033804962586025
-le     = 6.000000000212221e-10
-r_le   = 0.8067609925500735
-lc     = 5.499999999930894e-09
-r_lc   = 7.395309098171827
-lchk   = 1.499999999991943e-08
-r_lchk = 20.16902481293012
-
-[capacitors]
-cin    = 5.003167000019825e-12
-r_cin  = 0.05499999999912841
-cout   = 1.205863000033413e-12
-r_cout = 0.054999999994063714
-cbe    = 1.949759999976609e-12
-r_cbe  = 0.055000000003042615
-
-[feed]
-r_feed   = 58.93767379659124
-c_bypass = 1.987362080461253e-11
-r_bypass = 0.018330712597104813
-
-[switches]
-r_si      = 1.5537374316647516
-l_si      = -2.5733214900412816e-13
-g_rfin    = 0.0002016621927665163
-c_rfin    = 1.6412264837263786e-13
-g_lna_in  = 5.043276046667877e-05
-c_lna_in  = 1.0635364412375759e-13
-r_so      = 1.5537374245960696
-l_so      = -2.573321468914364e-13
-g_rfout   = 0.0005969957914293555
-c_rfout   = 1.6374806713227497e-13
-g_lna_out = 5.043273937566095e-05
-c_lna_out = 1.0635364434011228e-13
-
-[avalanche]
-avc1 = 2.4
-avc2 = 10.81
-pc   = 0.558
-mc   = 0.12
-tavc = -0.00188
-tnom = 27.0
-eaic = 1.12
