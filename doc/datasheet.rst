@@ -100,7 +100,9 @@ Each curve is drawn by datasheet/curves.py from the output of the runs that ``ma
 
    Fundamental and IM3 output against the power of each of two tones at 2.135 and 2.145 GHz, schematic core at tt (bench ip3_sweep of benches/curves.toml).
 
-@@TX@@
+.. figure:: tx_leakage.png
+
+   Model S21 and collector current shift against the power of a TX tone at 1.95 GHz at four corners, with the bias_hold points of the extracted core (``make txsweep``, table model/tx_sweep.txt).
 
 5. Application circuit
 ======================
@@ -131,7 +133,26 @@ low gain    1      0      0       1       1          leakage and Iref
 6. Model
 ========
 
-@@MODEL@@
+The model computes the high-gain S-parameters, noise figure and IIP3 from the equations of the stage and its networks, and the collector current and gain under a TX leakage tone at 1.95 GHz from -35 to -15 dBm. Q1 is a hybrid-π (gm, rπ, Cπ, Cμ, rb, re) with Cbe, the coils with their Q = 10 losses, Cin, Cout, the collector feed, the two series switches and the pin returns, joined in one nodal admittance matrix. The noise sums the thermal noise of rb, re and the coil losses and the shot noise of the base and collector currents. IM3 follows from the degenerated exponential junction by nonlinear currents, with the bias network's impedance at the base at 10 MHz and at twice the tone, where the predistorter acts.
+
+Its parameters come from block simulations at the same corner in the model bench of signoff/lna.toml (benches/model.sh). Q1's four npn13G2 instances are fitted without Cbe, so the model does not count Cbe twice, and Q1, the bias cell and the attenuator are simulated from their schematic block files, because the extracted core names no devices. The same bench runs the whole circuit on the extracted core at that corner and prints the model's figures beside the transistors'. The model package carries its own description of the equations and the parameter file.
+
+The table lists the model against the transistors from @@MODELRUN@@. Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
+
+@@MODELTABLE@@
+
+Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
+
+=========== ================= ================= ================= ===========================
+Corner      -25 dBm           -20 dBm           -15 dBm           Vce peak at -15 dBm (V)
+=========== ================= ================= ================= ===========================
+tt          0.39 / 0.36       1.29 / 1.25       4.32 / 2.87       1.422 / 1.411
+slow_cold   0.22 / 0.24       0.72 / 0.80       1.79 / -0.22      1.303 / 1.284
+slow_hot    0.09 / 0.09       0.30 / 0.30       1.00 / 0.29       1.233 / 1.217
+fast_cold   1.10 / 0.93       3.71 / 3.32       10.97 / 8.26      1.614 / 1.614, flagged
+=========== ================= ================= ================= ===========================
+
+The model is within 18 % of the transistors at -25 and -20 dBm. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough and the transistors' current falls, it gives the wrong sign, because collector clipping is not modelled. At fast_cold and -15 dBm the collector reaches the card's 1.6 V, and the current rises by 8.3 %. The specification's bias-hold row applies at -20 dBm.
 
 7. Mode decoder
 ===============
