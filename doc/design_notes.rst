@@ -166,36 +166,34 @@ The same run gave a spread of 2.1 dB in the worst in-band S22 (-12.8 to -10.7 dB
 
 crossings/lna.toml repeats the kit, the cells, the benches and the rows of signoff/ and includes nothing locked, so CI, which runs every configuration in signoff/, does not run it. Its six corners cross the specification's ranges: slow and cold at high supply, fast and hot at low supply, fast transistors with slow passives at -20 C and 1.26 V, slow transistors with fast passives at 85 C and 1.14 V, and the MIM spread alone at tt (cap wcs and cap bcs, the other models typical). ``make crossings`` runs sparam, noise, bias_hold, power, function, sparam_both, bias_loop and startup once at each corner with ``signoff sim crossings/lna.toml BENCH --corner CORNER`` into build/crossings. The limits are those of the specification and of the project's own rows. Supply power is a stretch row there, because the specification bounds it at typical only.
 
-The table lists the figures of one such run on the schematic, made as two makes of three corners each. Every row was met.
+The table lists the figures of one such run on the extracted core with the decoder netlist written by the logic flow, made as two makes of three corners each (about 60 minutes). Every row was met.
 
 ==================================== ============== ============ ================== ================== ======== =======
 Figure                               slow_cold_high fast_hot_low fast_slow_passives slow_fast_passives mim_high mim_low
 ==================================== ============== ============ ================== ================== ======== =======
-High-gain S21 at 2.14 GHz (dB)       15.4           15.6         16.1               14.8               15.2     15.8
-High-gain S11, worst in band (dB)    -14.1          -11.3        -16.0              -10.4              -14.0    -11.4
-High-gain S22, worst in band (dB)    -11.7          -10.5        -10.3              -12.0              -10.7    -11.4
-NF, worst in band (dB)               2.12           2.15         1.68               2.60               2.25     1.93
-K, high gain                         1.63           1.67         1.59               1.69               1.72     1.57
-μ, high gain                         1.057          1.067        1.057              1.067              1.062    1.061
-Low-gain S21 at 2.14 GHz (dB)        -12.2          -12.5        -12.2              -12.5              -12.3    -12.3
+High-gain S21 at 2.14 GHz (dB)       15.3           15.5         16.1               14.7               15.2     15.8
+High-gain S11, worst in band (dB)    -14.0          -11.2        -15.8              -10.4              -13.8    -11.4
+High-gain S22, worst in band (dB)    -13.0          -12.3        -11.5              -14.3              -11.8    -13.5
+NF, worst in band (dB)               2.17           2.22         1.72               2.68               2.31     1.99
+K, high gain                         1.67           1.73         1.63               1.76               1.76     1.62
+μ, high gain                         1.058          1.067        1.057              1.067              1.062    1.062
+Low-gain S21 at 2.14 GHz (dB)        -12.3          -12.5        -12.3              -12.6              -12.4    -12.4
 K, low gain                          8.1            8.6          8.1                8.7                8.3      8.3
-μ, low gain                          2.41           2.57         2.53               2.43               2.49     2.49
-Gain step (dB)                       27.6           28.0         28.3               27.3               27.5     28.1
-Collector current shift (%)          0.95           1.97         2.61               0.58               1.24     1.51
-Vce peak under the tone (V)          1.15           1.12         1.16               1.12               1.11     1.17
+μ, low gain                          2.00           2.11         2.08               2.02               2.06     2.06
+Gain step (dB)                       27.6           28.1         28.4               27.3               27.6     28.2
+Collector current shift (%)          0.85           1.75         2.36               0.53               1.12     1.35
+Vce peak under the tone (V)          1.16           1.13         1.17               1.12               1.11     1.18
 Supply power (mW)                    8.45           7.90         8.63               7.52               8.14     8.14
-Tone gain after the mode cycle (dB)  15.2           15.4         15.7               14.6               15.0     15.6
-Both paths on (ns)                   8.1            6.9          9.0                6.2                7.4      7.2
-K, both paths on                     1.79           2.42         2.19               2.06               2.39     2.09
-μ, both paths on                     1.13           1.33         1.30               1.33               1.33     1.34
-Bias loop phase margin (°)           86             79           71                 90                 84       83
-Bias loop unity gain (MHz)           30             49           59                 22                 34       41
-Start-up settling (µs)               0.59           0.54         0.55               0.53               0.53     0.52
+Tone gain after the mode cycle (dB)  15.1           15.3         15.7               14.6               15.0     15.6
+Both paths on (ns)                   8.5            7.0          9.0                6.7                7.7      7.5
+K, both paths on                     1.85           2.47         2.21               2.16               2.50     2.19
+μ, both paths on                     1.13           1.34         1.31               1.23               1.28     1.29
+Bias loop phase margin (°)           83             73           63                 89                 80       78
+Bias loop unity gain (MHz)           29             46           54                 22                 33       40
+Start-up settling (µs)               0.59           0.54         0.55               0.53               0.54     0.52
 ==================================== ============== ============ ================== ================== ======== =======
 
-Fast transistors with slow passives give the longest overlap of the two paths (9.0 ns), because the logic is fast and the 10 kΩ gate resistors are high, and the largest bias-hold shift of the crossings. Slow transistors with fast passives give the worst S11 of any corner run (-10.4 dB, against -12.1 dB at slow_hot), because the smaller MIM values move the input match, while their noise figure (2.60 dB) stays below that of slow_hot. sparam, noise and bias_hold at fast_slow_passives and slow_fast_passives were run a second time once R2 had been redrawn as four straight segments, and the table holds the second run.
-
-The crossings above were run on the schematic, before the core was drawn. crossings/lna.toml now simulates the extracted core, as sign-off does, because the bias_loop and function benches reach inner nets by their extracted names. The crossings have not been run again on the extracted core.
+Fast transistors with slow passives give the longest overlap of the two paths (9.0 ns), because the logic is fast and the 10 kΩ gate resistors are high, and the largest bias-hold shift of the crossings (2.36 %). Slow transistors with fast passives give the worst S11 of any corner run (-10.4 dB, against -12.0 dB at slow_hot), because the smaller MIM values move the input match, while their noise figure (2.68 dB) stays below that of slow_hot. An earlier run of the same benches on the schematic, before the core was drawn, met every row as well.
 
 8. Layout
 =========
