@@ -13,11 +13,16 @@ from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
+# rows of one run that no process corner bears on
+ONE_RUN = {"logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_routing",
+           "cbe_loop", "lu_b", "wide_space_metal1", "wide_space_metaln", "wide_space_topmetal2"}
+
 # source of each row's figure, where it is not the extracted core
 SOURCES = {
     "iip3_hg":           "schematic",
     "iip3_hg_stretch":   "schematic",
     "model_agreement":   "model and extracted core",
+    "model_vce_peak":    "model",
     "logic_bench":       "RTL, Icarus",
     "logic_reset":       "RTL, Icarus",
     "logic_setup_slack": "stock flow",
@@ -48,7 +53,15 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+    if value == int(value) and abs(value) < 1e6:
+        return f"{value:.0f}"
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    if abs(value) >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3f}"
 
 
 def read_values(path):
@@ -93,6 +106,8 @@ def table(rows, values, root):
             about += " (stretch)"
         if row.get("samples"):
             about += f" ({row['samples']} mismatch samples at tt)"
+        elif row["name"] in ONE_RUN:
+            about += " (one run)"
         elif row.get("corners") == ["tt"]:
             about += " (tt only)"
         lines += [

@@ -71,7 +71,7 @@ slow_hot    ss       wcs    wcs       1.14 V           85 C
 fast_cold   ff       bcs    bcs       1.26 V           -20 C
 =========== ======== ====== ========= ================ ======
 
-@@RUN@@
+The figures below come from ``signoff run signoff/lna.toml`` in .ci/run on a clean clone of commit a1fd531, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core (capacitance only) of lna_core with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The run's netlist of lna_core is the one Magic extracted. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
 
 .. include:: characteristics_lna.rst
 
@@ -137,9 +137,23 @@ The model computes the high-gain S-parameters, noise figure and IIP3 from the eq
 
 Its parameters come from block simulations at the same corner in the model bench of signoff/lna.toml (benches/model.sh). Q1's four npn13G2 instances are fitted without Cbe, so the model does not count Cbe twice, and Q1, the bias cell and the attenuator are simulated from their schematic block files, because the extracted core names no devices. The same bench runs the whole circuit on the extracted core at that corner and prints the model's figures beside the transistors'. The model package carries its own description of the equations and the parameter file.
 
-The table lists the model against the transistors from @@MODELRUN@@. Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
+The table lists the model against the transistors from the model bench of the same run (extracted core for the transistors, schematic for IIP3, whose figures come from the ip3 bench). Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
 
-@@MODELTABLE@@
+=========================== ======== ========= ======== =========
+Figure                      tt       slow_cold slow_hot fast_cold
+=========================== ======== ========= ======== =========
+S21 error (dB)              0.04     0.04      0.02     0.05
+S21, model (dB)             15.54    15.27     14.10    16.69
+S21, transistors (dB)       15.50    15.23     14.07    16.64
+S11 worst, model (dB)       -13.8    -14.9     -12.5    -13.4
+S11 worst, transistors (dB) -12.8    -14.1     -12.0    -12.3
+NF worst, model (dB)        1.99     2.06      2.91     1.37
+NF worst, transistors (dB)  2.14     2.20      3.07     1.49
+IIP3, model (dBm)           1.5      1.4       0.8      2.0
+IIP3, transistors (dBm)     0.3      0.4       -0.9     0.8
+=========================== ======== ========= ======== =========
+
+The model's noise figure is 0.12 to 0.16 dB below the transistors', and its IIP3 is 1.2 to 1.7 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
 
 Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
 
@@ -159,18 +173,18 @@ The model is within 18 % of the transistors at -25 and -20 dBm. At -15 dBm it re
 
 The mode decoder (lna_ctrl) is combinational logic of the PDK's standard cells, written as SystemVerilog in rtl/lna_ctrl.sv. A path is enabled only while hg and a delayed copy of it agree, so a change of hg drops the old path at once and raises the new one a delay later. The delay is one sg13g2_dlygate4sd3_1, and the three output drivers (sg13g2_buf_4 on hg_on and lg_on, sg13g2_buf_2 on bias_off) are instantiated by name as well, because their loads are analog: 3.4 pF of bypass and gate on hg_on and 2.5 pF on lg_on.
 
-The stock OpenROAD flow of the PDK places and routes the decoder in a 140 µm by 140 µm block (``make logic``, flow/run.sh). It times the decoder against a 50 MHz virtual clock of the transceiver's control bus with 30 % input and output delays, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The delay cell and the drivers are marked dont_touch before the floorplan, where the flow would otherwise remove the delay cell as a buffer, and the script stops if any of them is missing from the final netlist. flow/write_spice.py writes circuit/lna_ctrl.sp, the transistor netlist that every whole-circuit bench simulates, from the flow's final netlist. The final netlist holds eight logic cells and fill cells, which carry no devices and are left out of the SPICE netlist.
+The stock OpenROAD flow of the PDK places and routes the decoder in a 140 µm by 140 µm block (``make logic``, flow/run.sh). It times the decoder against a 50 MHz virtual clock of the transceiver's control bus with 30 % input and output delays, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The delay cell and the drivers are marked dont_touch before the floorplan, where the flow would otherwise remove the delay cell as a buffer, and the script stops if any of them is missing from the final netlist. flow/write_spice.py writes circuit/lna_ctrl.sp, the transistor netlist that every whole-circuit bench simulates, from the flow's final netlist. The final netlist holds eight logic cells. The fill cells of the layout carry no devices and are left out of the SPICE netlist.
 
-The table lists the figures of the decoder from @@LOGICRUN@@.
+The table lists the figures of the decoder from the logic_bench and logic_flow benches of the same run.
 
 ==================================== ========== ========== ==============================
 Figure                               Value      Limit      Source
 ==================================== ========== ========== ==============================
-Bench failures                       @@FAIL@@   0          RTL, Icarus, 50 checks
-Unknown outputs after reset          @@UNK@@    0          RTL, Icarus
-Setup slack, slow and fast corners   @@SETUP@@  ≥ 0 ns     stock flow, with the pin loads
-Hold slack, slow and fast corners    @@HOLD@@   ≥ 0 ns     stock flow
-Violations after detailed routing    @@ROUTE@@  0          stock flow
+Bench failures                       0          0          RTL, Icarus, 50 checks
+Unknown outputs after reset          0          0          RTL, Icarus
+Setup slack, slow and fast corners   3.00 ns    ≥ 0 ns     stock flow, with the pin loads
+Hold slack, slow and fast corners    12.09 ns   ≥ 0 ns     stock flow
+Violations after detailed routing    0          0          stock flow
 ==================================== ========== ========== ==============================
 
 The testbench compares the RTL with a separate model of the truth table over every change between the five input states (en low with hg low, high or unknown, and en high with hg low or high), checks that no path is enabled together with the other while Q1 is biased, and drives en low with hg unknown and then floating at power-up. The PDK's Verilog gives the delay cell no delay, so the bench holds the delayed copy at its old level for 2 ns after each change of hg. The order of the edges at the switches is a property of the transistors and is measured by the function bench (section 5). The flow reports two max-slew and two max-capacitance violations on hg_on and lg_on, because their loads exceed the Liberty limits of buf_4. No row judges them, and the edges at the switch gates, which the 10 kΩ gate resistors set, are simulated at every corner.

@@ -62,7 +62,7 @@ def test_least_typical_greatest(tmp_path):
 
 def test_samples_give_median_as_typical(tmp_path):
     result = run(tmp_path)
-    assert cells(result.stdout, "Power (3 mismatch samples at tt)")[:3] == ["7.9", "8", "8.4"]
+    assert cells(result.stdout, "Power (3 mismatch samples at tt)")[:3] == ["7.90", "8", "8.40"]
 
 
 def test_header_names_the_run(tmp_path):

@@ -42,14 +42,14 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit d943bc0. Every row but IIP3 was simulated on the extracted core (capacitance only) with the lumped coils. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. No model figure exists yet.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit a1fd531. Every row but IIP3 and the logic rows was simulated on the extracted core (capacitance only) with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
 
 | Row                                       | Limit          | Worst       | Corner     | Status             |
 |-------------------------------------------|----------------|-------------|------------|--------------------|
 | High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.1 dB     | slow_hot   | met, extracted     |
 | High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.07 dB     | slow_hot   | met, extracted     |
 | High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -12.0 dB    | slow_hot   | met, extracted     |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.3 %       | fast_cold  | met, extracted     |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.31 %      | fast_cold  | met, extracted     |
 | IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.9 dBm    | slow_hot   | met, schematic     |
 | Supply power with Iref, 20 samples        | 10 mW max      | 8.53 mW     | tt         | met, extracted     |
 | Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.55        | fast_cold  | met, extracted     |
@@ -58,6 +58,12 @@ The figures below are the worst over the four corners of the specification (tt, 
 | Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.9 dB     | slow_hot   | met, extracted     |
 | IIP3, stretch                             | -5 dBm min     | -0.9 dBm    | slow_hot   | met, schematic     |
 | Gain step, stretch                        | 24 dB min      | 26.6 dB     | slow_hot   | met, extracted     |
+| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.049 dB    | fast_cold  | met, model and extracted |
+| Logic bench failures                      | 0              | 0           | one run    | met, RTL in Icarus |
+| Unknown outputs after reset               | 0              | 0           | one run    | met, RTL in Icarus |
+| Setup slack, slow and fast, 5 % derate    | 0 ns min       | 3.00 ns     | one run    | met, stock flow    |
+| Hold slack, slow and fast, 5 % derate     | 0 ns min       | 12.09 ns    | one run    | met, stock flow    |
+| Violations after detailed routing         | 0              | 0           | one run    | met, stock flow    |
 
 The project's own rows are listed below, from the same run.
 
@@ -73,6 +79,7 @@ The project's own rows are listed below, from the same run.
 | μ with both paths on, nine forced states        | 1 min        | 1.13        | slow_cold  | met, extracted  |
 | Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted  |
 | Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted  |
+| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.30 V      | fast_cold  | met, model      |
 
 The function bench also prints the time in which both paths conduct at a change from high to low gain, from 7.3 ns (fast_cold) to 8.2 ns (slow_hot), which no row bounds. The state is held stable by the two rows with both paths on.
 
@@ -86,9 +93,17 @@ The function bench also prints the time in which both paths conduct at a change 
 | Metal2 to Metal5 wide-line spacing violations     | 0          | 0       |
 | TopMetal2 wide-line spacing violations            | 0          | 0       |
 
-The planted layout fault cbe_base_vias and the decoder fault bias_off_from_hg were caught. The older fault clamp_on_hg_on, which rewires the clamp in the schematic of lna_core, is missed, because the benches simulate the extracted layout, and signoff/pending lists it. The whole .ci/run took 10 min 41 s on 8 cores.
+The planted faults are listed below, from the same run. The older fault clamp_on_hg_on, which rewires the clamp in the schematic of lna_core, is missed, because the benches simulate the extracted layout, and signoff/pending lists it. Its slip is planted again in the decoder as bias_off_from_hg. With it, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, while `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. The whole .ci/run took 15 min 58 s on 8 cores.
 
-The model, the mode decoder's RTL and flow, and the planted model and logic faults are not built yet. signoff/pending lists them with every other open item.
+| Fault             | Slip                                                             | Caught by                   |
+|-------------------|------------------------------------------------------------------|-----------------------------|
+| bias_off_from_hg  | the RTL drives bias_off from the high-gain decode                | row s21_hg                  |
+| lc_to_vcc         | Lc returned to vcc, bypassing the collector feed                 | row model_vce_peak (model)  |
+| lg_without_delay  | the RTL's low-gain decode drops the delayed copy of hg           | row logic_bench             |
+| cbe_base_vias     | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
+| clamp_on_hg_on    | the clamp of lna_core's schematic on hg_on                       | missed, listed              |
+
+The model of gain, noise and IM3 agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
 ## 4. Use
 
