@@ -107,7 +107,7 @@ The model of gain, noise and IM3 agrees with the transistors within 0.05 dB on h
 
 ## 4. Use
 
-The sign-off tool `signoff` must be installed on the machine, with ngspice 45, KLayout, Magic and Netgen, and the SG13G2 PDK under $PDK_ROOT. It signs off two configurations: signoff/lna.toml (kind models) holds the specification's rows on the whole circuit, and signoff/lna_core.toml (kind analog) holds DRC, LVS, the extraction and the layout rows of the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are listed in requirements.txt.
+The sign-off tool `signoff` must be installed on the machine, with ngspice 45, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, and the SG13G2 PDK under $PDK_ROOT. It signs off two configurations: signoff/lna.toml (kind models) holds the specification's rows on the whole circuit, and signoff/lna_core.toml (kind analog) holds DRC, LVS, the extraction and the layout rows of the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. The Python packages are listed in requirements.txt.
 
 | Command                  | Action                                                                     |
 |--------------------------|----------------------------------------------------------------------------|
