@@ -223,3 +223,8 @@ The model, the decoder's RTL and flow, and the datasheet's runs were read agains
      - low
      - The model bench measures the DC resistance from the supply to the collector in the whole circuit, and the patched copy now gives 1.648 V at fast_cold.
      - planted fault lc_to_vcc, caught by row model_vce_peak.
+   * - 32
+     - Once the decoder netlist was generated from the RTL, the fault bias_off_from_hg moved into the RTL, and clamp_on_hg_on, planted in the schematic of the drawn core, is not simulated. Only lc_to_vcc was left as a caught slip in a circuit.
+     - low
+     - A second circuit fault, coil_loss_times_q, writes the coil's series loss as ωL times Q instead of ωL over Q. clamp_on_hg_on stays in as a listed miss.
+     - planted fault coil_loss_times_q, aimed at row s21_hg (sparam on a patched copy: -15.5 to -21.8 dB at the four corners).

@@ -42,7 +42,7 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit a1fd531. Every row but IIP3 and the logic rows was simulated on the extracted core (capacitance only) with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit a1fd531. Every row but IIP3 and the logic rows was simulated on the extracted core (capacitance only) with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
 
 | Row                                       | Limit          | Worst       | Corner     | Status             |
 |-------------------------------------------|----------------|-------------|------------|--------------------|
@@ -98,10 +98,13 @@ The planted faults are listed below, from the same run. The older fault clamp_on
 | Fault             | Slip                                                             | Caught by                   |
 |-------------------|------------------------------------------------------------------|-----------------------------|
 | bias_off_from_hg  | the RTL drives bias_off from the high-gain decode                | row s21_hg                  |
+| coil_loss_times_q | the coil's series loss takes ωL times Q instead of ωL over Q       | row s21_hg, see below       |
 | lc_to_vcc         | Lc returned to vcc, bypassing the collector feed                 | row model_vce_peak (model)  |
 | lg_without_delay  | the RTL's low-gain decode drops the delayed copy of hg           | row logic_bench             |
 | cbe_base_vias     | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
 | clamp_on_hg_on    | the clamp of lna_core's schematic on hg_on                       | missed, listed              |
+
+coil_loss_times_q was added after that run. On a patched copy, `signoff sim signoff/lna.toml sparam` gave a high-gain S21 of -15.5 to -21.8 dB at the four corners, so row s21_hg fails at each. Sign-off's own fault check has not run it yet.
 
 The model of gain, noise and IM3 agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
