@@ -104,7 +104,7 @@ The planted faults are listed below, from the same run. The older fault clamp_on
 | cbe_base_vias     | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
 | clamp_on_hg_on    | the clamp of lna_core's schematic on hg_on                       | missed, listed              |
 
-coil_loss_times_q was added after that run. On a patched copy, `signoff sim signoff/lna.toml sparam` gave a high-gain S21 of -15.5 to -21.8 dB at the four corners, so row s21_hg fails at each. `signoff run signoff/lna.toml --only faults` on the final commit also ran the patched copy, whose s21_hg failed at the four corners, but that check ended in an error: its clean reference run of the whole specification, one simulation at a time, passed sign-off's 60 minute limit. In the full run of .ci/run the fault check took 66 s after the spec check, and the five faults have not yet been judged together there.
+coil_loss_times_q was added after that run. On a patched copy, `signoff sim signoff/lna.toml sparam` gave a high-gain S21 of -15.5 to -21.8 dB at the four corners, so row s21_hg fails at each. A second .ci/run on a clean clone of commit c580f5e, which added only this fault and documents, judged all five faults: four were caught (coil_loss_times_q by s21_hg at -21.8 dB at slow_hot), clamp_on_hg_on was missed as listed, and the run took 13 min 17 s with exit status 0.
 
 The model of gain, noise and IM3 agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
