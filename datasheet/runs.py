@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure.wrdata import MeasureError  # noqa: E402
+from model.spice import read_printed  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 RECORD  = "sim.txt"
@@ -55,7 +56,7 @@ class Run:
         for log in ("post.log", "command.log"):
             path = folder / log
             if path.is_file():
-                return parse_figures(path.read_text())
+                return read_printed(path)
         raise MeasureError(f"{folder}: no post.log or command.log")
 
     def netlist(self, name):
@@ -63,19 +64,6 @@ class Run:
 
     def caption(self, corners, netlist):
         return f"{self.config}, bench {self.bench}, {corners}, {netlist}"
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            continue
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            continue
-    return figures
 
 
 def core_netlist(folder):
