@@ -5,11 +5,13 @@
 # Runs benches/ip3.sp on the hand-written core and coils with the corner's
 # models from $SIGNOFF_HEADER, because the sign-off netlist of lna_core is
 # the extracted one while the IIP3 row is judged on the schematic. The mode
-# decoder comes from $SIGNOFF_NETLIST, as in every other bench.
+# decoder comes from $SIGNOFF_NETLIST, as in every other bench. Another
+# two-tone deck can be given as the first argument.
 
 set -euo pipefail
 root=$PWD
 run=$SIGNOFF_DIR
+deck=${1:-benches/ip3.sp}
 
 # top level with the schematic core, the decoder from the sign-off netlist
 sed -e '/lna_ctrl\.sp/d' -e "s#^\.include \(.*\.sp\)#.include $root/circuit/\1#" \
@@ -23,7 +25,7 @@ sed -e '/lna_ctrl\.sp/d' -e "s#^\.include \(.*\.sp\)#.include $root/circuit/\1#"
   sed -e 1d \
       -e "s#^\.include \.\./circuit/lna\.sp#.include $run/lna_schematic.sp#" \
       -e "s#^\.include \([a-z_]*\.inc\)#.include $root/benches/\1#" \
-      benches/ip3.sp
+      "$deck"
 } > "$run/ip3.cir"
 
 # one thread, and the kit's compact models

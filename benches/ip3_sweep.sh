@@ -7,27 +7,18 @@
 # (signoff sim --at pin=...), in dBm available from 50 Ω for each tone.
 
 set -euo pipefail
-root=$PWD
 run=$SIGNOFF_DIR
 pin=${SIGNOFF_PIN:?set the tone power with --at pin=DBM}
 
 # peak EMF of each tone, V = sqrt(8 Rs P)
 amplitude=$(python3 -c "import math; print(f'{math.sqrt(8 * 50 * 1e-3 * 10 ** ($pin / 10)):.6g}')")
 
-# ip3_schematic.sh reads circuit/, measure/ and benches/ip3.sp from its
-# working folder. A shadow root that links the first two and holds a copy of
-# the deck with the new amplitude lets the script run as it is.
-shadow=$run/root
-mkdir -p "$shadow/benches"
-ln -sfn "$root/circuit" "$shadow/circuit"
-ln -sfn "$root/measure" "$shadow/measure"
-ln -sfn "$root/benches/supply.inc" "$shadow/benches/supply.inc"
-ln -sfn "$root/benches/mode_hg.inc" "$shadow/benches/mode_hg.inc"
-sed -e "s/sin(0 20m /sin(0 $amplitude /" benches/ip3.sp > "$shadow/benches/ip3.sp"
-if [ "$(grep -c "sin(0 $amplitude " "$shadow/benches/ip3.sp")" -ne 2 ]; then
+# the sign-off deck with the new amplitude
+deck=$run/ip3_pin.sp
+sed -e "s/sin(0 20m /sin(0 $amplitude /" benches/ip3.sp > "$deck"
+if [ "$(grep -c "sin(0 $amplitude " "$deck")" -ne 2 ]; then
   echo "ip3_sweep: the two tone sources of benches/ip3.sp were not found" >&2
   exit 1
 fi
 
-cd "$shadow"
-bash "$root/benches/ip3_schematic.sh"
+bash benches/ip3_schematic.sh "$deck"
