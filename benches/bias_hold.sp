@@ -16,7 +16,7 @@ vs    src    0      dc 0 sin(0 {tone_emf} 1.95g 300n 0 0)
 rs    src    rfin   50
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 .option method=gear reltol=1e-4
 

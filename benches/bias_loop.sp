@@ -21,7 +21,7 @@ LNA bias loop bench
 rs    rfin   0      50
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 * injections, no DC current
 inode 0      iref                   dc 0 ac 0

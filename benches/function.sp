@@ -26,7 +26,7 @@ rs    src    dup    50
 cdup  dup    rfin   20p
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 .option method=gear reltol=1e-4
 

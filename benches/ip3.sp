@@ -19,7 +19,7 @@ vs2   mid    0      dc 0 sin(0 20m 2.145g 0 0 0)
 rs    src    rfin   50
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads of the schematic core

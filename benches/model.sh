@@ -33,6 +33,14 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
+# A block line copied from the circuit must have its ground mapped to node 0,
+# since a bare vss in a deck is a floating node of its own.
+grounded() {
+  if grep -qwE 'vss|vss_rf|gnd' "$1"; then
+    fail "$1 holds a ground that is not mapped to node 0"
+  fi
+}
+
 simulate() {
   local deck=$1
   ( cd "$run" && ngspice -b "$deck.cir" > "$deck.log" 2>&1 ) \
@@ -62,7 +70,7 @@ LNA model bench, whole circuit on the extracted core
 
 v1    rfin   0   dc 0 ac 1 portnum 1 z0 50
 v2    rfout  0   dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 iinj  0      xdut.base  dc 0
 
 .option method=gear reltol=1e-4
@@ -122,7 +130,7 @@ read -r vbe vce ib1 ic1 vchk vhgon vlgon < <(python3 -m model.spice op "$run/op.
 read -r vport1 vport2 vstep < <(python3 -c "print($vbe + 50 * $ib1, $vce + 50 * $ic1, $vbe + 50 * $ib1 + 2e-3)")
 
 {
-  echo ".subckt q1 base emit coll gnd"
+  echo ".subckt q1 base emit coll vss"
   grep -E '^xq1[a-z]* .*npn13G2' "$circuit/gain_stage.sp"
   echo ".ends q1"
 } > "$run/q1.sp"
@@ -230,13 +238,14 @@ simulate bias
   done
   awk '$1 == "xcbe" { print "v" $1, "p" $1, "0 dc 0 ac 1"; $2 = "p" $1; $3 = "0"; print }' "$circuit/gain_stage.sp"
   echo "vfeed pfeed 0 dc 0 ac 1"
-  awk '$1 ~ /^x(rc|cfeed)/ { for (i = 2; i <= 4; i++) { if ($i == "cfeed") $i = "pfeed"; else if ($i ~ /^(vcc|gnd)$/) $i = "0" } print }' "$circuit/lna_core.sp"
+  awk '$1 ~ /^x(rc|cfeed)/ { for (i = 2; i <= 4; i++) { if ($i == "cfeed") $i = "pfeed"; else if ($i ~ /^(vcc|vss)$/) $i = "0" } print }' "$circuit/lna_core.sp"
 } > "$run/passives.sp"
 
 for name in xlb xle xlc xlchk xcin xcout xcbe; do
   grep -q "^v$name " "$run/passives.sp" || fail "no $name found for the passives deck"
 done
 [ "$(grep -cE '^x(rc|cfeed)' "$run/passives.sp")" -ge 2 ] || fail "no collector feed found in lna_core.sp"
+grounded "$run/passives.sp"
 
 cat > "$run/passives.cir" <<DECK
 LNA model bench, coils, MIMs and collector feed
@@ -264,9 +273,10 @@ simulate passives
 # 10 kOhm rfin return and 2 kOhm rfout shunt. Ports: rfin, lna_in, lna_out,
 # rfout.
 
-awk '$1 == "xrin" || $1 == "xrout" { for (i = 2; i <= 4; i++) if ($i == "gnd") $i = "0"; print }' \
+awk '$1 == "xrin" || $1 == "xrout" { for (i = 2; i <= 4; i++) if ($i == "vss") $i = "0"; print }' \
   "$circuit/lna_core.sp" > "$run/returns.sp"
 [ "$(wc -l < "$run/returns.sp")" -eq 2 ] || fail "no rfin return and rfout shunt found in lna_core.sp"
+grounded "$run/returns.sp"
 
 cat > "$run/attenuator.cir" <<DECK
 LNA model bench, path switches in high gain

@@ -13,7 +13,7 @@ vs    src    0      dc 0 ac 1
 rs    src    rfin   50 noisy=0
 rl    rfout  0      50 noisy=0
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 .control
 * 10 MHz grid holds 2.11, 2.14 and 2.17 GHz exactly

@@ -10,7 +10,7 @@ LNA supply power bench
 rs    rfin   0      50
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 .option method=gear reltol=1e-4
 

@@ -11,7 +11,7 @@ LNA S-parameter bench
 v1    rfin   0   dc 0 ac 1 portnum 1 z0 50
 v2    rfout  0   dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout hg en iref vcc 0 lna
+xdut rfin rfout hg en iref vcc 0 0 lna
 
 .option method=gear reltol=1e-4
 

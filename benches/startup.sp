@@ -17,7 +17,7 @@ rhg   rail   hg     1k
 rs    rfin   0      50
 rl    rfout  0      50
 
-xdut rfin rfout hg en iref rail 0 lna
+xdut rfin rfout hg en iref rail 0 0 lna
 
 .option method=gear reltol=1e-4
 

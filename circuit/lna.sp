@@ -6,17 +6,17 @@
 .include lna_core.sp
 .include lna_ctrl.sp
 
-.subckt lna rfin rfout hg en iref vcc gnd
+.subckt lna rfin rfout hg en iref vcc vss vss_rf
 
-xcore rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc gnd lna_core
-xctrl en hg hg_on lg_on bias_off vcc gnd lna_ctrl
+xcore rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss lna_core
+xctrl en hg hg_on lg_on bias_off vcc vss lna_ctrl
 
 * ----------------------------------------------------------------------------
 * Coils, Q = 10
 * ----------------------------------------------------------------------------
 * Lb resonates the input with Cin and Cbe; Le sets the 50 Ω real part
 xlb   lb_in base coil l=3n
-xle   emit  gnd  coil l=0.6n
+xle   emit  vss_rf coil l=0.6n
 * Lc at 5.5 nH or less limits the collector swing under the TX tone
 xlc   cfeed coll coil l=5.5n
 * Lchk, 15 nH, isolates R1 and node B from the base at RF

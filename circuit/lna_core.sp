@@ -1,21 +1,21 @@
 * ============================================================================
 * lna_core.sp  Drawn core: gain stage, bias, attenuator and match
 * ============================================================================
-* The four coils sit outside: Lb from lb_in to base, Le from emit to gnd,
+* The four coils sit outside: Lb from lb_in to base, Le from emit to vss_rf,
 * Lc from cfeed to coll and Lchk from chk to base.
 
 .include gain_stage.sp
 .include bias.sp
 .include attenuator.sp
 
-.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc gnd
+.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xgain base emit coll gnd gain_stage
-xbias iref chk bias_off gnd bias
-xatt rfin rfout lna_in lna_out hg_on lg_on gnd attenuator
+xgain base emit coll vss gain_stage
+xbias iref chk bias_off vss bias
+xatt rfin rfout lna_in lna_out hg_on lg_on vss attenuator
 
 * ----------------------------------------------------------------------------
 * Input and output networks
@@ -30,16 +30,16 @@ xcout lna_out coll cap_cmim w=28.3u l=28.3u
 * Collector feed, 60 Ω, drops 0.38 V so that Vce peaks near 1.3 V under the
 * TX tone at fast_cold. Weak avalanche at a higher Vce feeds Q1's base
 * through R1 and walks the bias (5.4 % with 40 Ω, 3.7 % with 60 Ω).
-xrc vcc cfeed gnd rppd w=10u l=2.0u
+xrc vcc cfeed vss rppd w=10u l=2.0u
 * 20 pF bypass as three units, within the MIM area limit
-xcfeeda cfeed gnd cap_cmim w=66.4u l=66.4u
-xcfeedb cfeed gnd cap_cmim w=66.4u l=66.4u
-xcfeedc cfeed gnd cap_cmim w=66.4u l=66.4u
+xcfeeda cfeed vss cap_cmim w=66.4u l=66.4u
+xcfeedb cfeed vss cap_cmim w=66.4u l=66.4u
+xcfeedc cfeed vss cap_cmim w=66.4u l=66.4u
 
 * DC return for rfin, so that Msi keeps its gate drive behind an open duplexer
-xrin rfin gnd gnd rppd w=0.5u l=19.6u
+xrin rfin vss vss rppd w=0.5u l=19.6u
 
 * rfout shunt, 2 kΩ, keeps K above 1 at 0.1 to 0.9 GHz against pin coupling
-xrout rfout gnd gnd rppd w=1u l=7.6u
+xrout rfout vss vss rppd w=1u l=7.6u
 
 .ends lna_core

@@ -10,8 +10,8 @@ import sys
 from pathlib import Path
 
 CELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = ["en", "hg", "hg_on", "lg_on", "bias_off", "vcc", "gnd"]
-SUPPLIES = {"VDD": "vcc", "VSS": "gnd"}
+PORTS = ["en", "hg", "hg_on", "lg_on", "bias_off", "vcc", "vss"]
+SUPPLIES = {"VDD": "vcc", "VSS": "vss"}
 SKIPPED = re.compile(r"sg13g2_(fill|decap)_\d+$")
 
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\)\s*;", re.S | re.M)

@@ -90,8 +90,8 @@ BAND_HEIGHT   = 6.0              # Metal5 emitter band between the islands and C
 COLL_BOTTOM   = -5.0             # collector Metal1 to Metal3, row-relative y
 COLL_TOP      = -1.10
 
-TIE_ROW       = (69.0, 71.0)     # Metal1 gnd row over the substrate tie
-GND_SPINE_W   = 2.5
+TIE_ROW       = (69.0, 71.0)     # Metal1 vss row over the substrate tie
+VSS_SPINE_W   = 2.5
 
 MIM_SIDE      = 66.4
 MIM_COLUMNS   = (112.0, 186.8, 261.6)
@@ -358,7 +358,7 @@ def draw_bias(draw):
         q2.append((base, collector, emitter))
     west, east = q2[0], q2[-1]
 
-    # Q2 emitters to gnd on Metal2, down to the tie row
+    # Q2 emitters to vss on Metal2, down to the tie row
     draw.box("Metal2", west[2].left - 4.0, west[2].bottom, east[2].right, west[2].top)
     drop = draw.box("Metal2", west[2].left - 4.0, TIE_ROW[0], west[2].left - 2.0, west[2].top)
     draw.cuts("Via1", drop.left + 0.05, TIE_ROW[0] + 0.05, drop.right - 0.05, TIE_ROW[1] - 0.05)
@@ -469,7 +469,7 @@ def draw_clamp(draw, iref_x, hub_y):
 
 
 # -----------------------------------------------------------------------------
-# MIM block: node B units, cfeed units and their gnd plates
+# MIM block: node B units, cfeed units and their vss plates
 # -----------------------------------------------------------------------------
 
 def draw_mim_block(draw):
@@ -477,7 +477,7 @@ def draw_mim_block(draw):
         for x in MIM_COLUMNS:
             draw.pcell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"}, x, y)
 
-    # gnd strip between the rows, stacked down to Metal1
+    # vss strip between the rows, stacked down to Metal1
     gap_bottom = MIM_ROWS[0] + MIM_SIDE
     gap_top = MIM_ROWS[1]
     strip = (gap_bottom + PLATE_MARGIN, gap_top - PLATE_MARGIN)
@@ -529,22 +529,22 @@ def draw_collector_feed(draw):
 
 
 # -----------------------------------------------------------------------------
-# Substrate ties and gnd
+# Substrate ties and vss
 # -----------------------------------------------------------------------------
 
 def draw_ties(draw, mim_strip):
-    width = REGION.width() - 2 * GND_SPINE_W - 2.0
-    draw.pcell("ptap1", {"w": f"{width}u", "l": "1u"}, REGION.left + GND_SPINE_W + 1.0, TIE_ROW[0] + 0.5)
+    width = REGION.width() - 2 * VSS_SPINE_W - 2.0
+    draw.pcell("ptap1", {"w": f"{width}u", "l": "1u"}, REGION.left + VSS_SPINE_W + 1.0, TIE_ROW[0] + 0.5)
     draw.box("Metal1", REGION.left, TIE_ROW[0], REGION.right, TIE_ROW[1])
 
     # spines joining the tie row and the MIM strip
     points = {}
-    for side, x1 in (("west", REGION.left), ("east", REGION.right - GND_SPINE_W)):
-        x2 = x1 + GND_SPINE_W
+    for side, x1 in (("west", REGION.left), ("east", REGION.right - VSS_SPINE_W)):
+        x2 = x1 + VSS_SPINE_W
         draw.box("Metal2", x1, TIE_ROW[0], x2, mim_strip[1])
         draw.stack("Metal1", "Metal2", x1, TIE_ROW[0], x2, mim_strip[0] - 1.0)
-        points[f"gnd_{side}_m1"] = ("Metal1", db.DBox(x1, TIE_ROW[0], x2, TIE_ROW[1]))
-        points[f"gnd_{side}_m2"] = ("Metal2", db.DBox(x1, mim_strip[0], x2, mim_strip[1]))
+        points[f"vss_{side}_m1"] = ("Metal1", db.DBox(x1, TIE_ROW[0], x2, TIE_ROW[1]))
+        points[f"vss_{side}_m2"] = ("Metal2", db.DBox(x1, mim_strip[0], x2, mim_strip[1]))
     return points
 
 
@@ -555,14 +555,14 @@ def draw_ties(draw, mim_strip):
 # core's centre line for the rfout side.
 
 CORE          = db.DBox(0.0, 0.0, 440.0, 340.0)
-RING          = 4.0              # gnd ring, Metal1 and Metal2 over a tie
+RING          = 4.0              # vss ring, Metal1 and Metal2 over a tie
 TRUNK         = (6.0, 14.0)      # pin trunk, Metal3
 HG_RISER      = (99.5, 102.0)    # Metal3
 LG_RISER      = (104.0, 106.5)   # Metal3
 HG_BUS        = (14.0, 16.5)     # Metal4
 LG_BUS        = (9.0, 11.5)      # Metal4
 MID           = (47.0, 49.0)     # series arm middle, Metal2
-GND_STRAP     = (250.0, 253.0)   # Metal2 from the ring to the centre spines
+VSS_STRAP     = (250.0, 253.0)   # Metal2 from the ring to the centre spines
 FINGER_PITCH  = 0.51
 
 
@@ -652,7 +652,7 @@ def draw_side(layout):
     ties.append(pins["tie"])
     path = source
 
-    # shunt arm, two units and a switch to gnd
+    # shunt arm, two units and a switch to vss
     first = rppd(draw, 8, 0.86, 18, 226)
     second = rppd(draw, 8, 0.86, 18, 228)
     entry = first["a"]
@@ -780,13 +780,13 @@ def draw_core(layout, points):
                  max(ring_x + RING, plates["bottom"].left + 1), 296)
         draw.stack("Metal2", "Metal5", ring_x, 292, ring_x + RING, 296)
 
-    # centre region gnd to the ring
-    for name in ("gnd_west_m2", "gnd_east_m2"):
+    # centre region vss to the ring
+    for name in ("vss_west_m2", "vss_east_m2"):
         spine = points[name][1]
         x1, x2 = (0, spine.right) if spine.left < middle else (spine.left, CORE.right)
-        draw.box("Metal2", x1, GND_STRAP[0], x2, GND_STRAP[1])
-        draw.box("Metal2", spine.left, GND_STRAP[0], spine.right, spine.top)
-    for name in ("gnd_west_m1", "gnd_east_m1"):
+        draw.box("Metal2", x1, VSS_STRAP[0], x2, VSS_STRAP[1])
+        draw.box("Metal2", spine.left, VSS_STRAP[0], spine.right, spine.top)
+    for name in ("vss_west_m1", "vss_east_m1"):
         tie_row = points[name][1]
         draw.box("Metal1", tie_row.left + 0.5, 0, tie_row.left + 2.0, tie_row.top)
 
@@ -797,7 +797,7 @@ def draw_core(layout, points):
         "lb_in": ("TopMetal1", lb_in),
         "hg_on": ("Metal3", db.DBox(HG_RISER[0], CORE.top - 4, HG_RISER[1], CORE.top)),
         "lg_on": ("Metal3", db.DBox(lg_riser[0], CORE.top - 4, lg_riser[1], CORE.top)),
-        "gnd": ("Metal2", db.DBox(150, 0, 160, RING)),
+        "vss": ("Metal2", db.DBox(150, 0, 160, RING)),
     }
     for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed"):
         pins[name] = points[name]

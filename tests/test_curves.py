@@ -25,14 +25,14 @@ GRID = np.linspace(0.1e9, 10e9, 991)
 # -----------------------------------------------------------------------------
 
 EXTRACTED = """\
-.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc gnd
-X0 rfin xatt_gate_si lna_in gnd sg13_lv_nmos w=5u l=0.13u
+.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss
+X0 rfin xatt_gate_si lna_in vss sg13_lv_nmos w=5u l=0.13u
 .ends lna_core
 """
 
 SCHEMATIC = """\
-.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc gnd
-xgain base emit coll gnd gain_stage
+.subckt lna_core rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss
+xgain base emit coll vss gain_stage
 .ends lna_core
 """
 

@@ -60,8 +60,8 @@ def test_pins_follow_the_subcircuit_order(files):
     out = io.StringIO()
     write_spice.write(*files, out)
     instances = lines_of(out.getvalue())
-    assert instances["x_1_"] == ["bias_dec", "en", "hg", "hg_late", "vcc", "gnd", "sg13g2_nand3_1"]
-    assert instances["xu_delay"] == ["hg_late", "hg", "vcc", "gnd", "sg13g2_dlygate4sd3_1"]
+    assert instances["x_1_"] == ["bias_dec", "en", "hg", "hg_late", "vcc", "vss", "sg13g2_nand3_1"]
+    assert instances["xu_delay"] == ["hg_late", "hg", "vcc", "vss", "sg13g2_dlygate4sd3_1"]
 
 
 def test_fill_cells_are_left_out(files):
@@ -74,7 +74,7 @@ def test_subcircuit_and_cell_include(files):
     out = io.StringIO()
     write_spice.write(*files, out)
     text = out.getvalue()
-    assert ".subckt lna_ctrl en hg hg_on lg_on bias_off vcc gnd" in text
+    assert ".subckt lna_ctrl en hg hg_on lg_on bias_off vcc vss" in text
     assert f".include {write_spice.CELL_SPICE}" in text
     assert text.rstrip().endswith(".ends lna_ctrl")
 
