@@ -232,6 +232,7 @@ simulate bias
 # collector feed of the core's schematic, one port each, other end grounded.
 
 {
+  awk '$1 == ".subckt" && $2 == "lna" { for (i = 3; i <= NF; i++) if ($i ~ /=/) print ".param", $i }' "$circuit/lna.sp"
   awk '$4 == "coil" { print "v" $1, "p" $1, "0 dc 0 ac 1"; print $1, "p" $1, "0 coil", $5 }' "$circuit/lna.sp"
   for name in xcin xcout; do
     awk -v name=$name '$1 == name { print "v" $1, "p" $1, "0 dc 0 ac 1"; $2 = "p" $1; $3 = "0"; print }' "$circuit/lna_core.sp"
