@@ -32,13 +32,14 @@ The IP has the pins below. Its top level is lna in circuit/lna.sp, which holds t
 ========= ========= ============================================================================
 Pin       Type      Function
 ========= ========= ============================================================================
-rfin      RF in     50 Ω input from the duplexer, DC returned to gnd through 10 kΩ inside the core
-rfout     RF out    50 Ω output to the mixer, 2 kΩ to gnd inside the core
+rfin      RF in     50 Ω input from the duplexer, DC returned to vss through 10 kΩ inside the core
+rfout     RF out    50 Ω output to the mixer, 2 kΩ to vss inside the core
 en        input     enable, low for power-down
 hg        input     gain mode, high for high gain
 iref      input     bias reference current, 0.5 mA into the pin
 vcc       supply    1.14 to 1.26 V
-gnd       supply    ground
+vss       supply    ground of the core and the decoder, the only net that taps the substrate
+vss_rf    supply    return of Le alone, taken to the ground plane on its own path
 ========= ========= ============================================================================
 
 The drawn core has further pins for the off-core coils and the decoder, listed below.
@@ -48,7 +49,7 @@ Pin       Connection
 ========= ============================================================================
 lb_in     Lb to base (Cin's top plate)
 base      Q1's base, to Lb and Lchk
-emit      Q1's emitter, Le to gnd
+emit      Q1's emitter, Le to vss_rf
 coll      Q1's collector, Lc to cfeed
 cfeed     the 60 Ω collector feed from vcc, bypassed by 20 pF inside the core
 chk       R1's end, Lchk to base
@@ -113,7 +114,7 @@ The core is used with four coils at its pins, each a lumped inductor with the se
 Coil    Between            Value     Purpose
 ======= ================== ========= ====================================================
 Lb      lb_in and base     3.0 nH    input resonance with Cin and Cbe
-Le      emit and gnd       0.6 nH    50 Ω real part of the input
+Le      emit and vss_rf    0.6 nH    50 Ω real part of the input, the whole inductance to the ground plane
 Lc      cfeed and coll     5.5 nH    output match with Cout, at most 6 nH for the collector swing
 Lchk    chk and base       15 nH     isolates R1 and node B from the base at RF
 ======= ================== ========= ====================================================

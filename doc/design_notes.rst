@@ -44,6 +44,11 @@ The 20 pF bypasses at node B and cfeed were each drawn in the netlist as one cap
 
 Behind a 2 pF series capacitor standing in for a duplexer that is open at DC, the function bench at slow_cold gave a tone gain of 13.6 dB after the mode cycle without a DC return at rfin, and 14.4 dB with the 10 kΩ return. The step of the base at the return to high gain lifts rfin through Cin, and Msi loses part of its gate drive.
 
+1.8 A ground pin named gnd
+--------------------------
+
+ngspice takes a node named gnd as node 0 inside every subcircuit, so the gnd port of lna, lna_core and lna_ctrl was tied to the bench ground whatever a bench connected to it. No bench could put an impedance in the IP's ground, and the stability rows held only against an ideal ground. The ground is now vss in every circuit, bench, layout label and generated netlist, Le returns on a pin of its own (vss_rf), and tests/test_ground_names.py fails on any node gnd in a netlist of the IP, and on a node 0 inside a subcircuit. The model bench maps vss to node 0 in the decks it writes and stops when a copied line still holds an unmapped ground. The rename left the sparam, noise and model figures at tt unchanged (S21 15.505 dB, NF 2.140 dB, model error 0.037 dB, from ``signoff sim`` on the extracted core).
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -201,7 +206,7 @@ Fast transistors with slow passives give the longest overlap of the two paths (9
 8.1 Floorplan
 -------------
 
-layout/lna_core.py draws lna_core with klayout.db and the PDK's PCells (SG13_dev) into build/gds/lna_core.gds. The core is 440 µm by 340 µm. A gnd ring of Metal1 and Metal2 over a substrate tie runs round the edge, except on the north side over the centre region, where vcc and chk leave the core on Metal2. The table lists the regions.
+layout/lna_core.py draws lna_core with klayout.db and the PDK's PCells (SG13_dev) into build/gds/lna_core.gds. The core is 440 µm by 340 µm. A vss ring of Metal1 and Metal2 over a substrate tie runs round the edge, except on the north side over the centre region, where vcc and chk leave the core on Metal2. The table lists the regions.
 
 =============== ===================== ==============================================================================
 Region          x (µm)                Contents
@@ -212,7 +217,7 @@ East            330 to 440            mirror of the west with Mso, the output sh
 South           below 60              the series arm middle with Mt, the hg_on and lg_on buses, the base, emit, coll and lb_in pins
 =============== ===================== ==============================================================================
 
-The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, between 17 and 36 µm from the nearest Q1 device, with the gnd pin beside emit for Le's return.
+The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, between 17 and 36 µm from the nearest Q1 device, with the vss pin beside emit.
 
 Each switch carries its own substrate tie strip, and layout/rules.py finds no N+ area farther than 20 µm from a contacted tie. The emitter, collector and vcc paths are sized for 6.4 mA by the PDK's current-density limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut), which are stated for 105 C and so also hold at 85 C.
 
@@ -224,7 +229,7 @@ Cbe sits directly above the Q1 row. Each Q1 base rises through its own stack to 
 8.3 Extracted wire loads
 ------------------------
 
-The extraction gives capacitance only. The table lists the capacitance to gnd of the nets that the schematic had estimated, from build/extracted/lna_core.spice of ``signoff extract signoff/lna_core.toml lna_core``.
+The extraction gives capacitance only. The table lists the capacitance to vss of the nets that the schematic had estimated, from build/extracted/lna_core.spice of ``signoff extract signoff/lna_core.toml lna_core``.
 
 =========== ============== ==============
 Net         Estimate (fF)  Extracted (fF)
@@ -249,11 +254,11 @@ The extraction finds no capacitance between rfin and rfout, against 2 fF estimat
 
 Via arrays of more than three rows and three columns need 0.29 µm between cuts (V1.b1 to V4.b1), not 0.22 µm. The first drawing of the attenuator used 0.22 µm everywhere and gave about 21,000 markers, and the PDK's extra rules took 262 s on one thread to report them. With 0.29 µm across every array, DRC of the whole core takes about 8 s.
 
-Where a gnd stack was placed over the ring's own Via1 array, the two arrays overlapped off grid and broke V1.a, V1.b and M2.c1. Stacks on the ring now start at Metal2, and the ring joins its Metal1 and Metal2 every 20 µm.
+Where a vss stack was placed over the ring's own Via1 array, the two arrays overlapped off grid and broke V1.a, V1.b and M2.c1. Stacks on the ring now start at Metal2, and the ring joins its Metal1 and Metal2 every 20 µm.
 
 The drain of Mt was first taken up to the series arm's middle on a Metal1 strip that crossed Mt's own gate bar, which shorted mid to gate_t. LVS showed one net too few. The drain now rises on Metal2 from a Via1 row on the drain bar.
 
-The north side of the gnd ring first ran the whole width of the core on Metal1 and Metal2, across vcc and chk, which leave the centre region on Metal2, and across the vcc end of Rc. The ring now stops short of the centre region on the north side.
+The north side of the vss ring first ran the whole width of the core on Metal1 and Metal2, across vcc and chk, which leave the centre region on Metal2, and across the vcc end of Rc. The ring now stops short of the centre region on the north side.
 
 The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.
 

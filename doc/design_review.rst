@@ -69,7 +69,7 @@ The table lists each finding with its failing case, severity, fix and the test o
    * - 10
      - rfin has no DC path in high gain behind a duplexer that is open at DC. The base's step at the return to high gain lifts rfin through Cin, and Msi loses gate drive.
      - medium
-     - 10 kΩ rppd from rfin to gnd in the core (F - 1 of 0.006 at slow_hot).
+     - 10 kΩ rppd from rfin to vss in the core (F - 1 of 0.006 at slow_hot).
      - function bench with a 20 pF series capacitor between the source and rfin; see section 3.
    * - 11
      - The 50 Ω output match was neither budgeted nor measured. An output that looks into about 10 Ω costs 2.6 dB of gain while S21 can still pass.

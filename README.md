@@ -19,9 +19,9 @@ The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed 
            hg_on                                            |               hg_on
  rfin --+--[Msi]-- Cin -- Lb --+-- base --[Q1, N1]-- coll --+-- Cout --[Mso]--+-- rfout
         |                      |              |                               |
-       10k                   Lchk           emit -- Le -- gnd                 2k
+       10k                   Lchk           emit -- Le -- vss_rf              2k
         |                      |                                              |
-       gnd    iref -- bias -- R1                                             gnd
+       vss    iref -- bias -- R1                                             vss
         |          (Q2, N2, R2)                                               |
         +------------------------ Π attenuator (lg_on) -----------------------+
 ```
@@ -38,7 +38,8 @@ The IP has the pins below.
 | en    | input     | enable, low for power-down                           |
 | iref  | input     | bias reference current, 0.5 mA; switched off by the transceiver in power-down, since the bias clamp sinks it |
 | vcc   | supply    | 1.14 to 1.26 V                                       |
-| gnd   | supply    | ground                                               |
+| vss   | supply    | ground of the core and decoder; the only net on the substrate |
+| vss_rf | supply   | return of Le alone, to the ground plane on its own path |
 
 ## 3. Results
 
