@@ -42,4 +42,17 @@ xrin rfin vss vss rppd w=0.5u l=19.6u
 * rfout shunt, 2 kΩ, keeps K above 1 at 0.1 to 0.9 GHz against pin coupling
 xrout rfout vss vss rppd w=1u l=7.6u
 
+* ----------------------------------------------------------------------------
+* ESD
+* ----------------------------------------------------------------------------
+* The kit's 2 kV diodes at both RF pins and at emit, whose pin vss_rf reaches
+* only Le and Q1. The diodes to vcc need the chip's rail clamp. Pins in the
+* models' order, vcc, pad, vss.
+xdinp  vcc rfin  vss diodevdd_2kv
+xdinn  vcc rfin  vss diodevss_2kv
+xdoutp vcc rfout vss diodevdd_2kv
+xdoutn vcc rfout vss diodevss_2kv
+xdemp  vcc emit  vss diodevdd_2kv
+xdemn  vcc emit  vss diodevss_2kv
+
 .ends lna_core

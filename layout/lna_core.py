@@ -41,11 +41,13 @@ LAYERS = {
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
     "Vmim":      (129, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
 }
 
 TEXT_PURPOSE = 25
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # -----------------------------------------------------------------------------
 # Cut rules (V1 to V4, TV1) in um
@@ -53,10 +55,13 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # Arrays of more than 3 by 3 cuts need 0.29 um in one direction (V1.b1), so
 # every array here uses 0.29 across x and 0.22 along y.
-CUT_SIZE     = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "Cont": 0.16}
-CUT_SPACE_X  = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "Cont": 0.20}
-CUT_SPACE_Y  = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "Cont": 0.20}
-CUT_ENCLOSE  = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.10}
+CUT_SIZE     = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.90,
+                "Cont": 0.16}
+CUT_SPACE_X  = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06,
+                "Cont": 0.20}
+CUT_SPACE_Y  = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "TopVia2": 1.06,
+                "Cont": 0.20}
+CUT_ENCLOSE  = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.10, "TopVia2": 0.50}
 TV1_TOP_ENCLOSE = 0.42
 
 # -----------------------------------------------------------------------------
@@ -64,8 +69,8 @@ TV1_TOP_ENCLOSE = 0.42
 # -----------------------------------------------------------------------------
 
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
-             "Metal5": 0.088, "TopMetal1": 0.018}
-CUT_OHM   = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+             "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_OHM   = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 
 # The ITF gives no figure for Vmim, the MIM's top-plate cut; it takes
 # TopVia1's, the cut of the same size.
@@ -196,7 +201,7 @@ class Canvas:
             while not found.at_end():
                 shape = found.shape()
                 if shape.is_box() or shape.is_polygon():
-                    boxes.append(trans * (found.dtrans() * shape.dbox))
+                    boxes.append(trans * (found.dtrans() * shape.dbbox()))
                 found.next()
         return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
@@ -630,12 +635,107 @@ def gate_resistor(draw, gate, riser):
     draw.stack("Metal3", "Metal4", riser[0], pad.bottom, riser[1], pad.top)
 
 
+# -----------------------------------------------------------------------------
+# ESD diodes and the vcc ring
+# -----------------------------------------------------------------------------
+# The kit's 2 kV cells: diodevdd_2kv has its pad and vcc pins on Metal2 and
+# its outer Metal1 ring on vss; diodevss_2kv has its pad and vss pins on
+# Metal2 and its outer Metal1 ring, over an NWell, on vcc.
+
+ESD_X         = 6.8              # pad diodes under the pin trunk
+ESD_Y         = {"diodevdd_2kv": 60.5, "diodevss_2kv": 124.0}
+EMIT_ESD_Y    = 8.0
+ESD_RING      = 1.35             # outer Metal1 ring of the kit's cells
+VCC_RING      = 4.0              # TopMetal2 over the vss ring
+VCC_TAP       = 4.0              # square stack to a TopMetal2 tab
+SIDE_TAP_X    = 18.5
+
+
+def esd(draw, model, x, y, mirror=False):
+    """Kit ESD cell, mirrored in x on request; returns its pad and rail pins and outline."""
+    variant, trans = draw.pcell("esd", {"model": model}, x, y, mirror=mirror, rotation=2 if mirror else 0)
+    pins = sorted(draw.shapes_of(variant, trans, 10, 2), key=lambda box: (trans.inverted() * box).center().x)
+    outline = max(draw.shapes_of(variant, trans, 8, 0), key=lambda box: box.area())
+    return {"pad": pins[0], "rail": pins[1], "outline": outline}
+
+
+def vcc_tap(draw, lower, x, middle, tab_from):
+    """Stack from a diode's vcc side up to a TopMetal2 tab of the vcc ring."""
+    draw.stack(lower, "TopMetal2", x, middle - VCC_TAP / 2, x + VCC_TAP, middle + VCC_TAP / 2)
+    if tab_from == "west":
+        draw.box("TopMetal2", CORE.left, middle - VCC_TAP / 2, x + VCC_TAP, middle + VCC_TAP / 2)
+    else:
+        draw.box("TopMetal2", x, CORE.bottom, x + VCC_TAP, middle + VCC_TAP / 2)
+
+
+def pad_diodes(draw):
+    """Both diodes of an RF pin under its trunk, in side coordinates."""
+    to_vcc = esd(draw, "diodevdd_2kv", ESD_X, ESD_Y["diodevdd_2kv"])
+    to_vss = esd(draw, "diodevss_2kv", ESD_X, ESD_Y["diodevss_2kv"])
+    for cell in (to_vcc, to_vss):
+        pad = cell["pad"]
+        draw.cuts("Via2", TRUNK[0] + 0.05, pad.bottom + 0.05, pad.right - 0.05, pad.top - 0.05)
+
+    # diode to vcc: outer ring to the vss ring, rail pin to the vcc ring
+    ring, rail = to_vcc["outline"], to_vcc["rail"]
+    draw.box("Metal1", RING, ring.bottom + 4.0, ring.left + ESD_RING, ring.top - 4.0)
+    middle = rail.center().y
+    draw.box("Metal2", rail.left, middle - VCC_TAP / 2, SIDE_TAP_X + VCC_TAP, middle + VCC_TAP / 2)
+    vcc_tap(draw, "Metal2", SIDE_TAP_X, middle, "west")
+
+    # diode to vss: rail pin over the cell's top to the vss ring, outer ring
+    # to the vcc ring
+    ring, rail = to_vss["outline"], to_vss["rail"]
+    draw.box("Metal2", rail.left, rail.top - 1.0, rail.right, ring.top + 5.0)
+    draw.box("Metal2", CORE.left, ring.top + 1.0, rail.right, ring.top + 5.0)
+    middle = ring.center().y
+    draw.box("Metal1", ring.right - ESD_RING, middle - VCC_TAP / 2, SIDE_TAP_X + VCC_TAP, middle + VCC_TAP / 2)
+    vcc_tap(draw, "Metal1", SIDE_TAP_X, middle, "west")
+
+
+def emit_diodes(draw, emit):
+    """Diodes of the emit pin on either side of its Metal5 strip, above the vss ring."""
+    to_vcc = esd(draw, "diodevdd_2kv", emit.right + 4.07, EMIT_ESD_Y)
+    to_vss = esd(draw, "diodevss_2kv", emit.left - 3.43, EMIT_ESD_Y, mirror=True)
+
+    # emit down to Metal2 and across both pads, within their solid pin parts
+    link = (to_vcc["pad"].bottom + 4.0, to_vcc["pad"].top - 4.0)
+    draw.stack("Metal2", "Metal5", emit.left, link[0], emit.right, link[1])
+    draw.box("Metal2", to_vss["pad"].left, link[0], to_vcc["pad"].right, link[1])
+
+    # diode to vcc east of the strip
+    ring, rail = to_vcc["outline"], to_vcc["rail"]
+    draw.box("Metal1", ring.left, RING - 2.0, ring.right, ring.bottom + ESD_RING)
+    middle = rail.center().y
+    tap_x = rail.right + 1.0
+    draw.box("Metal2", rail.left, middle - VCC_TAP / 2, tap_x + VCC_TAP, middle + VCC_TAP / 2)
+    vcc_tap(draw, "Metal2", tap_x, middle, "south")
+
+    # diode to vss west of the strip
+    ring, rail = to_vss["outline"], to_vss["rail"]
+    draw.box("Metal2", rail.left, CORE.bottom, rail.right, rail.bottom + 1.0)
+    middle = ring.center().y
+    tap_x = rail.left - 1.0 - VCC_TAP
+    draw.box("Metal1", tap_x, middle - VCC_TAP / 2, ring.left + 1.0, middle + VCC_TAP / 2)
+    vcc_tap(draw, "Metal1", tap_x, middle, "south")
+
+
+def draw_vcc_ring(draw, vcc):
+    """TopMetal2 ring over the vss ring, fed from the vcc pin at the north edge."""
+    width, height = CORE.width(), CORE.top
+    for x1, y1, x2, y2 in ((0, 0, width, VCC_RING), (0, 0, VCC_RING, height),
+                           (width - VCC_RING, 0, width, height), (0, height - VCC_RING, width, height)):
+        draw.box("TopMetal2", x1, y1, x2, y2)
+    draw.stack("Metal2", "TopMetal2", vcc.left + 1.0, height - VCC_RING, vcc.right - 1.0, height - 0.4)
+
+
 def draw_side(layout):
     draw = Canvas(layout, layout.create_cell("attenuator_side"))
     ties = []
 
     # pin trunk, control risers and their half of the south buses
     draw.box("Metal3", TRUNK[0], 40, TRUNK[1], 240)
+    pad_diodes(draw)
     for riser, bus in ((HG_RISER, HG_BUS), (LG_RISER, LG_BUS)):
         draw.box("Metal3", riser[0], bus[0], riser[1], CORE.top)
         draw.stack("Metal3", "Metal4", riser[0], bus[0], riser[1], bus[1])
@@ -807,6 +907,9 @@ def draw_core(layout, points):
                                        pins["emit"][1].right, pins["emit"][1].top))
     pins["coll"] = ("Metal3", draw.box("Metal3", pins["coll"][1].left, 0,
                                        pins["coll"][1].right, pins["coll"][1].top))
+    emit_diodes(draw, pins["emit"][1])
+    draw_vcc_ring(draw, pins["vcc"][1])
+
     for name, (layer, box) in pins.items():
         edge = box
         if box.bottom <= CORE.bottom + 1e-6:
