@@ -5,6 +5,7 @@
 CONFIG  = signoff/lna.toml
 CONFIGS = $(wildcard signoff/*.toml)
 GDS     = build/gds/lna_core.gds
+EXTRACTED = build/extract/lna_core.spice
 LOGIC   = build/logic
 BENCHES = sparam noise bias_hold ip3 power function sparam_both bias_loop startup
 CORNER  = tt
@@ -27,10 +28,13 @@ CIRCUIT        = $(wildcard circuit/*.sp) benches/supply.inc benches/mode_hg.inc
 all: test signoff
 
 # drawn core, never committed
-layout: $(GDS)
+layout: $(GDS) $(EXTRACTED)
 
 $(GDS): layout/lna_core.py
 	python3 layout/lna_core.py --out $@
+
+$(EXTRACTED): $(GDS) layout/extract.py layout/magic.toml $(wildcard circuit/*.sp)
+	python3 layout/extract.py --out $@
 
 # mode decoder through the stock OpenROAD flow, never committed
 logic: $(LOGIC)/lna_ctrl.sp
