@@ -131,6 +131,8 @@ high gain   1      1      1       0       0          about 6.4 mA and Iref
 low gain    1      0      0       1       1          leakage and Iref
 =========== ====== ====== ======= ======= ========== ====================
 
+The RF pins and emit carry the kit's 2 kV diodes inside the core, one to vcc (diodevdd_2kv) and one to vss (diodevss_2kv) at each pin. The diodes to vcc need the chip's rail clamp between vcc and vss, which the integrator provides. The mode pins and iref are driven on chip and have no diodes. Only vss taps the substrate. vss_rf is the return of Le alone and must reach the ground plane on its own path, because a return shared with vss joins Le's degeneration to the output's bypasses.
+
 6. Model
 ========
 

@@ -226,6 +226,11 @@ Each switch carries its own substrate tie strip, and layout/rules.py finds no N+
 
 Cbe sits directly above the Q1 row. Each Q1 base rises through its own stack to a TopMetal1 band that runs into Cbe's top plate, with 186 cuts a level on Via1 to Via4 and 54 TopVia1 cuts. Each emitter rises to a Metal5 comb with 124 cuts a level, and the comb runs into Cbe's bottom plate. The layout script computes the loop's resistance from the boxes and cut arrays that it draws, with the PDK's typical sheet and cut resistances, each Q1 device as one path and the four paths in parallel. ``python3 layout/lna_core.py --loop-resistance`` prints 0.211 Ω against the 0.5 Ω of row cbe_loop. The PDK gives no resistance for Vmim, the MIM's top-plate cut, so TopVia1's 2.2 Ω is used. With the metal temperature coefficient at 85 C the figure is 0.223 Ω, and with the PDK's largest via resistances as well it is 0.405 Ω. These two are one-off calculations, not part of the script. At about 0.07 of F - 1 an ohm, 0.211 Ω adds about 0.015 to F - 1 at slow_hot, about 0.05 dB over the extracted noise figure, which does not hold this resistance.
 
+8.2.1 ESD cells
+~~~~~~~~~~~~~~~
+
+The kit's esd PCell draws diodevdd_2kv and diodevss_2kv. Both diodes of rfin stand under its Metal3 trunk, the diode to vcc below the 10 kΩ return and the diode to vss above it, each pad pin joined to the trunk by a Via2 array, and the attenuator side is mirrored for rfout. The emit diodes stand on either side of its Metal5 strip above the south side of the vss ring, their pads joined on Metal2. A TopMetal2 ring over the vss ring carries vcc from the vcc pin to every diode. Magic traces the metal of these cells but extracts no device in them, so layout/extract.py matches the core against its schematic without the ESD lines (layout/magic.toml), adds those lines to Magic's netlist and writes build/extract/lna_core.spice, which both configurations simulate. LVS of the drawn core then runs on the kit's KLayout deck. With the diodes, ``signoff sim`` at tt gave S21 15.50 dB and S11 -12.2 dB (against 15.505 dB and -12.8 dB before), and the noise figure at slow_hot 3.073 dB (3.073 dB before), on the extracted core.
+
 8.3 Extracted wire loads
 ------------------------
 
