@@ -229,7 +229,7 @@ Cbe sits directly above the Q1 row. Each Q1 base rises through its own stack to 
 8.2.1 ESD cells
 ~~~~~~~~~~~~~~~
 
-The kit's esd PCell draws diodevdd_2kv and diodevss_2kv. Both diodes of rfin stand under its Metal3 trunk, the diode to vcc below the 10 kΩ return and the diode to vss above it, each pad pin joined to the trunk by a Via2 array, and the attenuator side is mirrored for rfout. The emit diodes stand on either side of its Metal5 strip above the south side of the vss ring, their pads joined on Metal2. A TopMetal2 ring over the vss ring carries vcc from the vcc pin to every diode. Magic traces the metal of these cells but extracts no device in them, so layout/extract.py matches the core against its schematic without the ESD lines (layout/magic.toml), adds those lines to Magic's netlist and writes build/extract/lna_core.spice, which both configurations simulate. LVS of the drawn core then runs on the kit's KLayout deck. With the diodes, ``signoff sim`` at tt gave S21 15.50 dB and S11 -12.2 dB (against 15.505 dB and -12.8 dB before), and the noise figure at slow_hot 3.073 dB (3.073 dB before), on the extracted core.
+The kit's esd PCell draws diodevdd_2kv and diodevss_2kv. Both diodes of rfin stand under its Metal3 trunk, the diode to vcc below the 10 kΩ return and the diode to vss above it, each pad pin joined to the trunk by a Via2 array, and the attenuator side is mirrored for rfout. The emit diodes stand on either side of its Metal5 strip above the south side of the vss ring, their pads joined on Metal2. A TopMetal2 ring over the vss ring carries vcc from the vcc pin to every diode. Magic traces the metal of these cells but extracts no device in them, so layout/extract.py matches the core against its schematic without the ESD lines (layout/magic.toml), adds those lines to Magic's netlist and writes build/extract/lna_core.spice, which both configurations simulate. LVS of the drawn core then runs on the kit's KLayout deck. With the diodes, ``signoff sim`` at tt gave S21 15.50 dB and S11 -12.2 dB (against 15.505 dB and -12.8 dB before), and the noise figure at slow_hot 3.073 dB (3.07 dB in the last full sign-off run without them), on the extracted core.
 
 8.3 Extracted wire loads
 ------------------------

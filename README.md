@@ -6,6 +6,8 @@ This is hard IP for the receive low-noise amplifier of a WCDMA band I transceive
 
 Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc, bypassed at cfeed, keeps the collector peak low under the TX tone. The supply is 1.14 to 1.26 V and the temperature range is -20 to 85 C. Iref is a DC current from the transceiver. The four coils are lumped models with a Q of 10 and sit outside the core.
 
+The RF pins and emit carry the kit's 2 kV diodes to vcc and to vss inside the core. The diodes to vcc need the chip's rail clamp, which is the integrator's. Le returns on its own pin, vss_rf, and only vss taps the substrate.
+
 The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed and the pin returns) is drawn by layout/lna_core.py with klayout.db and the PDK's PCells, 440 µm by 340 µm, and every bench but IIP3 simulates its extracted netlist with the lumped coils. The picture below is made by `make plot`.
 
 ![Drawn core](doc/lna_core.png)
