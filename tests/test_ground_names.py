@@ -5,17 +5,12 @@
 # ground port of that name ignores whatever a bench connects to it. A node 0
 # inside a subcircuit is tied to the bench ground in the same way.
 
-import importlib.util
 import io
 
 import pytest
 
 from conftest import ROOT
-from test_write_spice import CELLS, NETLIST
-
-spec = importlib.util.spec_from_file_location("write_spice", ROOT / "flow" / "write_spice.py")
-write_spice = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(write_spice)
+from test_write_spice import CELLS, NETLIST, write_spice
 
 NETLISTS = sorted([*(ROOT / "circuit").glob("*.sp"), *(ROOT / "benches").glob("*.sp"),
                    *(ROOT / "benches").glob("*.inc")])
