@@ -5,6 +5,7 @@
 CONFIG  = signoff/lna.toml
 CONFIGS = $(wildcard signoff/*.toml)
 GDS     = build/gds/lna_core.gds
+ROUTES  = build/gds/lna_core_routes.toml
 EXTRACTED = build/extract/lna_core.spice
 LOGIC   = build/logic
 BENCHES = sparam noise bias_hold ip3 power function sparam_both bias_loop startup
@@ -30,11 +31,11 @@ all: test signoff
 # drawn core, never committed
 layout: $(GDS) $(EXTRACTED)
 
-$(GDS): layout/lna_core.py
-	python3 layout/lna_core.py --out $@
+$(GDS) $(ROUTES) &: layout/lna_core.py
+	python3 layout/lna_core.py --out $(GDS) --routes $(ROUTES)
 
-$(EXTRACTED): $(GDS) layout/extract.py layout/magic.toml $(wildcard circuit/*.sp)
-	python3 layout/extract.py --out $@
+$(EXTRACTED): $(GDS) $(ROUTES) layout/extract.py layout/esd_trace.py layout/magic.toml $(wildcard circuit/*.sp)
+	python3 layout/extract.py --gds $(GDS) --routes $(ROUTES) --out $@
 
 # mode decoder through the stock OpenROAD flow, never committed
 logic: $(LOGIC)/lna_ctrl.sp

@@ -76,6 +76,96 @@ CUT_OHM   = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2,
 # TopVia1's, the cut of the same size.
 CUT_OHM["Vmim"] = CUT_OHM["TopVia1"]
 
+# Temperature coefficients of the sheet resistances (process specification,
+# section 2.13), referred to 27 C. It gives none for the cuts, which take
+# the thin metals' figure.
+SHEET_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5e-3,
+             "Metal5": 3.5e-3, "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3}
+CUT_TC1   = 3.5e-3
+THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49,
+             "Metal5": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0}
+
+
+# -----------------------------------------------------------------------------
+# Route resistance
+# -----------------------------------------------------------------------------
+# Extraction is capacitance only, so every RF route is counted here from the
+# boxes and cut arrays drawn, and layout/extract.py puts it into the netlist.
+
+class Path:
+    """Resistance at 27 C with its temperature coefficient and an inductance."""
+
+    def __init__(self, ohm=0.0, tc1=0.0, nh=0.0):
+        self.ohm, self.tc1, self.nh = ohm, tc1, nh
+
+    def __add__(self, other):
+        ohm = self.ohm + other.ohm
+        tc1 = (self.ohm * self.tc1 + other.ohm * other.tc1) / ohm if ohm else 0.0
+        return Path(ohm, tc1, self.nh + other.nh)
+
+    def __or__(self, other):
+        ohm = self.ohm * other.ohm / (self.ohm + other.ohm)
+        tc1 = (other.ohm * self.tc1 + self.ohm * other.tc1) / (self.ohm + other.ohm)
+        nh = self.nh * other.nh / (self.nh + other.nh) if self.nh and other.nh else 0.0
+        return Path(ohm, tc1, nh)
+
+    def __mul__(self, factor):
+        return Path(self.ohm * factor, self.tc1, self.nh * factor)
+
+
+def bar_inductance(length, width, thickness):
+    """Straight-bar self inductance in nH (Grover), zero for a bar wider than long."""
+    if length <= 0 or 2 * length <= width + thickness:
+        return 0.0
+    ratio = (width + thickness) / length
+    return 0.2e-3 * length * (math.log(2 / ratio) + 0.5 + 0.2235 * ratio)
+
+
+def sheet(layers, length, width):
+    """Layers stacked over one footprint, in parallel; length along the current."""
+    if isinstance(layers, str):
+        layers = [layers]
+    conductance = sum(width / (SHEET_OHM[layer] * length) for layer in layers)
+    ohm = 1.0 / conductance
+    tc1 = sum(SHEET_TC1[layer] * width / (SHEET_OHM[layer] * length) for layer in layers) * ohm
+    thickness = max(THICKNESS[layer] for layer in layers)
+    return Path(ohm, tc1, bar_inductance(length, width, thickness))
+
+
+def cut(via, count):
+    if count < 1:
+        raise ValueError(f"no {via} cut on a route")
+    return Path(CUT_OHM[via] / count, CUT_TC1)
+
+
+def cut_arrays(counts):
+    """Series cut arrays of a stack, {via: count}."""
+    total = Path()
+    for via, count in counts.items():
+        total = total + cut(via, count)
+    return total
+
+
+def fed_bar(layers, width, *arms):
+    """Bar with its load spread evenly along it, fed at one point.
+
+    Each arm is the length from the feed to one end. The load current falls
+    linearly along an arm, so the bar counts as r·ΣL³ / (3·(ΣL)²).
+    """
+    whole = sum(arms)
+    per_um = sheet(layers, 1.0, width)
+    return Path(per_um.ohm * sum(arm ** 3 for arm in arms) / (3 * whole ** 2), per_um.tc1)
+
+
+def parallel(paths):
+    total = paths[0]
+    for path in paths[1:]:
+        total = total | path
+    return total
+
+
+ROUTES = {}
+
 # -----------------------------------------------------------------------------
 # Floorplan of the centre region (core um)
 # -----------------------------------------------------------------------------
@@ -250,7 +340,8 @@ def draw_gain_stage(draw):
     for device in devices:
         collector = device["collector"]
         draw.box("Metal1", collector.left, row + COLL_BOTTOM, collector.right, collector.top)
-        draw.stack("Metal1", "Metal3", collector.left, row + COLL_BOTTOM, collector.right, row + COLL_TOP)
+        device["collector_cuts"] = draw.stack("Metal1", "Metal3", collector.left, row + COLL_BOTTOM,
+                                              collector.right, row + COLL_TOP)
 
     # Cbe centred over the row, above the emitter band
     first, last = devices[0]["base"], devices[-1]["base"]
@@ -294,6 +385,49 @@ def draw_gain_stage(draw):
     # Loop of Cbe and Q1
     loop = loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
                            fingers, cbe_plate, cbe_top_cuts)
+
+    # Base and emitter: each pin strip and its spread along the row to the
+    # four devices is the pin's route. The loop's own metal, from each
+    # device's stacks to Cbe, is split into the four pieces of the loop,
+    # each the four devices in parallel.
+    finger_width = min(x2 - x1 for x1, x2 in fingers)
+    hub_x = tm1_band.left
+    join_y = tm1_band.center().y
+    centres = [device["base"].center().x for device in devices]
+    ROUTES["base"] = (sheet("TopMetal1", join_y, base_pin.width())
+                      + sheet("TopMetal1", hub_x - base_pin.center().x, tm1_band.height())
+                      + fed_bar("TopMetal1", tm1_band.height(), centres[-1] - hub_x))
+    centres = [device["emitter"].center().x for device in devices]
+    ROUTES["emit"] = (sheet("Metal5", row, emit_pin.width())
+                      + fed_bar("Metal5", EMIT_M5_TOP + 0.90 + BAND_HEIGHT, centres[-1] - emit_west))
+
+    base_q1, base_cbe, emit_q1, emit_cbe = [], [], [], []
+    for device in devices:
+        base, emitter = device["base"], device["emitter"]
+        centre = base.center().x
+        lateral = max(cbe_plate.left - centre, centre - cbe_plate.right, 0.0)
+        island = (island_bottom + island_top) / 2
+        base_q1.append(sheet("Metal1", island - base.center().y, base.width()) + cut_arrays(device["base_cuts"]))
+        base_cbe.append(sheet("TopMetal1", cbe_plate.bottom - island, cbe_plate.width())
+                        + (sheet("TopMetal1", lateral, tm1_band.height()) if lateral else Path()))
+        emit_q1.append(cut("Via1", device["emitter_via1"]) + cut_arrays(device["emitter_cuts"]))
+        emit_cbe.append(sheet("Metal5", (band_bottom + band_top) / 2 - emitter.center().y, finger_width)
+                        + (sheet("Metal5", lateral, band_top - band_bottom) if lateral else Path()))
+    ROUTES["base_q1"] = parallel(base_q1)
+    ROUTES["base_cbe"] = parallel(base_cbe) + cut("Vmim", cbe_top_cuts)
+    ROUTES["emit_q1"] = parallel(emit_q1)
+    ROUTES["emit_cbe"] = parallel(emit_cbe)
+
+    # Collector: pin strip to the bus, the bus to the four stacks, and the
+    # bus east toward Cout (finished in the core)
+    bus = db.DBox(first.left, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
+    hub_x = coll_pin.center().x
+    ROUTES["coll"] = sheet("Metal3", bus.center().y, coll_pin.width())
+    centres = [device["collector"].center().x for device in devices]
+    stacks = [sheet("Metal1", device["collector"].center().y - bus.center().y, device["collector"].width())
+              + cut_arrays(device["collector_cuts"]) for device in devices]
+    ROUTES["coll_q1"] = fed_bar("Metal3", bus.height(), hub_x - centres[0], centres[-1] - hub_x) + parallel(stacks)
+    ROUTES["coll_cout"] = sheet("Metal3", bus_east - hub_x, bus.height())
 
     points = {
         "base": ("TopMetal1", db.DBox(base_pin.left, REGION.bottom, base_pin.right, REGION.bottom + 2.0)),
@@ -562,6 +696,7 @@ def draw_ties(draw, mim_strip):
 CORE          = db.DBox(0.0, 0.0, 440.0, 340.0)
 RING          = 4.0              # vss ring, Metal1 and Metal2 over a tie
 TRUNK         = (6.0, 14.0)      # pin trunk, Metal3
+RF_PIN        = (170.0, 180.0)   # rfin and rfout on the trunk
 HG_RISER      = (99.5, 102.0)    # Metal3
 LG_RISER      = (104.0, 106.5)   # Metal3
 HG_BUS        = (14.0, 16.5)     # Metal4
@@ -607,6 +742,11 @@ def draw_switch(layout, name, width, fingers, source_to_tie=False):
     return draw.cell, boxes
 
 
+def comb(count):
+    """Metal1 comb fingers of a switch from the diffusion to its bar, in parallel."""
+    return sheet("Metal1", 0.8, 0.16) * (1.0 / count)
+
+
 def rppd(draw, width, length, x, y):
     """Straight rppd; returns its bottom (a) and top (b) Metal1 terminals."""
     draw.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
@@ -615,10 +755,11 @@ def rppd(draw, width, length, x, y):
 
 
 def cmim(draw, side, x, y):
-    """MIM unit; returns its top plate (TopMetal1) and bottom plate (Metal5)."""
-    draw.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    """MIM unit; returns its top plate (TopMetal1), bottom plate (Metal5) and top cuts."""
+    variant, trans = draw.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
     return {"top": db.DBox(x + 0.36, y + 0.36, x + side - 0.36, y + side - 0.36),
-            "bottom": db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)}
+            "bottom": db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6),
+            "vmim": len(draw.shapes_of(variant, trans, *LAYERS["Vmim"]))}
 
 
 def moved(boxes, trans):
@@ -745,12 +886,21 @@ def draw_side(layout):
     switch, local = draw_switch(layout, "series_switch", 400, 80)
     pins = moved(local, draw.place(switch, db.DTrans(20.0, 190.0)))
     drain, source = pins["d"], pins["s"]
-    draw.stack("Metal1", "Metal3", drain.left, drain.bottom, drain.right, drain.top)
+    drain_cuts = draw.stack("Metal1", "Metal3", drain.left, drain.bottom, drain.right, drain.top)
     draw.box("Metal3", TRUNK[0], drain.bottom, drain.left + 1, drain.top)
-    draw.stack("Metal1", "Metal3", source.left, source.bottom, source.right, source.top)
+    source_cuts = draw.stack("Metal1", "Metal3", source.left, source.bottom, source.right, source.top)
     gate_resistor(draw, pins["g"], HG_RISER)
     ties.append(pins["tie"])
     path = source
+
+    # pin to the drain fingers, the same on both sides
+    trunk_x = (TRUNK[0] + TRUNK[1]) / 2
+    ROUTES["rfin"] = ROUTES["rfout"] = (
+        sheet("Metal3", abs(drain.center().y - sum(RF_PIN) / 2), TRUNK[1] - TRUNK[0])
+        + sheet("Metal3", drain.left - trunk_x, drain.height())
+        + fed_bar(["Metal1", "Metal2", "Metal3"], drain.height(), drain.width())
+        + cut_arrays(drain_cuts) + comb(80 // 2))
+    source_end = {"bar": source, "cuts": source_cuts, "comb": comb(80 // 2 + 1)}
 
     # shunt arm, two units and a switch to vss
     first = rppd(draw, 8, 0.86, 18, 226)
@@ -789,7 +939,7 @@ def draw_side(layout):
     for tie in ties:
         draw.stack("Metal1", "Metal2", tie.left, tie.bottom, tie.right, tie.top)
         draw.box("Metal2", CORE.left, tie.bottom, tie.left + 1, tie.top)
-    return draw.cell, {"path": path}
+    return draw.cell, {"path": path}, source_end
 
 
 # -----------------------------------------------------------------------------
@@ -823,26 +973,42 @@ def draw_core(layout, points):
     draw = Canvas(layout, layout.create_cell("lna_core"))
     draw_ring(draw)
     middle = CORE.center().x
-    side, local = draw_side(layout)
+    side, local, source_end = draw_side(layout)
     west = moved(local, draw.place(side, db.DTrans()))
-    east = moved(local, draw.place(side, db.DTrans(2, True, CORE.width(), 0)))
+    mirror = db.DTrans(2, True, CORE.width(), 0)
+    east = moved(local, draw.place(side, mirror))
+
+    def source_side(bar, feed_x):
+        """Switch source fingers and bar, fed at feed_x."""
+        return (source_end["comb"] + cut_arrays(source_end["cuts"])
+                + fed_bar(["Metal1", "Metal2", "Metal3"], bar.height(), feed_x - bar.left, bar.right - feed_x))
 
     # Cin: bottom plate on lna_in, top plate to the lb_in pin
     cin = cmim(draw, 57.7, 40, 100)
-    draw.box("Metal3", 44, 160, 52, west["path"].top)
+    link = draw.box("Metal3", 44, 160, 52, west["path"].top)
     draw.box("Metal5", 44, cin["bottom"].top - 1, 52, 166)
-    draw.stack("Metal3", "Metal5", 44, 160, 52, 166)
+    link_cuts = draw.stack("Metal3", "Metal5", 44, 160, 52, 166)
     lb_in = draw.box("TopMetal1", 80, 0, 90, cin["top"].bottom + 2)
+    bar = source_end["bar"]
+    ROUTES["lna_in"] = (source_side(bar, link.center().x) + sheet("Metal3", bar.bottom - 163, link.width())
+                        + cut_arrays(link_cuts) + sheet("Metal5", 163 - cin["bottom"].top, link.width()))
+    ROUTES["lb_in"] = sheet("TopMetal1", cin["top"].bottom, lb_in.width()) + cut("Vmim", cin["vmim"])
 
     # Cout: bottom plate on coll, top plate on lna_out
     cout = cmim(draw, 28.3, 345, 66)
     path = east["path"]
-    draw.box("Metal3", 380, 72, 388, path.top)
-    draw.stack("Metal3", "TopMetal1", 380, 72, 388, 79)
+    link = draw.box("Metal3", 380, 72, 388, path.top)
+    link_cuts = draw.stack("Metal3", "TopMetal1", 380, 72, 388, 79)
     draw.box("TopMetal1", cout["top"].right - 8, 72, 388, 79)
     coll = points["coll_east"][1]
-    draw.stack("Metal3", "Metal5", coll.left - 4, coll.bottom, coll.right, coll.top)
+    coll_cuts = draw.stack("Metal3", "Metal5", coll.left - 4, coll.bottom, coll.right, coll.top)
     draw.box("Metal5", coll.left - 4, coll.bottom, cout["bottom"].left + 1, coll.top)
+    bar = mirror * source_end["bar"]
+    ROUTES["lna_out"] = (cut("Vmim", cout["vmim"]) + sheet("TopMetal1", link.center().x - cout["top"].right, 7.0)
+                         + cut_arrays(link_cuts) + sheet("Metal3", bar.bottom - 75.5, link.width())
+                         + source_side(bar, link.center().x))
+    ROUTES["coll_cout"] = (ROUTES["coll_cout"] + cut_arrays(coll_cuts)
+                           + sheet("Metal5", cout["bottom"].left - coll.center().x, coll.height()))
 
     # rfin return and rfout shunt
     ends = rppd(draw, 0.5, 19.6, 18, 100)
@@ -889,6 +1055,26 @@ def draw_core(layout, points):
     for name in ("vss_west_m1", "vss_east_m1"):
         tie_row = points[name][1]
         draw.box("Metal1", tie_row.left + 0.5, 0, tie_row.left + 2.0, tie_row.top)
+
+    # Bypass return: the MIM strip to either spine, then each spine by its
+    # strap and the ring, or down to the tie row and its drop, to the vss pin
+    # on the south ring; four paths in parallel
+    pin_x = 155.0
+    strip_y = points["vss_west_m2"][1].center().y
+    paths = []
+    for name in ("vss_west_m2", "vss_east_m2"):
+        spine = points[name][1]
+        edge = RING / 2 if spine.left < middle else CORE.right - RING / 2
+        strip = sheet(["Metal1", "Metal2"], abs(spine.center().x - middle), spine.height())
+        strap = (sheet("Metal2", strip_y - sum(VSS_STRAP) / 2, spine.width())
+                 + sheet("Metal2", abs(spine.center().x - edge), VSS_STRAP[1] - VSS_STRAP[0])
+                 + sheet(["Metal1", "Metal2"], sum(VSS_STRAP) / 2, RING)
+                 + sheet(["Metal1", "Metal2"], abs(edge - pin_x), RING))
+        drop = (sheet(["Metal1", "Metal2"], strip_y - TIE_ROW[1], spine.width())
+                + sheet("Metal1", TIE_ROW[0], 1.5)
+                + sheet(["Metal1", "Metal2"], abs(spine.center().x - pin_x), RING))
+        paths += [strip + strap, strip + drop]
+    ROUTES["vss_return"] = parallel(paths)
 
     # pins
     pins = {
@@ -939,6 +1125,7 @@ def build():
         finally:
             tempfile.tempdir = None
 
+    ROUTES.clear()
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
@@ -949,7 +1136,8 @@ def build():
 
 
 def cbe_in_netlist(path):
-    """True when a netlist holds Cbe with its top plate on base, bottom on emit.
+    """True when a netlist holds Cbe with its top plate on base, bottom on emit,
+    or on their Cbe sides where the route resistance is split off.
 
     The loop figure assumes that plate order (TopMetal1 on the base side,
     Metal5 on the emitter side), so it is printed only for a circuit that
@@ -958,7 +1146,8 @@ def cbe_in_netlist(path):
     with open(path) as netlist:
         for line in netlist:
             words = line.lower().split()
-            if len(words) < 4 or words[3] != "cap_cmim" or words[1:3] != ["base", "emit"]:
+            if len(words) < 4 or words[3] != "cap_cmim" or words[1:3] not in (["base", "emit"],
+                                                                                 ["base_cbe", "emit_cbe"]):
                 continue
             sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
             if all(abs(float(sizes.get(key, "0").rstrip("u")) - CBE_SIDE) < 0.01 for key in ("w", "l")):
@@ -966,16 +1155,57 @@ def cbe_in_netlist(path):
     return False
 
 
+# -----------------------------------------------------------------------------
+# Route figures and the routes file
+# -----------------------------------------------------------------------------
+# Each budget row sums the pieces that carry one signal current, from pin
+# to device or device to device.
+
+BUDGETS = {
+    "input_routes_ohm": ("rfin", "lna_in", "lb_in", "base", "base_q1", "emit", "emit_q1"),
+    "coll_pin_ohm":     ("coll", "coll_q1"),
+    "coll_cout_ohm":    ("coll_q1", "coll_cout"),
+    "mso_path_ohm":     ("lna_out", "rfout"),
+    "vss_return_ohm":   ("vss_return",),
+}
+
+
+def route_figures(routes):
+    lines = [f"route_{name}_ohm = {path.ohm:.4f}" for name, path in sorted(routes.items())]
+    for figure, names in BUDGETS.items():
+        lines.append(f"{figure} = {sum(routes[name].ohm for name in names):.4f}")
+    return lines
+
+
+def routes_toml(routes):
+    lines = ["# lna_core_routes.toml  Drawn route resistance, written by layout/lna_core.py",
+             "# ohm at 27 C with typical sheet and cut resistances; tc1 in 1/K from 27 C;",
+             "# nh a straight-bar estimate", ""]
+    for name, path in sorted(routes.items()):
+        lines += [f"[{name}]", f"ohm = {path.ohm:.6f}", f"tc1 = {path.tc1:.7f}", f"nh  = {path.nh:.4f}", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the LNA core")
     parser.add_argument("--loop-resistance", action="store_true", help="print the Cbe loop resistance only")
+    parser.add_argument("--route-figures", action="store_true", help="print the route resistances only")
     parser.add_argument("--netlist", help="with --loop-resistance: a netlist that must hold Cbe")
     parser.add_argument("--points", action="store_true", help="print the connection points")
+    parser.add_argument("--routes", help="write the route resistances to this file")
     parser.add_argument("--out", default=GDS_PATH)
     args = parser.parse_args()
 
     with contextlib.redirect_stdout(io.StringIO()):
         layout, top, points, loop = build()
+
+    if args.route_figures:
+        print("\n".join(route_figures(ROUTES)))
+        return
+    if args.routes:
+        os.makedirs(os.path.dirname(args.routes) or ".", exist_ok=True)
+        with open(args.routes, "w") as out:
+            out.write(routes_toml(ROUTES))
 
     if args.loop_resistance:
         try:
