@@ -64,6 +64,11 @@ CUT_SPACE_Y  = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1
 CUT_ENCLOSE  = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.10, "TopVia2": 0.50}
 TV1_TOP_ENCLOSE = 0.42
 
+# Wide metal is drawn in strips, since a line over 30 um wide needs slits
+# (Slt.c); the gap keeps the 0.6 um space of wide lines (M3.f and up).
+SLIT_WIDTH   = 24.0
+SLIT_GAP     = 1.0
+
 # -----------------------------------------------------------------------------
 # Sheet and cut resistances (sg13g2_typ.itf)
 # -----------------------------------------------------------------------------
@@ -184,6 +189,12 @@ M5_WIDE_SPACE = 0.60             # M5.f
 BAND_HEIGHT   = 6.0              # Metal5 emitter band between the islands and Cbe
 COLL_BOTTOM   = -5.0             # collector Metal1 to Metal3, row-relative y
 COLL_TOP      = -1.10
+COLL_BUS_BOTTOM = -16.0          # collector bus under the emitter sheet, row-relative y
+COLL_PIN_WIDTH = 12.0
+COLL_PATCH    = 4.0              # Metal4 joining the two buses at each device
+BASE_PIN      = (112.0, 141.0)   # TopMetal1 base strip, west of the emitter sheet
+EMIT_EDGE     = 4.0              # Metal5 joining the sheet's strips along the south edge
+EMIT_STUB_GAP = 21.0             # emitter sheet to the stub of the emit pin's diodes
 
 TIE_ROW       = (69.0, 71.0)     # Metal1 vss row over the substrate tie
 VSS_SPINE_W   = 2.5
@@ -261,6 +272,19 @@ class Canvas:
                 via = VIAS[index]
                 inset = CUT_ENCLOSE[via] if via != "TopVia1" else TV1_TOP_ENCLOSE
                 counts[via] = self.cuts(via, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        return counts
+
+    def strips(self, lower, upper, x1, y1, x2, y2, widest=SLIT_WIDTH):
+        """A stack split across x into strips no wider than widest (Slt.c);
+        return the summed cut counts."""
+        count = max(1, math.ceil((x2 - x1 + SLIT_GAP) / (widest + SLIT_GAP)))
+        width = snap((x2 - x1 - (count - 1) * SLIT_GAP) / count)
+        counts = {}
+        for index in range(count):
+            left = x1 + index * (width + SLIT_GAP)
+            right = x2 if index == count - 1 else left + width
+            for via, cuts in self.stack(lower, upper, left, y1, right, y2).items():
+                counts[via] = counts.get(via, 0) + cuts
         return counts
 
     def place(self, child, trans):
@@ -371,16 +395,40 @@ def draw_gain_stage(draw):
     tm1_band = draw.box("TopMetal1", first.left - 0.5, tm1_bottom, last.right + 0.5, band_top - 0.6)
     draw.box("TopMetal1", cbe_x + 0.36, band_top - 0.6 - 0.1, cbe_x + CBE_SIDE - 0.36, tm1_top)
 
-    # Pins on the south edge
-    emit_pin = draw.box("Metal5", emit_west, REGION.bottom, emit_west + 6.0, row)
-    base_x = emit_west - 6.0
-    base_pin = draw.box("TopMetal1", base_x, REGION.bottom, base_x + 4.0, tm1_bottom + 2.0)
-    draw.box("TopMetal1", base_x, tm1_bottom, first.left - 0.5 + 0.1, band_top - 0.6)
+    # Pins on the south edge. The emitter straps run down into one Metal5
+    # sheet as wide as the row, whose south edge is the emit pin; the base
+    # pin is a wide TopMetal1 strip west of it; the collector bus runs under
+    # the sheet, on Metal3 to Metal5 east of it, to Cout.
+    emit_sheet = db.DBox(emit_west, CORE.bottom, emit_east, row - 0.90)
+    draw.strips("Metal5", "Metal5", emit_sheet.left, emit_sheet.bottom, emit_sheet.right, emit_sheet.top)
+    draw.box("Metal5", emit_sheet.left, CORE.bottom, emit_sheet.right, CORE.bottom + EMIT_EDGE)
+    base_pin = draw.box("TopMetal1", BASE_PIN[0], CORE.bottom, BASE_PIN[1], band_top - 0.6)
+    draw.box("TopMetal1", BASE_PIN[0], tm1_bottom, first.left - 0.5 + 0.1, band_top - 0.6)
+
+    # The collector stacks keep their narrow bus, which sits too close to
+    # the emitter stacks for a wide line (M3.f). A wide bus runs below it,
+    # joined at each device by a Metal4 patch, and east of the sheet the
+    # two merge on Metal3 to Metal5.
     bus_east = REGION.right
-    draw.box("Metal3", first.left, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
-    coll_x = snap((first.left + last.right) / 2 - 3.0)
-    coll_pin = draw.box("Metal3", coll_x, REGION.bottom, coll_x + 6.0, row + COLL_BOTTOM + 0.1)
-    coll_east = db.DBox(bus_east - 1.0, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
+    stacked = emit_east + M5_WIDE_SPACE + 0.4
+    narrow = draw.box("Metal3", first.left, row + COLL_BOTTOM, stacked, row + COLL_TOP)
+    bus = draw.box("Metal3", first.left, row + COLL_BUS_BOTTOM, bus_east, row + COLL_BOTTOM - M5_WIDE_SPACE - 0.1)
+    bus_cuts = draw.stack("Metal3", "Metal5", stacked, bus.bottom, bus_east, narrow.top)
+    patch_cuts = []
+    for device in devices:
+        centre = device["collector"].center().x
+        x1, x2 = centre - COLL_PATCH / 2, centre + COLL_PATCH / 2
+        draw.box("Metal4", x1, bus.bottom, x2, narrow.top - M5_WIDE_SPACE - 0.1)
+        upper = draw.cuts("Via3", x1 + 0.05, narrow.bottom + 0.05, x2 - 0.05, narrow.top - M5_WIDE_SPACE - 0.15)
+        lower = draw.cuts("Via3", x1 + 0.05, bus.bottom + 0.05, x2 - 0.05, bus.top - 0.05)
+        patch_cuts.append(cut("Via3", upper) + cut("Via3", lower))
+    coll_x = snap((first.left + last.right - COLL_PIN_WIDTH) / 2)
+    coll_pin = draw.box("Metal3", coll_x, CORE.bottom, coll_x + COLL_PIN_WIDTH, bus.bottom + 0.1)
+    coll_east = db.DBox(bus_east - 1.0, bus.bottom, bus_east, narrow.top)
+
+    # stub from the sheet to the emit pin's diodes, east of the row
+    stub_x = snap(emit_east + EMIT_STUB_GAP)
+    emit_stub = db.DBox(stub_x, CORE.bottom, stub_x + 6.0, EMIT_ESD_Y + 37.0)
 
     # Loop of Cbe and Q1
     loop = loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
@@ -397,9 +445,7 @@ def draw_gain_stage(draw):
     ROUTES["base"] = (sheet("TopMetal1", join_y, base_pin.width())
                       + sheet("TopMetal1", hub_x - base_pin.center().x, tm1_band.height())
                       + fed_bar("TopMetal1", tm1_band.height(), centres[-1] - hub_x))
-    centres = [device["emitter"].center().x for device in devices]
-    ROUTES["emit"] = (sheet("Metal5", row, emit_pin.width())
-                      + fed_bar("Metal5", EMIT_M5_TOP + 0.90 + BAND_HEIGHT, centres[-1] - emit_west))
+    ROUTES["emit"] = sheet("Metal5", emit_sheet.top, emit_sheet.width())
 
     base_q1, base_cbe, emit_q1, emit_cbe = [], [], [], []
     for device in devices:
@@ -420,20 +466,22 @@ def draw_gain_stage(draw):
 
     # Collector: pin strip to the bus, the bus to the four stacks, and the
     # bus east toward Cout (finished in the core)
-    bus = db.DBox(first.left, row + COLL_BOTTOM, bus_east, row + COLL_TOP)
     hub_x = coll_pin.center().x
     ROUTES["coll"] = sheet("Metal3", bus.center().y, coll_pin.width())
     centres = [device["collector"].center().x for device in devices]
-    stacks = [sheet("Metal1", device["collector"].center().y - bus.center().y, device["collector"].width())
-              + cut_arrays(device["collector_cuts"]) for device in devices]
+    stacks = [sheet("Metal1", device["collector"].center().y - narrow.center().y, device["collector"].width())
+              + cut_arrays(device["collector_cuts"]) + patch for device, patch in zip(devices, patch_cuts)]
     ROUTES["coll_q1"] = fed_bar("Metal3", bus.height(), hub_x - centres[0], centres[-1] - hub_x) + parallel(stacks)
-    ROUTES["coll_cout"] = sheet("Metal3", bus_east - hub_x, bus.height())
+    ROUTES["coll_cout"] = (sheet("Metal3", stacked - hub_x, bus.height())
+                           + sheet(["Metal3", "Metal4", "Metal5"], bus_east - stacked, narrow.top - bus.bottom)
+                           + cut_arrays(bus_cuts) * 0.5)
 
     points = {
-        "base": ("TopMetal1", db.DBox(base_pin.left, REGION.bottom, base_pin.right, REGION.bottom + 2.0)),
-        "emit": ("Metal5", db.DBox(emit_pin.left, REGION.bottom, emit_pin.right, REGION.bottom + 2.0)),
-        "coll": ("Metal3", db.DBox(coll_pin.left, REGION.bottom, coll_pin.right, REGION.bottom + 2.0)),
+        "base": ("TopMetal1", db.DBox(base_pin.left, CORE.bottom, base_pin.right, CORE.bottom + 2.0)),
+        "emit": ("Metal5", db.DBox(emit_sheet.left, CORE.bottom, emit_sheet.right, CORE.bottom + 2.0)),
+        "coll": ("Metal3", db.DBox(coll_pin.left, CORE.bottom, coll_pin.right, CORE.bottom + 2.0)),
         "coll_east": ("Metal3", coll_east),
+        "emit_stub": ("Metal5", emit_stub),
     }
     return points, loop
 
@@ -636,7 +684,28 @@ def draw_mim_block(draw):
     draw.box("Metal5", CHANNEL_IREF[0], middle - 4.0, CHANNEL_OFF[1], middle + 4.0)
     draw.cuts("Via4", CHANNEL_IREF[0] + 0.05, middle - 3.95, CHANNEL_IREF[1] - 0.05, middle + 3.95)
     draw.cuts("TopVia1", CHANNEL_IREF[0] + 0.42, middle - 3.5, CHANNEL_OFF[1] - 0.42, middle + 3.5)
-    return strip
+
+    # vss pin on the north edge, on the cfeed units' bottom plates; Rc's
+    # island splits the Metal5 in two
+    top = MIM_ROWS[1] + MIM_SIDE
+    west = draw.box("Metal5", MIM_COLUMNS[0] - PLATE_MARGIN, top, RC_X - 1.0, REGION.top)
+    east = draw.box("Metal5", RC_X + 11.0, top, MIM_COLUMNS[-1] + MIM_SIDE + PLATE_MARGIN, REGION.top)
+    pin = db.DBox(west.left, REGION.top - 2.0, west.right, REGION.top)
+
+    # Each cfeed unit returns from its plate to the plate's north edge, then
+    # along the strip to the pin. Three equal capacitors with returns R_i
+    # act as one with the mean R_i over three.
+    returns = []
+    for x in MIM_COLUMNS:
+        lateral = max(abs(x + MIM_SIDE / 2 - pin.center().x) - MIM_SIDE / 2, 0.0)
+        path = sheet("Metal5", MIM_SIDE, MIM_SIDE) * (1.0 / 3.0)
+        if lateral:
+            path = path + sheet("Metal5", lateral, REGION.top - top)
+        returns.append(path)
+    ROUTES["vss_return"] = Path(sum(path.ohm for path in returns) / len(returns) ** 2,
+                                sum(path.ohm * path.tc1 for path in returns) / sum(path.ohm for path in returns),
+                                sum(path.nh for path in returns) / len(returns) ** 2)
+    return strip, ("Metal5", pin)
 
 
 # -----------------------------------------------------------------------------
@@ -696,7 +765,11 @@ def draw_ties(draw, mim_strip):
 CORE          = db.DBox(0.0, 0.0, 440.0, 340.0)
 RING          = 4.0              # vss ring, Metal1 and Metal2 over a tie
 TRUNK         = (6.0, 14.0)      # pin trunk, Metal3
-RF_PIN        = (170.0, 180.0)   # rfin and rfout on the trunk
+RF_PIN        = (196.0, 202.0)   # rfin and rfout on the trunk, level with the drain bus
+DRAIN_BUS     = 6.0              # Metal2 to Metal5 over the series switch's drain bar
+LB_IN_PIN     = (69.0, 98.0)     # TopMetal1 from Cin's top plate to the south edge
+LNA_OUT_SHEET = 150.0            # bottom of the Metal3 to Metal5 sheet under Mso's sources
+LNA_OUT_COLUMN = 24.0            # TopMetal1 column from Cout's top plate to that sheet
 HG_RISER      = (99.5, 102.0)    # Metal3
 LG_RISER      = (104.0, 106.5)   # Metal3
 HG_BUS        = (14.0, 16.5)     # Metal4
@@ -721,24 +794,26 @@ def draw_switch(layout, name, width, fingers, source_to_tie=False):
             draw.box("Metal1", x, -0.8, x + 0.16, 0)
         else:
             draw.box("Metal1", x, height, x + 0.16, height + 0.8)
+    # Source and drain bars 2 um deep, so that each takes four rows of Via1
+    # along the switch
     boxes = {
-        "s": draw.box("Metal1", 0.07, -1.8, right, -0.8),
-        "d": draw.box("Metal1", 0.07, height + 0.8, right, height + 1.8),
+        "s": draw.box("Metal1", 0.07, -2.95, right, -0.8),
+        "d": draw.box("Metal1", 0.07, height + 0.8, right, height + 2.8),
     }
 
     # gate fingers up past the drain comb to a contacted poly bar
     last_gate = 0.34 + (fingers - 1) * FINGER_PITCH
     for index in range(fingers):
         x = 0.34 + index * FINGER_PITCH
-        draw.box("GatPoly", x, height + 0.18, x + 0.13, height + 2.4)
-        draw.box("Cont", x - 0.015, height + 2.47, x + 0.145, height + 2.63)
-    draw.box("GatPoly", 0.14, height + 2.3, last_gate + 0.33, height + 2.8)
-    boxes["g"] = draw.box("Metal1", 0.2, height + 2.4, last_gate + 0.27, height + 2.7)
+        draw.box("GatPoly", x, height + 0.18, x + 0.13, height + 3.4)
+        draw.box("Cont", x - 0.015, height + 3.47, x + 0.145, height + 3.63)
+    draw.box("GatPoly", 0.14, height + 3.3, last_gate + 0.33, height + 3.8)
+    boxes["g"] = draw.box("Metal1", 0.2, height + 3.4, last_gate + 0.27, height + 3.7)
 
     draw.tie(0.07, -4.2, right, -3.2)
     boxes["tie"] = db.DBox(0.07, -4.2, right, -3.2)
     if source_to_tie:
-        draw.box("Metal1", 0.07, -3.2, right, -1.8)
+        draw.box("Metal1", 0.07, -3.2, right, -2.95)
     return draw.cell, boxes
 
 
@@ -835,7 +910,11 @@ def pad_diodes(draw):
 
 
 def emit_diodes(draw, emit):
-    """Diodes of the emit pin on either side of its Metal5 strip, above the vss ring."""
+    """Diodes of the emit pin on either side of its Metal5 stub, above the vss ring.
+
+    Their vcc taps sit near the cells' top, clear of the stub's Metal5 link
+    from the emitter sheet. Returns the link's y span.
+    """
     to_vcc = esd(draw, "diodevdd_2kv", emit.right + 4.07, EMIT_ESD_Y)
     to_vss = esd(draw, "diodevss_2kv", emit.left - 3.43, EMIT_ESD_Y, mirror=True)
 
@@ -844,21 +923,22 @@ def emit_diodes(draw, emit):
     draw.stack("Metal2", "Metal5", emit.left, link[0], emit.right, link[1])
     draw.box("Metal2", to_vss["pad"].left, link[0], to_vcc["pad"].right, link[1])
 
-    # diode to vcc east of the strip
+    # diode to vcc east of the stub
     ring, rail = to_vcc["outline"], to_vcc["rail"]
     draw.box("Metal1", ring.left, RING - 2.0, ring.right, ring.bottom + ESD_RING)
-    middle = rail.center().y
+    middle = ring.top - ESD_RING - VCC_TAP / 2 - 1.0
     tap_x = rail.right + 1.0
     draw.box("Metal2", rail.left, middle - VCC_TAP / 2, tap_x + VCC_TAP, middle + VCC_TAP / 2)
     vcc_tap(draw, "Metal2", tap_x, middle, "south")
 
-    # diode to vss west of the strip
+    # diode to vss west of the stub
     ring, rail = to_vss["outline"], to_vss["rail"]
     draw.box("Metal2", rail.left, CORE.bottom, rail.right, rail.bottom + 1.0)
-    middle = ring.center().y
+    middle = ring.top - ESD_RING - VCC_TAP / 2 - 1.0
     tap_x = rail.left - 1.0 - VCC_TAP
     draw.box("Metal1", tap_x, middle - VCC_TAP / 2, ring.left + 1.0, middle + VCC_TAP / 2)
     vcc_tap(draw, "Metal1", tap_x, middle, "south")
+    return link
 
 
 def draw_vcc_ring(draw, vcc):
@@ -886,8 +966,10 @@ def draw_side(layout):
     switch, local = draw_switch(layout, "series_switch", 400, 80)
     pins = moved(local, draw.place(switch, db.DTrans(20.0, 190.0)))
     drain, source = pins["d"], pins["s"]
-    drain_cuts = draw.stack("Metal1", "Metal3", drain.left, drain.bottom, drain.right, drain.top)
-    draw.box("Metal3", TRUNK[0], drain.bottom, drain.left + 1, drain.top)
+    drain_cuts = draw.stack("Metal1", "Metal2", drain.left, drain.bottom, drain.right, drain.top)
+    bus = (drain.bottom, drain.bottom + DRAIN_BUS)
+    drain_cuts.update(draw.stack("Metal2", "Metal5", drain.left, bus[0], drain.right, bus[1]))
+    draw.stack("Metal3", "Metal5", TRUNK[0], bus[0], drain.left, bus[1])
     source_cuts = draw.stack("Metal1", "Metal3", source.left, source.bottom, source.right, source.top)
     gate_resistor(draw, pins["g"], HG_RISER)
     ties.append(pins["tie"])
@@ -896,9 +978,8 @@ def draw_side(layout):
     # pin to the drain fingers, the same on both sides
     trunk_x = (TRUNK[0] + TRUNK[1]) / 2
     ROUTES["rfin"] = ROUTES["rfout"] = (
-        sheet("Metal3", abs(drain.center().y - sum(RF_PIN) / 2), TRUNK[1] - TRUNK[0])
-        + sheet("Metal3", drain.left - trunk_x, drain.height())
-        + fed_bar(["Metal1", "Metal2", "Metal3"], drain.height(), drain.width())
+        sheet(["Metal3", "Metal4", "Metal5"], drain.left - trunk_x, DRAIN_BUS)
+        + fed_bar(["Metal2", "Metal3", "Metal4", "Metal5"], DRAIN_BUS, drain.width())
         + cut_arrays(drain_cuts) + comb(80 // 2))
     source_end = {"bar": source, "cuts": source_cuts, "comb": comb(80 // 2 + 1)}
 
@@ -983,32 +1064,43 @@ def draw_core(layout, points):
         return (source_end["comb"] + cut_arrays(source_end["cuts"])
                 + fed_bar(["Metal1", "Metal2", "Metal3"], bar.height(), feed_x - bar.left, bar.right - feed_x))
 
-    # Cin: bottom plate on lna_in, top plate to the lb_in pin
+    # Cin: bottom plate on lna_in, top plate to the lb_in pin. Msi's source
+    # bar drops straight onto the bottom plate through a sheet of Metal3 to
+    # Metal5 as wide as the switch.
     cin = cmim(draw, 57.7, 40, 100)
-    link = draw.box("Metal3", 44, 160, 52, west["path"].top)
-    draw.box("Metal5", 44, cin["bottom"].top - 1, 52, 166)
-    link_cuts = draw.stack("Metal3", "Metal5", 44, 160, 52, 166)
-    lb_in = draw.box("TopMetal1", 80, 0, 90, cin["top"].bottom + 2)
     bar = source_end["bar"]
-    ROUTES["lna_in"] = (source_side(bar, link.center().x) + sheet("Metal3", bar.bottom - 163, link.width())
-                        + cut_arrays(link_cuts) + sheet("Metal5", 163 - cin["bottom"].top, link.width()))
+    sheet_box = db.DBox(bar.left, cin["bottom"].top - 1.0, bar.right, bar.top)
+    sheet_cuts = draw.strips("Metal3", "Metal5", sheet_box.left, sheet_box.bottom, sheet_box.right, bar.bottom)
+    lb_in = draw.box("TopMetal1", LB_IN_PIN[0], 0, LB_IN_PIN[1], cin["top"].bottom + 2)
+    ROUTES["lna_in"] = (source_end["comb"] + cut_arrays(source_end["cuts"])
+                        + cut_arrays(sheet_cuts) * 0.5
+                        + sheet(["Metal3", "Metal4", "Metal5"], bar.bottom - cin["bottom"].top, bar.width()))
     ROUTES["lb_in"] = sheet("TopMetal1", cin["top"].bottom, lb_in.width()) + cut("Vmim", cin["vmim"])
 
-    # Cout: bottom plate on coll, top plate on lna_out
+    # Cout: bottom plate on coll, top plate on lna_out. The top plate rises
+    # on a TopMetal1 column to a sheet under Mso's source bar.
     cout = cmim(draw, 28.3, 345, 66)
-    path = east["path"]
-    link = draw.box("Metal3", 380, 72, 388, path.top)
-    link_cuts = draw.stack("Metal3", "TopMetal1", 380, 72, 388, 79)
-    draw.box("TopMetal1", cout["top"].right - 8, 72, 388, 79)
-    coll = points["coll_east"][1]
-    coll_cuts = draw.stack("Metal3", "Metal5", coll.left - 4, coll.bottom, coll.right, coll.top)
-    draw.box("Metal5", coll.left - 4, coll.bottom, cout["bottom"].left + 1, coll.top)
     bar = mirror * source_end["bar"]
-    ROUTES["lna_out"] = (cut("Vmim", cout["vmim"]) + sheet("TopMetal1", link.center().x - cout["top"].right, 7.0)
-                         + cut_arrays(link_cuts) + sheet("Metal3", bar.bottom - 75.5, link.width())
-                         + source_side(bar, link.center().x))
-    ROUTES["coll_cout"] = (ROUTES["coll_cout"] + cut_arrays(coll_cuts)
-                           + sheet("Metal5", cout["bottom"].left - coll.center().x, coll.height()))
+    sheet_box = db.DBox(bar.left, LNA_OUT_SHEET, bar.right - 4.0, bar.bottom)
+    sheet_cuts = draw.strips("Metal3", "Metal5", sheet_box.left, sheet_box.bottom, sheet_box.right, sheet_box.top)
+    column = draw.box("TopMetal1", sheet_box.left, cout["top"].bottom, sheet_box.left + LNA_OUT_COLUMN,
+                      sheet_box.top)
+    draw.box("TopMetal1", cout["top"].right - 4.0, cout["top"].bottom, column.left + 1.0, cout["top"].top)
+    overlap = db.DBox(sheet_box.left, sheet_box.bottom, min(column.right, sheet_box.left + SLIT_WIDTH),
+                      sheet_box.top)
+    inset = TV1_TOP_ENCLOSE
+    column_cuts = draw.cuts("TopVia1", overlap.left + inset, overlap.bottom + inset, overlap.right - inset,
+                            overlap.top - inset)
+    ROUTES["lna_out"] = (cut("Vmim", cout["vmim"])
+                         + sheet("TopMetal1", overlap.center().y - cout["top"].center().y, LNA_OUT_COLUMN)
+                         + cut("TopVia1", column_cuts) + cut_arrays(sheet_cuts) * 0.5
+                         + sheet(["Metal3", "Metal4", "Metal5"], bar.bottom - overlap.center().y, bar.width())
+                         + source_end["comb"] + cut_arrays(source_end["cuts"]))
+
+    # collector bus on to Cout's bottom plate
+    coll = points["coll_east"][1]
+    draw.box("Metal5", coll.left, coll.bottom, cout["bottom"].left + 1, coll.top)
+    ROUTES["coll_cout"] = ROUTES["coll_cout"] + sheet("Metal5", cout["bottom"].left - coll.right, coll.height())
 
     # rfin return and rfout shunt
     ends = rppd(draw, 0.5, 19.6, 18, 100)
@@ -1056,44 +1148,20 @@ def draw_core(layout, points):
         tie_row = points[name][1]
         draw.box("Metal1", tie_row.left + 0.5, 0, tie_row.left + 2.0, tie_row.top)
 
-    # Bypass return: the MIM strip to either spine, then each spine by its
-    # strap and the ring, or down to the tie row and its drop, to the vss pin
-    # on the south ring; four paths in parallel
-    pin_x = 155.0
-    strip_y = points["vss_west_m2"][1].center().y
-    paths = []
-    for name in ("vss_west_m2", "vss_east_m2"):
-        spine = points[name][1]
-        edge = RING / 2 if spine.left < middle else CORE.right - RING / 2
-        strip = sheet(["Metal1", "Metal2"], abs(spine.center().x - middle), spine.height())
-        strap = (sheet("Metal2", strip_y - sum(VSS_STRAP) / 2, spine.width())
-                 + sheet("Metal2", abs(spine.center().x - edge), VSS_STRAP[1] - VSS_STRAP[0])
-                 + sheet(["Metal1", "Metal2"], sum(VSS_STRAP) / 2, RING)
-                 + sheet(["Metal1", "Metal2"], abs(edge - pin_x), RING))
-        drop = (sheet(["Metal1", "Metal2"], strip_y - TIE_ROW[1], spine.width())
-                + sheet("Metal1", TIE_ROW[0], 1.5)
-                + sheet(["Metal1", "Metal2"], abs(spine.center().x - pin_x), RING))
-        paths += [strip + strap, strip + drop]
-    ROUTES["vss_return"] = parallel(paths)
 
     # pins
     pins = {
-        "rfin": ("Metal3", draw.box("Metal3", 0, 170, TRUNK[1], 180)),
-        "rfout": ("Metal3", draw.box("Metal3", CORE.right - TRUNK[1], 170, CORE.right, 180)),
+        "rfin": ("Metal3", draw.box("Metal3", 0, RF_PIN[0], TRUNK[1], RF_PIN[1])),
+        "rfout": ("Metal3", draw.box("Metal3", CORE.right - TRUNK[1], RF_PIN[0], CORE.right, RF_PIN[1])),
         "lb_in": ("TopMetal1", lb_in),
         "hg_on": ("Metal3", db.DBox(HG_RISER[0], CORE.top - 4, HG_RISER[1], CORE.top)),
         "lg_on": ("Metal3", db.DBox(lg_riser[0], CORE.top - 4, lg_riser[1], CORE.top)),
-        "vss": ("Metal2", db.DBox(150, 0, 160, RING)),
     }
-    for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed"):
+    for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed", "vss"):
         pins[name] = points[name]
-    pins["base"] = ("TopMetal1", draw.box("TopMetal1", pins["base"][1].left, 0,
-                                          pins["base"][1].right, pins["base"][1].top))
-    pins["emit"] = ("Metal5", draw.box("Metal5", pins["emit"][1].left, 0,
-                                       pins["emit"][1].right, pins["emit"][1].top))
-    pins["coll"] = ("Metal3", draw.box("Metal3", pins["coll"][1].left, 0,
-                                       pins["coll"][1].right, pins["coll"][1].top))
-    emit_diodes(draw, pins["emit"][1])
+    stub = points["emit_stub"][1]
+    link = emit_diodes(draw, stub)
+    draw.box("Metal5", pins["emit"][1].right - 1.0, link[0], stub.right, link[1])
     draw_vcc_ring(draw, pins["vcc"][1])
 
     for name, (layer, box) in pins.items():
@@ -1108,7 +1176,7 @@ def draw_centre(layout):
     draw = Canvas(layout, layout.create_cell("gain_bias"))
     points, loop = draw_gain_stage(draw)
     points.update(draw_bias(draw))
-    mim_strip = draw_mim_block(draw)
+    mim_strip, points["vss"] = draw_mim_block(draw)
     points.update(draw_collector_feed(draw))
     points.update(draw_ties(draw, mim_strip))
     return draw.cell, points, loop
