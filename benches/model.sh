@@ -13,11 +13,21 @@ root=$PWD
 run=$SIGNOFF_DIR
 circuit=$root/circuit
 benches=$root/benches
+routes=$root/build/gds/lna_core_routes.toml
 
 fail() {
   echo "model: $*" >&2
   exit 1
 }
+
+# -----------------------------------------------------------------------------
+# Routes
+# -----------------------------------------------------------------------------
+# The netlist carries the drawn routes' resistance, so the model must read
+# the same file. Check it before any simulation; a route left out would
+# otherwise pass as zero resistance.
+
+python3 -m model.routes "$routes" --temp "$SIGNOFF_TEMP" > "$run/routes.txt"
 
 # -----------------------------------------------------------------------------
 # ngspice
@@ -115,19 +125,22 @@ simulate circuit
 } > "$run/noise.cir"
 simulate noise
 
-read -r vbe vce ib1 ic1 vchk vhgon vlgon < <(python3 -m model.spice op "$run/op.txt" vbe vce ib1 ic1 vchk vhgon vlgon) \
+read -r ib1 ic1 vchk vhgon vlgon < <(python3 -m model.spice op "$run/op.txt" ib1 ic1 vchk vhgon vlgon) \
   || fail "no operating point in $run/op.txt"
 
 # -----------------------------------------------------------------------------
 # Q1 alone
 # -----------------------------------------------------------------------------
-# The four npn13G2 lines of gain_stage.sp at the whole circuit's Vbe and
-# Vce, emitter and substrate grounded. A second run 2 mV higher gives the
-# part of Cpi that follows the collector current. The .sp ports carry their
-# own 50 Ohm at DC too, so their DC levels add the drop of the whole
-# circuit's base and collector currents.
+# The four npn13G2 lines of gain_stage.sp at Q1's own Vbe and Vce in the
+# whole circuit, emitter and substrate grounded. Q1's own voltages are the
+# pins' less the DC drops across the base, emitter and collector routes. A
+# second run 2 mV higher gives the part of Cpi that follows the collector
+# current. The .sp ports carry their own 50 Ohm at DC too, so their DC
+# levels add the drop of the whole circuit's base and collector currents.
 
-read -r vport1 vport2 vstep < <(python3 -c "print($vbe + 50 * $ib1, $vce + 50 * $ic1, $vbe + 50 * $ib1 + 2e-3)")
+q1_bias=$(python3 -m model.routes "$routes" --temp "$SIGNOFF_TEMP" --op "$run/op.txt")
+read -r vbe_q1 vce_q1 <<< "$q1_bias"
+read -r vport1 vport2 vstep < <(python3 -c "print($vbe_q1 + 50 * $ib1, $vce_q1 + 50 * $ic1, $vbe_q1 + 50 * $ib1 + 2e-3)")
 
 {
   echo ".subckt q1 base emit coll vss"
@@ -310,6 +323,6 @@ simulate attenuator
 # Parameters and model
 # -----------------------------------------------------------------------------
 
-python3 -m model.fit "$run" --temp "$SIGNOFF_TEMP" \
+python3 -m model.fit "$run" --temp "$SIGNOFF_TEMP" --routes "$routes" \
   --out "$run/params.toml"
 python3 -m model "$run/params.toml" --sparam "$run/hg.txt" --noise "$run/noise.txt"

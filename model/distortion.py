@@ -28,7 +28,7 @@ def responses(values, frequency, device):
     omega = 2 * np.pi * abs(frequency)
 
     source = circuit.injection("rfin", "0", 1 / Z0)
-    nonlinear = (circuit.injection("ei", "coll")
+    nonlinear = (circuit.injection("ei", amplifier.Q1_COLL)
                  + circuit.injection("ei", "bi", 1 / device.beta + 1j * omega * device.tau_f))
 
     def pick(solution):

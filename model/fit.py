@@ -17,7 +17,7 @@ from scipy.optimize import least_squares
 from measure import noise as measured_noise
 from measure import sweep
 from measure.wrdata import MeasureError, read
-from model import hybrid_pi, noise, params
+from model import hybrid_pi, noise, params, routes
 from model.network import BOLTZMANN, CHARGE, s_to_y
 from model.spice import read_printed
 
@@ -221,16 +221,19 @@ def junction(card, run):
             "ikf": ikf * count, "rth": rth / count}
 
 
-def parameters(run, temp_c, pdk_root):
+def parameters(run, temp_c, pdk_root, routes_path):
     run = Path(run)
     card = card_parameters(pdk_root)
+    drawn = routes.load(routes_path)
     op = read_printed(run / "op.txt")
+    vbe, vce = routes.q1_bias(op["vbe"], op["vce"], op["ib1"], op["ic1"], op["ie1"],
+                              routes.at_temperature(drawn, temp_c))
     device, rms = fit_q1(run, temp_c, card["nf"])
     coils, capacitors, feed = passives(run)
     values = {
         "corner":     {"temp_c": temp_c},
         "q1":         hybrid_pi.as_dict(device),
-        "operating":  {"vbe": op["vbe"], "vce": op["vce"], "ie": op["ie1"]},
+        "operating":  {"vbe": vbe, "vce": vce, "ie": op["ie1"]},
         "bias":       {**fit_bias(run), **injection(run)},
         "coils":      coils,
         "capacitors": capacitors,
@@ -238,6 +241,7 @@ def parameters(run, temp_c, pdk_root):
         "switches":   switches(run),
         "avalanche":  {name: card[name] for name in params.SCHEMA["avalanche"]},
         "junction":   junction(card, run),
+        "routes":     drawn,
     }
     return values, rms
 
@@ -247,13 +251,14 @@ def main(argv=None):
                                      description="Write the model's parameter file from the block simulations in RUN.")
     parser.add_argument("run")
     parser.add_argument("--temp", type=float, required=True, help="corner temperature in C")
+    parser.add_argument("--routes", required=True, help="routes file of the drawn core")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     try:
         if not pdk_root:
             raise MeasureError("PDK_ROOT is not set")
-        values, rms = parameters(args.run, args.temp, pdk_root)
+        values, rms = parameters(args.run, args.temp, pdk_root, args.routes)
         if rms > 0.05:
             raise MeasureError(f"hybrid-pi fit of Q1 leaves {rms:.3f} rms of the Y-parameters")
         params.dump(values, args.out)

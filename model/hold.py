@@ -10,6 +10,7 @@ from scipy.special import i0e
 
 from model import amplifier, distortion
 from model import params as parameters
+from model import routes
 from model.network import BOLTZMANN, CHARGE, Z0, Circuit
 
 TONE      = 1.95e9
@@ -114,13 +115,14 @@ def tone_point(values, power_dbm, tone=TONE):
     Under a pure voltage drive the junction current averages I0(x) times its
     quiet value, x the junction amplitude over the slope voltage. The rise
     lowers the DC junction voltage by s·vt through the source resistance R_s
-    at the base and through re and Le:
+    at the base pin and the base routes R_rb, and through re, the emitter
+    routes R_re and Le:
 
-        s·vt = -(Ib - Ib0)·R_s - (Ie - Ie0)·(re + R_Le).
+        s·vt = -(Ib - Ib0)·(R_s + R_rb) - (Ie - Ie0)·(re + R_re + R_Le).
 
     With Ib and Ic rising alike by δ this is the hold equation
-    ln(1 + δ) + k·δ = ln I0(x), k = [Ib0·R_s + Ie0·(re + R_Le)]/vt. The card
-    parts the two currents in three ways.
+    ln(1 + δ) + k·δ = ln I0(x), k = [Ib0·(R_s + R_rb) + Ie0·(re + R_re + R_Le)]/vt.
+    The card parts the two currents in three ways.
 
     Knee. Ic = If/qb with If = Is·exp(vbe/vt), so the fitted amplitude x is
     raised to the card's x_j (card_amplitude) and the collector's mean is
@@ -143,8 +145,9 @@ def tone_point(values, power_dbm, tone=TONE):
     of its DC power plus the power P_rf that it takes from the network at the
     tone (negative, since it delivers power to the load). θf and θb are the
     card's d ln I/dT at fixed voltage (temperature_slope). The DC of Vce
-    falls by ΔIc·(R_dc + R_Le), R_dc the whole circuit's DC resistance from
-    the supply to the collector, which enters ΔP and the swing.
+    falls by ΔIc·(R_dc + R_rc + R_re + R_Le), R_dc the whole circuit's DC
+    resistance from the supply to the coll pin and R_rc the collector routes,
+    which enters ΔP and the swing.
     Because Ib warms with Ic, R_s cancels most of the cooling.
 
     Weak avalanche at the collector-base junction adds a current Iavl into
@@ -167,9 +170,10 @@ def tone_point(values, power_dbm, tone=TONE):
     ie0 = values["operating"]["ie"]
     vce0 = values["operating"]["vce"]
     vbe0 = values["operating"]["vbe"]
-    r_source = values["bias"]["r_source"]
-    r_le = values["coils"]["r_le"]
-    r_collector = values["feed"]["r_dc"] + r_le
+    ohms = routes.resistances(values)
+    r_base = values["bias"]["r_source"] + routes.side(ohms, routes.BASE_SIDE)
+    r_emitter = values["coils"]["r_le"] + routes.side(ohms, routes.EMITTER_SIDE)
+    r_collector = values["feed"]["r_dc"] + routes.side(ohms, routes.COLLECTOR_SIDE) + r_emitter
 
     # card's junction below the knee
     ikf = junction["ikf"]
@@ -186,13 +190,14 @@ def tone_point(values, power_dbm, tone=TONE):
     circuit, _ = amplifier.build(values, tone, device, terminated=True)
     solution = circuit.solve(circuit.injection("rfin", "0", 1 / Z0))
     junction_swing = circuit.voltage(solution, "bi", "ei")
-    collector = circuit.voltage(solution, "coll", "emit")
-    base = circuit.voltage(solution, "base", "emit")
+    collector = circuit.voltage(solution, amplifier.Q1_COLL, amplifier.Q1_EMIT)
+    base = circuit.voltage(solution, amplifier.Q1_BASE, amplifier.Q1_EMIT)
 
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
     x = abs(junction_swing) * emf / vt
     x_j = card_amplitude(x, w)
-    nodes = np.array([circuit.voltage(solution, node) for node in ("base", "emit", "coll")])
+    terminals = (amplifier.Q1_BASE, amplifier.Q1_EMIT, amplifier.Q1_COLL)
+    nodes = np.array([circuit.voltage(solution, node) for node in terminals])
     p_rf = absorbed_power(device, 2 * np.pi * tone, emf * nodes)
 
     phase = np.linspace(0, 2 * np.pi, PHASES, endpoint=False)
@@ -212,7 +217,7 @@ def tone_point(values, power_dbm, tone=TONE):
 
     def balance(s, heating, drop):
         ic, ib, _ = currents(s, heating, drop)
-        return s * vt + (ib - ib0) * r_source + (ic + ib - ic0 - ib0) * (r_e + r_le)
+        return s * vt + (ib - ib0) * r_base + (ic + ib - ic0 - ib0) * (r_e + r_emitter)
 
     s, heating, drop = 0.0, 0.0, 0.0
     for _ in range(50):

@@ -13,7 +13,8 @@ def kelvin(values):
     return values["corner"]["temp_c"] + 273.15
 
 
-def device_sources(device, temperature, base="base", collector="coll", emitter="emit"):
+def device_sources(device, temperature, base=amplifier.Q1_BASE, collector=amplifier.Q1_COLL,
+                   emitter=amplifier.Q1_EMIT):
     """Q1's own sources. rb's is the voltage 4kT·r_b_noise in series with r_b, as a current across it."""
     return [
         ("Q1 rb",              base,      "bi",    4 * BOLTZMANN * temperature * device.r_b_noise / device.r_b ** 2),

@@ -41,6 +41,45 @@ SCHEMA = {
 # tau_f may come out zero or slightly negative where Cpi barely moves with Ic
 SIGNED_Q1 = {"tau_f"}
 
+# Every route of the drawn core, as layout/lna_core.py names it
+ROUTES = ("rfin", "lna_in", "lb_in",
+          "base", "base_q1", "base_cbe",
+          "emit", "emit_q1", "emit_cbe",
+          "coll", "coll_q1", "coll_cout",
+          "lna_out", "rfout", "vss_return")
+ROUTE_KEYS = ("ohm", "tc1")
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{where} is not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"{where} is not finite")
+    return float(value)
+
+
+def check_routes(table, source="routes"):
+    """{route: {"ohm", "tc1"}} with every route of ROUTES and no other."""
+    if not isinstance(table, dict):
+        raise ModelError(f"{source}: no route tables")
+    unknown = [name for name in table if name not in ROUTES]
+    if unknown:
+        raise ModelError(f"{source}: {unknown[0]} is not a route of the model")
+    routes = {}
+    for name in ROUTES:
+        entry = table.get(name)
+        if entry is None:
+            raise ModelError(f"{source}: no route {name}")
+        if not isinstance(entry, dict):
+            raise ModelError(f"{source}: {name} is not a route table")
+        for key in ROUTE_KEYS:
+            if key not in entry:
+                raise ModelError(f"{source}: no {name}.{key}")
+        routes[name] = {key: number(entry[key], f"{source}: {name}.{key}") for key in ROUTE_KEYS}
+        if routes[name]["ohm"] <= 0:
+            raise ModelError(f"{source}: {name}.ohm = {routes[name]['ohm']} must be positive")
+    return routes
+
 
 def check(values, source="parameters"):
     for section, keys in SCHEMA.items():
@@ -50,12 +89,12 @@ def check(values, source="parameters"):
             if key not in values[section]:
                 raise ModelError(f"{source}: no {section}.{key}")
             value = values[section][key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ModelError(f"{source}: {section}.{key} is not a number")
-            if not math.isfinite(value):
-                raise ModelError(f"{source}: {section}.{key} is not finite")
+            number(value, f"{source}: {section}.{key}")
             if sign == "positive" and value <= 0 and not (section == "q1" and key in SIGNED_Q1):
                 raise ModelError(f"{source}: {section}.{key} = {value} must be positive")
+    if "routes" not in values:
+        raise ModelError(f"{source}: no [routes] section")
+    values["routes"] = check_routes(values["routes"], f"{source}: routes")
     return values
 
 
@@ -83,6 +122,12 @@ def dump(values, path):
         for key in keys:
             lines.append(f"{key:<{width}} = {float(values[section][key])!r}")
         lines.append("")
+    lines.append("[routes]")
+    width = max(len(name) for name in ROUTES)
+    for name in ROUTES:
+        entry = ", ".join(f"{key} = {values['routes'][name][key]!r}" for key in ROUTE_KEYS)
+        lines.append(f"{name:<{width}} = {{ {entry} }}")
+    lines.append("")
     Path(path).write_text("\n".join(lines))
 
 

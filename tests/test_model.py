@@ -2,6 +2,7 @@
 # test_model.py  Known answers of the LNA model
 # =============================================================================
 
+import copy
 import os
 import shutil
 import subprocess
@@ -11,11 +12,12 @@ import numpy as np
 import pytest
 from scipy.special import i0
 
-from model import distortion, fit, hold, hybrid_pi, params
-from model.network import BOLTZMANN, CHARGE, Z0, y_to_s
+from model import amplifier, distortion, fit, hold, hybrid_pi, noise, params, routes
+from model.network import BOLTZMANN, CHARGE, T0, Z0, Circuit, y_to_s
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt_junction.toml")
+ROUTES = os.path.join(ROOT, "tests", "cases", "lna_core_routes.toml")
 
 
 # -----------------------------------------------------------------------------
@@ -106,8 +108,10 @@ def test_ideal_card_gives_the_plain_hold_equation():
     device = params.device(values)
     point = hold.tone_point(values, -25.0)
     x = point.junction_mv * 1e-3 / device.vt
-    k = (device.ib * values["bias"]["r_source"]
-         + values["operating"]["ie"] * (device.r_e + values["coils"]["r_le"])) / device.vt
+    # base routes base and base_q1, emitter routes emit and emit_q1, all at 27 C
+    r_base = values["bias"]["r_source"] + 0.38 + 0.05
+    r_emitter = device.r_e + values["coils"]["r_le"] + 1.5 + 0.05
+    k = (device.ib * r_base + values["operating"]["ie"] * r_emitter) / device.vt
     # the Ie0 of the file differs from Ic0 + Ib0 by under 1e-6
     assert point.ib_shift_pct == pytest.approx(100 * hold.hold_shift(x, k), rel=1e-3)
 
@@ -309,3 +313,169 @@ def test_avalanche_factor_by_hand_at_tnom():
 def test_avalanche_grows_with_the_collector_voltage():
     low, high = hold.avalanche_factor(np.array([-0.5, -1.0]), CARD, 27.0)
     assert high > 10 * low
+
+
+# -----------------------------------------------------------------------------
+# Routes of the drawn core
+# -----------------------------------------------------------------------------
+
+SPOT = 2.14e9
+
+
+def s21_db(values):
+    return amplifier.db(amplifier.s_params(values, SPOT)[0, 1, 0])
+
+
+def path_impedance(values, ends, inner):
+    """Series impedance of the passive branches that meet at the inner nodes, between two ends."""
+    branches = [branch for branch in amplifier.passive_branches(values, 2 * np.pi * SPOT)
+                if branch.a in inner or branch.b in inner]
+    ports = [end for end in ends if end != "0"]
+    circuit = Circuit([*ports, *inner])
+    for branch in branches:
+        circuit.admittance(branch.a, branch.b, branch.y)
+    y = circuit.port_admittance(ports)
+    return 1 / y[0, 0] if len(ports) == 1 else -1 / y[0, 1]
+
+
+def test_one_ohm_in_the_cout_branch_costs_about_0_09_db():
+    # A series R in a path matched to Z0 at both ends takes
+    # 20·log10(1 + R/(2·Z0)) = 0.086 dB for 1 Ohm. The resistor also detunes
+    # the output match, so 0.025 dB is allowed either side of 0.09 dB.
+    values = params.load(CASE)
+    loaded = copy.deepcopy(values)
+    loaded["routes"]["coll_cout"]["ohm"] += 1.0
+    assert 20 * np.log10(1 + 1.0 / (2 * Z0)) == pytest.approx(0.0864, abs=1e-4)
+    assert s21_db(values) - s21_db(loaded) == pytest.approx(0.09, abs=0.025)
+
+
+# route, its path's ends and inner nodes, and the path's own series resistance
+PATHS = [
+    ("rfin",       ("rfin", "lna_in"),      ("msi_drain", "msi_source"), ("switches", "r_si"), ("rfin", "lna_in")),
+    ("lna_in",     ("rfin", "lna_in"),      ("msi_drain", "msi_source"), ("switches", "r_si"), ("rfin", "lna_in")),
+    ("coll_cout",  ("coll_hub", "lna_out"), ("cout_bottom",),            ("capacitors", "r_cout"), ("coll_cout",)),
+    ("vss_return", ("cfeed", "0"),          ("bypass",),                 ("feed", "r_bypass"), ("vss_return",)),
+]
+
+
+@pytest.mark.parametrize("route, ends, inner, own, counted", PATHS, ids=[path[0] for path in PATHS])
+def test_route_adds_to_its_own_branch(route, ends, inner, own, counted):
+    values = params.load(CASE)
+    series = values[own[0]][own[1]] + sum(values["routes"][name]["ohm"] for name in counted)
+    assert path_impedance(values, ends, inner).real == pytest.approx(series, rel=1e-9)
+
+    doubled = copy.deepcopy(values)
+    doubled["routes"][route]["ohm"] *= 2
+    added = path_impedance(doubled, ends, inner).real - path_impedance(values, ends, inner).real
+    assert added == pytest.approx(values["routes"][route]["ohm"], rel=1e-9)
+
+
+def test_routes_follow_the_metal_at_85_c():
+    values = params.load(CASE)
+    values["corner"]["temp_c"] = 85.0
+    factor = 1 + 0.0035 * 58
+    assert factor == pytest.approx(1.203)
+    for name, ohm in routes.resistances(values).items():
+        assert ohm == pytest.approx(values["routes"][name]["ohm"] * factor, rel=1e-12), name
+    msi = path_impedance(values, ("rfin", "lna_in"), ("msi_drain", "msi_source")).real
+    assert msi - values["switches"]["r_si"] == pytest.approx((1.0 + 1.09) * factor, rel=1e-9)
+
+
+def test_routes_file_reads_at_temperature():
+    drawn = routes.load(ROUTES)
+    assert list(drawn) == list(params.ROUTES)
+    assert routes.at_temperature(drawn, 27.0)["coll_cout"] == pytest.approx(3.0, rel=1e-12)
+    assert routes.at_temperature(drawn, -20.0)["emit"] == pytest.approx(1.5 * (1 - 0.0035 * 47), rel=1e-12)
+
+
+def test_input_route_noise_by_hand():
+    # 1 Ohm at the rfin pin of a matched input adds (R/Z0)·(T/T0) to F - 1;
+    # 10 % covers the residual mismatch (S11 near -13 dB) and the rfin return.
+    values = params.load(CASE)
+    shares = noise.contributions(values, SPOT)
+    assert {f"route {name}" for name in params.ROUTES} <= set(shares)
+    assert shares["route rfin"] == pytest.approx(1.0 / Z0 * 300.15 / T0, rel=0.10)
+
+
+def test_q1_bias_by_hand():
+    ohms = routes.at_temperature(routes.load(ROUTES), 27.0)
+    vbe, vce = routes.q1_bias(0.81, 0.80, 8e-6, 6e-3, 6.008e-3, ohms)
+    # Vbe less 8 uA through 0.43 Ohm and 6.008 mA through 1.55 Ohm
+    assert vbe == pytest.approx(0.81 - 8e-6 * 0.43 - 6.008e-3 * 1.55, abs=1e-12)
+    # Vce less 6 mA through 1.25 Ohm and the same emitter drop
+    assert vce == pytest.approx(0.80 - 6e-3 * 1.25 - 6.008e-3 * 1.55, abs=1e-12)
+
+
+def test_emitter_routes_raise_the_hold():
+    values = params.load(CASE)
+    heavier = copy.deepcopy(values)
+    heavier["routes"]["emit"]["ohm"] += 1.0
+    assert hold.tone_point(heavier, -20.0).ic_shift_pct < hold.tone_point(values, -20.0).ic_shift_pct
+
+
+def test_parameter_file_keeps_its_routes(tmp_path):
+    values = params.load(CASE)
+    path = tmp_path / "params.toml"
+    params.dump(values, path)
+    assert params.load(path)["routes"] == values["routes"]
+
+
+def routes_text(edit=None):
+    text = open(ROUTES).read()
+    return edit(text) if edit else text
+
+
+BROKEN_ROUTES = {
+    "missing file":   (None, "cannot read"),
+    "garbled":        ("[rfin\nohm = 1.0\n", "not a valid routes file"),
+    "missing route":  ("\n".join(routes_text().split("\n\n")[:-1]) + "\n", "no route vss_return"),
+    "unknown route":  (routes_text(lambda text: text.replace("[coll_cout]", "[coll_cout_old]")),
+                       "coll_cout_old is not a route"),
+    "non-number":     (routes_text(lambda text: text.replace("ohm = 3.000", 'ohm = "3.0"', 1)),
+                       "coll_cout.ohm is not a number"),
+    "no tc1":         (routes_text(lambda text: text.replace("[emit]\nohm = 1.500\ntc1 = 0.00350",
+                                                             "[emit]\nohm = 1.500")),
+                       "no emit.tc1"),
+    "zero":           (routes_text(lambda text: text.replace("ohm = 0.380", "ohm = 0.0")),
+                       "base.ohm = 0.0 must be positive"),
+}
+
+
+@pytest.mark.parametrize("content, message", BROKEN_ROUTES.values(), ids=BROKEN_ROUTES.keys())
+def test_broken_routes_file_is_refused(tmp_path, content, message):
+    path = tmp_path / "lna_core_routes.toml"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(params.ModelError, match=message):
+        routes.load(path)
+
+    process = subprocess.run([sys.executable, "-m", "model.routes", str(path), "--temp", "27"], cwd=ROOT,
+                             env=dict(os.environ, PYTHONPATH=ROOT), capture_output=True, text=True,
+                             timeout=60)
+    assert process.returncode == 1
+    assert process.stdout == ""
+    assert len(process.stderr.strip().splitlines()) == 1, process.stderr
+
+
+def test_route_file_takes_extra_keys(tmp_path):
+    path = tmp_path / "lna_core_routes.toml"
+    path.write_text(routes_text(lambda text: text.replace("tc1 = 0.00350", "tc1 = 0.00350\nnh  = 0.020")))
+    assert routes.load(path) == routes.load(ROUTES)
+
+
+def test_parameter_file_without_routes_is_refused(tmp_path):
+    path = tmp_path / "params.toml"
+    path.write_text(open(CASE).read().split("[routes]")[0])
+    with pytest.raises(params.ModelError, match=r"no \[routes\] section"):
+        params.load(path)
+
+
+def test_model_bench_stops_without_its_routes_file(tmp_path):
+    # The bench checks the routes file before it simulates anything
+    environment = dict(os.environ, PYTHONPATH=ROOT, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    process = subprocess.run(["bash", os.path.join(ROOT, "benches", "model.sh")], cwd=tmp_path,
+                             env=environment, capture_output=True, text=True, timeout=60)
+    assert process.returncode == 1
+    assert len(process.stderr.strip().splitlines()) == 1, process.stderr
+    assert "lna_core_routes.toml: cannot read" in process.stderr
+    assert not any(tmp_path.glob("*.cir"))

@@ -85,3 +85,20 @@ xis  = 2.3
 xii  = 3.3
 ea   = 1.056
 eaie = 1.056
+
+[routes]
+rfin       = { ohm = 1.0, tc1 = 0.0035 }
+lna_in     = { ohm = 1.09, tc1 = 0.0035 }
+lb_in      = { ohm = 0.45, tc1 = 0.0035 }
+base       = { ohm = 0.38, tc1 = 0.0035 }
+base_q1    = { ohm = 0.05, tc1 = 0.0035 }
+base_cbe   = { ohm = 0.05, tc1 = 0.0035 }
+emit       = { ohm = 1.5, tc1 = 0.0035 }
+emit_q1    = { ohm = 0.05, tc1 = 0.0035 }
+emit_cbe   = { ohm = 0.06, tc1 = 0.0035 }
+coll       = { ohm = 1.2, tc1 = 0.0035 }
+coll_q1    = { ohm = 0.05, tc1 = 0.0035 }
+coll_cout  = { ohm = 3.0, tc1 = 0.0035 }
+lna_out    = { ohm = 1.6, tc1 = 0.0035 }
+rfout      = { ohm = 1.6, tc1 = 0.0035 }
+vss_return = { ohm = 3.0, tc1 = 0.0035 }

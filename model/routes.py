@@ -1,0 +1,98 @@
+# =============================================================================
+# routes.py  Resistance of the drawn core's routes
+# =============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from measure.wrdata import MeasureError
+from model.params import ModelError, check_routes
+from model.spice import read_printed
+
+REFERENCE_C = 27.0
+
+# routes that carry Q1's DC currents between the core's pins and Q1
+BASE_SIDE      = ("base", "base_q1")
+EMITTER_SIDE   = ("emit", "emit_q1")
+COLLECTOR_SIDE = ("coll", "coll_q1")
+
+
+def load(path):
+    """Routes file of layout/lna_core.py, one table per route with ohm at 27 C and tc1."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not a text file")
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: not a valid routes file ({error})")
+    return check_routes(table, str(path))
+
+
+def at_temperature(routes, temp_c):
+    """Each route's resistance at temp_c, R = ohm·(1 + tc1·(T - 27))."""
+    result = {}
+    for name, entry in routes.items():
+        ohm = entry["ohm"] * (1 + entry["tc1"] * (temp_c - REFERENCE_C))
+        if ohm <= 0:
+            raise ModelError(f"route {name} comes to {ohm:.4g} Ohm at {temp_c} C")
+        result[name] = ohm
+    return result
+
+
+def resistances(values):
+    """Routes of a parameter file at its corner's temperature."""
+    return at_temperature(values["routes"], values["corner"]["temp_c"])
+
+
+def side(ohms, names):
+    return sum(ohms[name] for name in names)
+
+
+def q1_bias(vbe, vce, ib, ic, ie, ohms):
+    """Q1's own Vbe and Vce from those between the core's base, emit and coll pins."""
+    emitter = ie * side(ohms, EMITTER_SIDE)
+    return (vbe - ib * side(ohms, BASE_SIDE) - emitter,
+            vce - ic * side(ohms, COLLECTOR_SIDE) - emitter)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="model.routes",
+        description="Check a routes file and print each route at a temperature, or with --op "
+                    "Q1's own Vbe and Vce from the whole circuit's operating point.")
+    parser.add_argument("routes")
+    parser.add_argument("--temp", type=float, required=True, help="corner temperature in C")
+    parser.add_argument("--op", help="operating point printed by the model bench (vbe vce ib1 ic1 ie1)")
+    args = parser.parse_args(argv)
+
+    try:
+        ohms = at_temperature(load(args.routes), args.temp)
+        if args.op:
+            op = read_printed(args.op)
+            missing = [name for name in ("vbe", "vce", "ib1", "ic1", "ie1") if name not in op]
+            if missing:
+                raise ModelError(f"{args.op}: no value for {', '.join(missing)}")
+            print(*map(repr, q1_bias(op["vbe"], op["vce"], op["ib1"], op["ic1"], op["ie1"], ohms)))
+        else:
+            width = max(map(len, ohms))
+            for name, ohm in ohms.items():
+                print(f"{name:<{width}} = {ohm:.6g}")
+    except (ModelError, MeasureError) as error:
+        print(f"model.routes: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
