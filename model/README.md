@@ -15,8 +15,22 @@ Q1 is a hybrid-π with rb, rπ, Cπ, Cμ, gm, re, ro and the collector-substrate
 (Ccs in series with Rsub). gm is held at Ic/(nf·kT/q), with nf of the kit's VBIC card,
 because gm and re cannot be told apart in Y at these frequencies. The model bench fits the
 other elements to the Y-parameters of Q1's four npn13G2 instances alone, without Cbe,
-from 0.2 to 10 GHz at the whole circuit's Vbe and Vce. A second fit 2 mV higher gives
-τF, the part of Cπ that follows the collector current.
+from 0.2 to 10 GHz at Q1's own Vbe and Vce in the whole circuit. A second fit 2 mV higher
+gives τF, the part of Cπ that follows the collector current.
+
+The drawn core's routes are resistors of their own in the network, each with its thermal
+noise, at the resistance that layout/lna_core.py writes to build/gds/lna_core_routes.toml.
+The file gives each route at 27 C and its temperature coefficient, and the model takes it
+at the corner's temperature, R = ohm·(1 + tc1·(T − 27 C)). The extracted netlist carries
+the same resistors, so model_agreement compares like with like. rfin and lna_in sit in
+series with Msi, lna_out and rfout in series with Mso, and the Π shunts of each switch stay
+at its outer ends. lb_in lies between Cin and Lb. The base, emitter and collector each
+have a pin node, where the coils attach, and a hub. The base, emit and coll routes join
+the pin to the hub, and from the hub base_q1, emit_q1 and coll_q1 lead to Q1 while
+base_cbe, emit_cbe and coll_cout lead to the plates of Cbe and Cout. vss_return lies in
+series with the cfeed bypass. The node-B bypass shares that return in the drawing, but the
+model leaves it out, because Lchk isolates node B at RF. The route inductance in the file
+is not read.
 
 ## 2. Parameters
 
@@ -24,13 +38,15 @@ from 0.2 to 10 GHz at the whole circuit's Vbe and Vce. A second fit 2 mV higher 
 runs the block simulations below through the corner's header, fits them with
 `python3 -m model.fit` and writes params.toml in the run folder. The extracted lna_core
 names no devices, so Q1, the bias cell and the attenuator are simulated from their
-schematic block files, which the script includes itself. The table lists the sections of
-the parameter file and their sources.
+schematic block files, which the script includes itself. The bench reads the routes from
+build/gds/lna_core_routes.toml of the project's root before it simulates anything, and
+model.fit copies them into params.toml. The table lists the sections of the parameter file
+and their sources.
 
 | Section    | Contents                                              | Simulation                                                        |
 |------------|-------------------------------------------------------|-------------------------------------------------------------------|
-| q1         | hybrid-π, τF, Ic, Ib, r_b_noise                       | Q1 alone, .sp at two bias points and .noise, at the whole circuit's Vbe and Vce |
-| operating  | Vbe, Vce, Ie of Q1                                    | whole circuit on the extracted core, .op                          |
+| q1         | hybrid-π, τF, Ic, Ib, r_b_noise                       | Q1 alone, .sp at two bias points and .noise, at Q1's own Vbe and Vce in the whole circuit |
+| operating  | Vbe and Vce at Q1's terminals, Ie of Q1               | whole circuit on the extracted core, .op, with the pins' voltages less the DC drops across the base, emitter and collector routes |
 | bias       | source resistance at the base, Ic1 per injected base current, bias cell impedance from chk | whole circuit, .dc of a current into the base; bias.sp, .ac from chk |
 | coils      | L and series R of Lb, Le, Lc, Lchk                    | coil of the netlist with the values of lna.sp, .ac                |
 | capacitors | C and series R of Cin, Cout, Cbe                      | the MIM lines of lna_core.sp and gain_stage.sp, .ac               |
@@ -38,13 +54,15 @@ the parameter file and their sources.
 | switches   | Π of Msi and Mso at 2.14 GHz with the pin returns     | attenuator.sp at the whole circuit's gate levels, 4-port .sp      |
 | avalanche  | avc1, avc2, pc, mc, tavc, tnom, eaic                  | read from the npn13G2 card of the PDK, never fitted               |
 | junction   | nf, nei, xis, xii, ea, eaie, ikf and rth of Q1        | read from the npn13G2 card, ikf and rth at Q1's Nx and device count from q1.sp |
+| routes     | ohm at 27 C and tc1 of every route                    | read from the routes file of the drawn core, never fitted        |
 
 r_b_noise is the base resistance as its thermal noise shows. It is set so that the model
 of Q1 alone between 50 Ω terminations gives the noise factor of Q1's own .noise run at
 2.14 GHz, because the base resistance fitted to Y (2.2 to 2.6 Ω) is lower than the one
 whose noise the VBIC card gives (3.4 to 5.6 Ω). A missing file, a header that does not
-match, a value that is not a number or a hybrid-π fit worse than 5 % rms stops the bench
-with one line on stderr and exit status 1.
+match, a value that is not a number, a route that the routes file lacks or that the model
+does not place, or a hybrid-π fit worse than 5 % rms stops the bench with one line on
+stderr and exit status 1.
 
 ## 3. Figures
 
@@ -90,6 +108,27 @@ each corner, about 10 s of CPU each.
 The model's noise figure stays 0.12 to 0.16 dB below the transistors'. The model's IIP3
 is about 1.7 dB above the worst schematic figure of the ip3 bench (-0.9 dBm at slow_hot).
 
+These figures were taken on the capacitance-only netlist, before the routes entered the
+model. A check was made on a copy of the extracted core with the first drawing's routes
+inserted by hand at the splits of section 1 (from tests/cases/lna_core_routes.toml, tc1 of
+0.0035 each), with the same routes file in the bench. The table compares it with the
+previous model, which placed no route and biased Q1 at the pins' Vbe and Vce.
+
+| Figure                               | tt     | slow_hot |
+|--------------------------------------|--------|----------|
+| Transistor S21 (dB)                  | 13.52  | 11.90    |
+| Model S21 with the routes (dB)       | 13.69  | 12.02    |
+| S21 error with the routes (dB)       | 0.16   | 0.12     |
+| Previous model's S21 (dB)            | 15.97  | 14.68    |
+| S21 error of the previous model (dB) | 2.45   | 2.78     |
+| Transistor NF, worst (dB)            | 2.69   | 3.80     |
+| Model NF, worst (dB)                 | 2.52   | 3.61     |
+
+Most of the remaining error at tt comes from the base and emitter routes. With only those
+inserted, their DC drop lowers Ic from 6.29 to 5.76 mA, which costs the transistors 0.22 dB
+and the model 0.23 dB, while their resistance at RF costs the transistors 0.27 dB and the
+model 0.18 dB.
+
 ## 5. TX hold
 
 Under a pure voltage drive the junction current averages I0(x) times its quiet value,
@@ -97,7 +136,9 @@ where x is the junction amplitude over the slope voltage vt = nf·kT/q. The rise
 DC junction voltage by s·vt through the source resistance Rs at the base and through re and
 Le. If the base and collector currents rose alike, this would give the hold equation
 
-    ln(1 + δ) + k·δ = ln I0(x),   k = [Ib·Rs + Ie·(re + R_Le)]/vt.
+    ln(1 + δ) + k·δ = ln I0(x),   k = [Ib·(Rs + R_rb) + Ie·(re + R_re + R_Le)]/vt,
+
+where R_rb is the sum of the base and base_q1 routes and R_re that of emit and emit_q1.
 
 The card parts the two currents, and the model follows the card in three terms, each
 derived in the docstring of hold.tone_point:
@@ -114,8 +155,9 @@ derived in the docstring of hold.tone_point:
   and ibei move both currents. Since the base current warms with the collector current,
   Rs cancels most of the effect.
 
-Rs is the source resistance of the injection run, and the collector's DC falls by ΔIc times
-the whole circuit's DC resistance from the supply to the collector. The card's weak
+Rs is the source resistance of the injection run at the base pin, and the collector's DC
+falls by ΔIc times the whole circuit's DC resistance from the supply to the coll pin, the
+coll and coll_q1 routes, R_re and R_Le. The card's weak
 avalanche adds a current Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) into the base, at the
 collector-base voltage that the linear network gives at 1.95 GHz, and the collector's mean
 loses the reverse transport current If·exp(-Vce/VT) where the trough nears zero. The swing
