@@ -114,15 +114,15 @@ inserted by hand at the splits of section 1 (from tests/cases/lna_core_routes.to
 0.0035 each), with the same routes file in the bench. The table compares it with the
 previous model, which placed no route and biased Q1 at the pins' Vbe and Vce.
 
-| Figure                               | tt     | slow_hot |
-|--------------------------------------|--------|----------|
-| Transistor S21 (dB)                  | 13.52  | 11.90    |
-| Model S21 with the routes (dB)       | 13.69  | 12.02    |
-| S21 error with the routes (dB)       | 0.16   | 0.12     |
-| Previous model's S21 (dB)            | 15.97  | 14.68    |
-| S21 error of the previous model (dB) | 2.45   | 2.78     |
-| Transistor NF, worst (dB)            | 2.69   | 3.80     |
-| Model NF, worst (dB)                 | 2.52   | 3.61     |
+| Figure                               | tt     | slow_cold | slow_hot | fast_cold |
+|--------------------------------------|--------|-----------|----------|-----------|
+| Transistor S21 (dB)                  | 13.52  | 13.69     | 11.90    | 14.79     |
+| Model S21 with the routes (dB)       | 13.69  | 13.81     | 12.02    | 15.01     |
+| S21 error with the routes (dB)       | 0.16   | 0.12      | 0.12     | 0.21      |
+| Previous model's S21 (dB)            | 15.97  | 15.65     | 14.68    | 16.96     |
+| S21 error of the previous model (dB) | 2.45   | 1.96      | 2.78     | 2.16      |
+| Transistor NF, worst (dB)            | 2.69   | 2.62      | 3.80     | 1.91      |
+| Model NF, worst (dB)                 | 2.52   | 2.47      | 3.61     | 1.75      |
 
 Most of the remaining error at tt comes from the base and emitter routes. With only those
 inserted, their DC drop lowers Ic from 6.29 to 5.76 mA, which costs the transistors 0.22 dB
