@@ -38,7 +38,7 @@ en        input     enable, low for power-down
 hg        input     gain mode, high for high gain
 iref      input     bias reference current, 0.5 mA into the pin
 vcc       supply    1.14 to 1.26 V
-vss       supply    ground of the core and the decoder, the only net that taps the substrate
+vss       supply    ground of the core and the decoder, the only net that taps the substrate, with its pin on the core's north edge beside the cfeed bypass
 vss_rf    supply    return of Le alone, taken to the ground plane on its own path
 ========= ========= ============================================================================
 
@@ -108,16 +108,16 @@ Each curve is drawn by datasheet/curves.py from the output of the runs that ``ma
 5. Application circuit
 ======================
 
-The core is used with four coils at its pins, each a lumped inductor with the series resistance of a Q of 10 at 2.14 GHz (circuit/coil.sp). The base and emitter routes inside the core are under 40 µm and add about 0.04 nH each, which the values below include.
+The core is used with four coils at its pins, each a lumped inductor with the series resistance of a Q of 10 at 2.14 GHz (circuit/coil.sp). The base, emit, coll and lb_in pins sit on the core's south edge about 82 µm from the Q1 row and 100 µm from Cin, and the routes from the pins to the devices add inductance in series with the coils. Every bench simulates each coil at its design value, which stands for the coil and its on-die routes together. The coil placed at the core's pins is the design value less the routes' straight-bar inductance, which layout/lna_core.py writes beside their resistance.
 
-======= ================== ========= ====================================================
-Coil    Between            Value     Purpose
-======= ================== ========= ====================================================
-Lb      lb_in and base     3.0 nH    input resonance with Cin and Cbe
-Le      emit and vss_rf    0.6 nH    50 Ω real part of the input, the whole inductance to the ground plane
-Lc      cfeed and coll     5.5 nH    output match with Cout, at most 6 nH for the collector swing
-Lchk    chk and base       15 nH     isolates R1 and node B from the base at RF
-======= ================== ========= ====================================================
+======= ================== ============ ============ ====================================================
+Coil    Between            Design value At the pins  Purpose
+======= ================== ============ ============ ====================================================
+Lb      lb_in and base     3.0 nH       2.90 nH      input resonance with Cin and Cbe
+Le      emit and vss_rf    0.6 nH       0.58 nH      50 Ω real part of the input, the whole inductance from the pin to the ground plane
+Lc      cfeed and coll     5.5 nH       5.46 nH      output match with Cout, at most 6 nH for the collector swing
+Lchk    chk and base       15 nH        14.95 nH     isolates R1 and node B from the base at RF
+======= ================== ============ ============ ====================================================
 
 Iref is a DC current of 0.5 mA into the iref pin, set by the transceiver. The pin sits at about 0.88 V at tt and 0.93 V at slow_cold. Iref must be switched off in power-down, because the bias clamp then holds node B at about 30 mV and sinks whatever Iref supplies. With Iref present from the start of a 1 µs vcc ramp, Q1's current settles within 2 % in 0.64 µs at the slowest corner.
 

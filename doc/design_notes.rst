@@ -49,6 +49,32 @@ Behind a 2 pF series capacitor standing in for a duplexer that is open at DC, th
 
 ngspice takes a node named gnd as node 0 inside every subcircuit, so the gnd port of lna, lna_core and lna_ctrl was tied to the bench ground whatever a bench connected to it. No bench could put an impedance in the IP's ground, and the stability rows held only against an ideal ground. The ground is now vss in every circuit, bench, layout label and generated netlist, Le returns on a pin of its own (vss_rf), and tests/test_ground_names.py fails on any node gnd in a netlist of the IP, and on a node 0 inside a subcircuit. The model bench maps vss to node 0 in the decks it writes and stops when a copied line still holds an unmapped ground. The rename left the sparam, noise and model figures at tt unchanged (S21 15.505 dB, NF 2.140 dB, model error 0.037 dB, from ``signoff sim`` on the extracted core).
 
+1.9 Route resistance hidden by the capacitance-only extraction
+--------------------------------------------------------------
+
+Magic's extraction gives capacitance only, and the first drawing of the core was signed off on it with a high-gain noise figure of 3.07 dB at slow_hot. Once the layout script counted the metal and cut resistance of every RF route from the boxes and cut arrays that it draws (section 8.5), and layout/extract.py put each route across a split of its net, the same drawing gave a noise figure of 3.80 dB at slow_hot against the specification's 3.5 dB, S21 of 11.76 dB instead of 14.1 dB, and a gain step of 24.39 dB (``signoff sim signoff/lna.toml noise`` and ``sparam --corner slow_hot`` on the extracted core with routes, commit 9b14cb3). The table lists the routes of that drawing at 27 C.
+
+=========================================== ========== ================================================
+Route                                       Ω at 27 C  Main part
+=========================================== ========== ================================================
+rfin pin to Msi's drains (rfin)             1.669      1 µm Metal3 link from the trunk, bar fed from one end
+Msi's sources to Cin (lna_in)               0.674      1 µm source bar fed from one point, 8 µm Metal3 link
+Cin to the lb_in pin (lb_in)                0.182      10 µm TopMetal1, 100 µm long
+base pin to Q1's bases (base, base_q1)      0.527      4 µm TopMetal1 strip, 85 µm long
+emit pin to Q1's emitters (emit, emit_q1)   1.586      6 µm Metal5 strip, 82 µm long, and the 2 µm strap
+coll pin to Q1's collectors                 1.302      6 µm Metal3 strip, 77 µm long
+Q1's collectors to Cout                     3.851      3.9 µm Metal3 bus, 140 µm long
+Cout through Mso to rfout                   3.449      8 µm Metal3 link, 117 µm long, and Mso's bars
+cfeed and node-B bypasses to vss            2.998      2.2 µm strip, spines, straps and the 4 µm ring
+=========================================== ========== ================================================
+
+The input routes came to 4.64 Ω against a budget of 1.2 Ω. Each ohm there costs about 0.1 dB of noise figure at slow_hot, and each ohm on the output side about 0.1 dB of S21. The core was redrawn route by route to the budget (section 8.5). The emitter and base pins became a 94 µm Metal5 sheet under the row and a 29 µm TopMetal1 strip, the switches' drain and source bars were deepened to 2 µm with a Metal2 to Metal5 drain bus and Metal3 to Metal5 source sheets, the collector got a wide bus that is joined to the devices' narrow bus by Metal4 patches, and the vss pin moved beside the cfeed units on the north edge. The redrawn core gives 3.21 dB at slow_hot.
+
+1.10 Metal wider than 30 µm
+---------------------------
+
+The first sheets of the redraw were drawn whole, up to 94 µm wide, and DRC reported Slt.c on Metal3 to TopMetal1, since a line wider than 30 µm needs slits. Every wide sheet is now drawn as strips of at most 24 µm with 1 µm gaps, joined at one end. The collector bus also broke M3.f once it was wider than 5 µm, because it ran 0.17 µm from the emitter stacks, so the narrow bus stays under the devices and the wide bus runs below it.
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -217,7 +243,7 @@ East            330 to 440            mirror of the west with Mso, the output sh
 South           below 60              the series arm middle with Mt, the hg_on and lg_on buses, the base, emit, coll and lb_in pins
 =============== ===================== ==============================================================================
 
-The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, between 17 and 36 µm from the nearest Q1 device, with the vss pin beside emit.
+The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, about 82 µm south of the Q1 row, and the vss pin is on the north edge on the cfeed units' bottom plates.
 
 Each switch carries its own substrate tie strip, and layout/rules.py finds no N+ area farther than 20 µm from a contacted tie. The emitter, collector and vcc paths are sized for 6.4 mA by the PDK's current-density limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut), which are stated for 105 C and so also hold at 85 C.
 
@@ -229,7 +255,7 @@ Cbe sits directly above the Q1 row. Each Q1 base rises through its own stack to 
 8.2.1 ESD cells
 ~~~~~~~~~~~~~~~
 
-The kit's esd PCell draws diodevdd_2kv and diodevss_2kv. Both diodes of rfin stand under its Metal3 trunk, the diode to vcc below the 10 kΩ return and the diode to vss above it, each pad pin joined to the trunk by a Via2 array, and the attenuator side is mirrored for rfout. The emit diodes stand on either side of its Metal5 strip above the south side of the vss ring, their pads joined on Metal2. A TopMetal2 ring over the vss ring carries vcc from the vcc pin to every diode. Magic traces the metal of these cells but extracts no device in them, so layout/extract.py matches the core against its schematic without the ESD lines (layout/magic.toml), adds those lines to Magic's netlist and writes build/extract/lna_core.spice, which both configurations simulate. LVS of the drawn core then runs on the kit's KLayout deck. With the diodes, ``signoff sim`` at tt gave S21 15.50 dB and S11 -12.2 dB (against 15.505 dB and -12.8 dB before), and the noise figure at slow_hot 3.073 dB (3.07 dB in the last full sign-off run without them), on the extracted core.
+The kit's esd PCell draws diodevdd_2kv and diodevss_2kv. Both diodes of rfin stand under its Metal3 trunk, the diode to vcc below the 10 kΩ return and the diode to vss above it, each pad pin joined to the trunk by a Via2 array, and the attenuator side is mirrored for rfout. The emit diodes stand on either side of a Metal5 stub east of the emitter sheet, above the south side of the vss ring, their pads joined on Metal2 and the stub joined to the sheet on Metal5. A TopMetal2 ring over the vss ring carries vcc from the vcc pin to every diode. Magic traces the metal of these cells but extracts no device in them, so layout/extract.py matches the core against its schematic without the ESD lines (layout/magic.toml), and adds one line for each ESD cell that layout/esd_trace.py finds in the GDS. The trace recognises a cell by the PCell name and model that KLayout keeps in the GDS, follows its pad, rail and ring pins through Metal1 to TopMetal2 to the labelled nets, and fails on a pad on a rail, a rail on the wrong supply or a terminal on no labelled net, so a netlist built without sign-off holds only the diodes that are drawn. The result is build/extract/lna_core.spice, which both configurations simulate. LVS of the drawn core then runs on the kit's KLayout deck. With the diodes, ``signoff sim`` at tt gave S21 15.50 dB and S11 -12.2 dB (against 15.505 dB and -12.8 dB before), and the noise figure at slow_hot 3.073 dB (3.07 dB in the last full sign-off run without them), on the extracted core.
 
 8.3 Extracted wire loads
 ------------------------
@@ -270,6 +296,30 @@ The PDK's PCell library writes its preprocessed modules under one fixed name in 
 On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.
 
 The planted fault clamp_on_hg_on rewires the clamp to hg_on in circuit/lna_core.sp. Once the benches simulate the extracted core, the patched schematic no longer matches the unchanged layout, the benches run the layout with the clamp still on bias_off, and no row fails. The fault stays in as a listed miss. The same slip is now planted where the benches do simulate the schematic, in the decoder's bias_off driver (bias_off_from_hg), and the sparam bench catches it.
+
+8.5 Route resistance
+--------------------
+
+Every RF route is counted by layout/lna_core.py from the boxes and cut arrays that it draws, with the PDK's typical sheet and cut resistances (Vmim takes TopVia1's 2.2 Ω a cut) and the sheet temperature coefficients of the process specification, section 2.13 (3400 ppm/K for Metal1 to 3800 ppm/K for TopMetal2, cuts at 3500 ppm/K). A strap counts its squares, stacked layers over one footprint are in parallel, and a bar whose load is spread along it and is fed at one point counts r·ΣL³/(3·(ΣL)²) over its arms. Each route also gets a straight-bar inductance. ``make layout`` writes build/gds/lna_core_routes.toml, and layout/extract.py moves the route's device terminals off the pin net and puts a resistor with the metal's temperature coefficient across the split. The collector, base and emitter meet at hubs, so that Q1, Cbe and Cout each have their own branch. The four pieces of the loop of Cbe and Q1 add up to 0.200 Ω, beside the 0.211 Ω of row cbe_loop, which counts each device as one path. Sign-off's pex and the kit's LVS deck both pass with the resistors in place.
+
+The table lists the routes of the redrawn core at 27 C, from ``python3 layout/lna_core.py --route-figures``, against the budgets held by rows of signoff/lna_core.toml.
+
+========================================== ========== ========== ==============================================
+Route                                      Ω at 27 C  Budget     Drawing
+========================================== ========== ========== ==============================================
+rfin pin to Msi's drains                   0.157                 Metal2 to Metal5 drain bus, 6 µm deep
+Msi's sources to Cin                       0.078                 Metal3 to Metal5 strips onto Cin's bottom plate
+Cin to the lb_in pin                       0.063                 29 µm TopMetal1
+base pin to Q1's bases                     0.210                 29 µm TopMetal1 strip and the band
+emit pin to Q1's emitters                  0.166                 94 µm Metal5 sheet in four strips
+Input routes together                      0.673      1.2 Ω
+coll pin to Q1's collectors                0.635      1 Ω        12 µm Metal3 strip, wide bus, Metal4 patches
+Q1's collectors to Cout                    0.792      1 Ω        wide bus, Metal3 to Metal5 east of the sheet
+Cout through Mso to rfout                  0.300      1 Ω        TopMetal1 column, source strips, drain bus
+cfeed and node-B bypasses to vss           0.105      0.3 Ω      vss pin on the cfeed units' bottom plates
+========================================== ========== ========== ==============================================
+
+With the routes in the netlist, the redrawn core gives a noise figure of 3.21 dB and S21 of 13.76 dB at slow_hot, and 2.26 dB and 15.21 dB at tt (``signoff sim signoff/lna.toml noise`` and ``sparam``, extracted core with routes). The least high-gain μ is 1.029 at 10 GHz at fast_cold, where K is 1.29. The benches keep each coil at its design value, which stands for the coil and its on-die route together. The datasheet gives each coil's value at the core's pins, less the routes' estimated inductance.
 
 9. Model
 ========
