@@ -49,6 +49,13 @@ Behind a 2 pF series capacitor standing in for a duplexer that is open at DC, th
 
 ngspice takes a node named gnd as node 0 inside every subcircuit, so the gnd port of lna, lna_core and lna_ctrl was tied to the bench ground whatever a bench connected to it. No bench could put an impedance in the IP's ground, and the stability rows held only against an ideal ground. The ground is now vss in every circuit, bench, layout label and generated netlist, Le returns on a pin of its own (vss_rf), and tests/test_ground_names.py fails on any node gnd in a netlist of the IP, and on a node 0 inside a subcircuit. The model bench maps vss to node 0 in the decks it writes and stops when a copied line still holds an unmapped ground. The rename left the sparam, noise and model figures at tt unchanged (S21 15.505 dB, NF 2.140 dB, model error 0.037 dB, from ``signoff sim`` on the extracted core).
 
+1.9 Clamp fault planted in the schematic alone
+----------------------------------------------
+
+The planted fault clamp_on_hg_on first rewired the bias clamp to hg_on in circuit/lna_core.sp alone. Once the benches simulated the extracted core, that patch never reached the netlist that they run. The layout still held the clamp on bias_off, no row failed, and signoff/pending listed the fault as missed. A designer who made this slip would draw it as well, so the fault now also changes draw_clamp in layout/lna_core.py and its build reruns ``make layout``. A Metal4 run drops from the clamp's gate stack onto the hg_on bus, and the bias_off pin is left alone in its channel. With the patch, the extracted core holds the clamp's gate on hg_on, and the fault's run of row s21_hg gives a high-gain S21 of -27.6 to -28.0 dB at the four corners against its 11 dB. The schematic-only patch is kept as clamp_on_hg_on_schematic in signoff/lna_core.toml, where LVS finds the clamp on bias_off in the layout and on hg_on in the schematic. The same slip is also planted in the decoder's bias_off driver (bias_off_from_hg).
+
+Note that sign-off's LVS of a copy with the drawn fault fails, because the kit's deck writes no net for the bias_off pin once no device touches it, and sign-off then reports that port as unlabelled. On the same copy, Magic's match against the schematic without its ESD cells (layout/magic.toml, as ``make layout`` runs it) passes with 46 devices and 14 ports.
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -268,8 +275,6 @@ The north side of the vss ring first ran the whole width of the core on Metal1 a
 The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.
 
 On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.
-
-The planted fault clamp_on_hg_on rewires the clamp to hg_on in circuit/lna_core.sp. Once the benches simulate the extracted core, the patched schematic no longer matches the unchanged layout, the benches run the layout with the clamp still on bias_off, and no row fails. The fault stays in as a listed miss. The same slip is now planted where the benches do simulate the schematic, in the decoder's bias_off driver (bias_off_from_hg), and the sparam bench catches it.
 
 9. Model
 ========

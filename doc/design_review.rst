@@ -64,8 +64,8 @@ The table lists each finding with its failing case, severity, fix and the test o
    * - 9
      - Every binding row can pass on the schematic with no layout, while the extracted core may have enough pin coupling to take K below 1 and fail DRC or LVS.
      - high
-     - A second configuration, of kind analog, for the drawn lna_core, with every binding row but IIP3 on the extracted netlist and the lumped coils. Not built yet.
-     - listed in signoff/pending (layout, analog) until the core is drawn.
+     - A second configuration, signoff/lna_core.toml of kind analog, holds DRC, LVS and the extraction of the drawn lna_core, and every binding row but IIP3 is simulated on the extracted netlist with the lumped coils. The extraction gives capacitance only, so the resistance of the loop of Cbe and Q1 is computed from the drawing (finding 19).
+     - DRC, LVS and pex of lna_core in signoff/lna_core.toml; rows k_hg, k_lg, mu_hg and mu_lg on the extracted core at every corner; row cbe_loop (0.211 Ω against 0.5 Ω).
    * - 10
      - rfin has no DC path in high gain behind a duplexer that is open at DC. The base's step at the return to high gain lifts rfin through Cin, and Msi loses gate drive.
      - medium
@@ -226,5 +226,5 @@ The model, the decoder's RTL and flow, and the datasheet's runs were read agains
    * - 32
      - Once the decoder netlist was generated from the RTL, the fault bias_off_from_hg moved into the RTL, and clamp_on_hg_on, planted in the schematic of the drawn core, is not simulated. Only lc_to_vcc was left as a caught slip in a circuit.
      - low
-     - A second circuit fault, coil_loss_times_q, writes the coil's series loss as ωL times Q instead of ωL over Q. clamp_on_hg_on stays in as a listed miss.
-     - planted fault coil_loss_times_q, aimed at row s21_hg (sparam on a patched copy: -15.5 to -21.8 dB at the four corners).
+     - A second circuit fault, coil_loss_times_q, writes the coil's series loss as ωL times Q instead of ωL over Q. clamp_on_hg_on now plants its slip in the schematic and the drawing of the core together and rebuilds the core, and its schematic-only patch is kept in the analog configuration as clamp_on_hg_on_schematic.
+     - planted fault coil_loss_times_q, aimed at row s21_hg (sparam on a patched copy: -15.5 to -21.8 dB at the four corners); planted fault clamp_on_hg_on, aimed at row s21_hg (-27.6 to -28.0 dB at the four corners on a patched copy); planted fault clamp_on_hg_on_schematic, caught by LVS of lna_core.
