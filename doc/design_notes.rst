@@ -75,6 +75,13 @@ The input routes came to 4.64 Ω against a budget of 1.2 Ω. Each ohm there cost
 
 The first sheets of the redraw were drawn whole, up to 94 µm wide, and DRC reported Slt.c on Metal3 to TopMetal1, since a line wider than 30 µm needs slits. Every wide sheet is now drawn as strips of at most 24 µm with 1 µm gaps, joined at one end. The collector bus also broke M3.f once it was wider than 5 µm, because it ran 0.17 µm from the emitter stacks, so the narrow bus stays under the devices and the wide bus runs below it.
 
+1.11 Clamp fault planted in the schematic alone
+-----------------------------------------------
+
+The planted fault clamp_on_hg_on first rewired the bias clamp to hg_on in circuit/lna_core.sp alone. Once the benches simulated the extracted core, that patch never reached the netlist that they run. The layout still held the clamp on bias_off, no row failed, and signoff/pending listed the fault as missed. A designer who made this slip would draw it as well, so the fault now also changes draw_clamp in layout/lna_core.py and its build reruns ``make layout``. A Metal4 run drops from the clamp's gate stack onto the hg_on bus, and the bias_off pin is left alone in its channel. With the patch, the extracted core holds the clamp's gate on hg_on, and the fault's run of row s21_hg gives a high-gain S21 of -27.6 to -28.0 dB at the four corners against its 11 dB. The schematic-only patch is kept as clamp_on_hg_on_schematic in signoff/lna_core.toml, where LVS finds the clamp on bias_off in the layout and on hg_on in the schematic. The same slip is also planted in the decoder's bias_off driver (bias_off_from_hg).
+
+Note that sign-off's LVS of a copy with the drawn fault fails, because the kit's deck writes no net for the bias_off pin once no device touches it, and sign-off then reports that port as unlabelled. On the same copy, Magic's match against the schematic without its ESD cells (layout/magic.toml, as ``make layout`` runs it) passes with 46 devices and 14 ports.
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -294,8 +301,6 @@ The north side of the vss ring first ran the whole width of the core on Metal1 a
 The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.
 
 On the extracted core, the inner nets of a block are named after the schematic's path with an underscore (xbias_nb2 for xbias/nb2). The bias_loop bench injected into xdut.xcore.xbias.nb2, which no longer existed, so ngspice made a new, floating node and the return ratio came out as 0. Both bias_loop and function now name the extracted nets.
-
-The planted fault clamp_on_hg_on rewires the clamp to hg_on in circuit/lna_core.sp. Once the benches simulate the extracted core, the patched schematic no longer matches the unchanged layout, the benches run the layout with the clamp still on bias_off, and no row fails. The fault stays in as a listed miss. The same slip is now planted where the benches do simulate the schematic, in the decoder's bias_off driver (bias_off_from_hg), and the sparam bench catches it.
 
 8.5 Route resistance
 --------------------
