@@ -14,8 +14,9 @@ from pathlib import Path
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
 # rows of one run that no process corner bears on
+ROUTE_ROWS = {"input_routes", "coll_pin_route", "coll_cout_route", "mso_path_route", "vss_return_route"}
 ONE_RUN = {"logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_routing",
-           "cbe_loop", "lu_b", "wide_space_metal1", "wide_space_metaln", "wide_space_topmetal2"}
+           "cbe_loop", "lu_b", "wide_space_metal1", "wide_space_metaln", "wide_space_topmetal2"} | ROUTE_ROWS
 
 # source of each row's figure, where it is not the extracted core
 SOURCES = {
@@ -31,6 +32,7 @@ SOURCES = {
     "core_area":         "drawn core",
     "cbe_loop":          "drawn core",
     "lu_b":              "drawn core",
+    **{row: "drawn core" for row in ROUTE_ROWS},
 }
 
 

@@ -105,12 +105,12 @@ The first simulations changed the plan in two places: a collector feed resistor 
      - Each 20 pF bypass (node B and cfeed) was one MIM of 115 µm by 115 µm, over the PDK's largest single MIM of 5625 µm² (MIM.g), so the drawn core would fail DRC.
      - high
      - Three MIM units of 66.4 µm by 66.4 µm at each node.
-     - DRC of the drawn core, not built yet (signoff/pending: layout).
+     - DRC of the drawn core in signoff/lna_core.toml.
    * - 15
      - TX tone at -15 dBm, the top of the model's sweep. At fast_cold the collector current rises 7 % and Vce peaks at 1.67 V. At slow_cold Q1 saturates and the current falls 3.5 %. The hold equation alone predicts a rise at every corner.
      - medium
      - The model must carry an avalanche base-current term and a saturation limit fitted to block runs, and the datasheet must state that Vce passes 1.6 V above about -17 dBm at fast_cold. No row is at -15 dBm.
-     - the model's TX sweep, not built yet (signoff/pending: model).
+     - the model's TX sweep (``make txsweep``, model/tx_sweep.txt), recorded outside CI. The model carries the card's avalanche, not a fit, and still reads high at -15 dBm and misses the fall at slow_cold, as the datasheet states.
    * - 16
      - In power-down and low gain the clamp still sinks Iref, 0.51 mA or 0.61 mW at tt, while the plan said power-down draws only leakage.
      - low
@@ -228,3 +228,103 @@ The model, the decoder's RTL and flow, and the datasheet's runs were read agains
      - low
      - A second circuit fault, coil_loss_times_q, writes the coil's series loss as ωL times Q instead of ωL over Q. clamp_on_hg_on now plants its slip in the schematic and the drawing of the core together and rebuilds the core, and its schematic-only patch is kept in the analog configuration as clamp_on_hg_on_schematic.
      - planted fault coil_loss_times_q, aimed at row s21_hg (sparam on a patched copy: -15.5 to -21.8 dB at the four corners); planted fault clamp_on_hg_on, aimed at row s21_hg (-27.6 to -28.0 dB at the four corners on a patched copy); planted fault clamp_on_hg_on_schematic, caught by LVS of lna_core.
+
+6. Findings on the ground, ESD, routes, package and later modes
+===============================================================
+
+Independent runs of the extracted core, with the ground renamed in a copy, the ESD cells, pads and bond wires, and a TX blocker beside the two in-band tones, were followed by two readings of the plan by a reviewer who had no part in it, one after the ESD cells were drawn and one after the routes were counted. The table lists each finding. Findings marked open are kept for later work and are covered by no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 33
+     - ngspice ties a subcircuit's node gnd to node 0, so no bench could put an impedance in the IP's ground, and a return shared by Le and the output's bypasses takes high-gain μ to 0.82 near 5.7 GHz with 0.3 nH of ground at fast_cold.
+     - high
+     - The ground is vss everywhere and Le returns on its own pin, vss_rf. The package bench with its K and μ rows and the ground sweep are open.
+     - tests/test_ground_names.py; every bench ties vss and vss_rf to node 0. Package bench and sweep: open.
+   * - 34
+     - Under a -15 dBm TX tone at 1.92 GHz the bias holds the DC current (3.2 % against 11.8 % for a plain mirror at equal current), but the in-band IIP3 falls to -10.7 dBm, where the plain mirror keeps -1.3 dBm.
+     - high for the technique, beyond the specification's rows
+     - Open: a blocker bench, a recorded sweep against a plain mirror, and a change of the design.
+     - open
+   * - 35
+     - vss_rf reaches only Le and Q1's emitter, so a discharge between vss_rf and vss passes through Q1's junctions (about 1.3 A at 2 kV HBM).
+     - high
+     - The emit pin carries the kit's 2 kV diodes to vss and to vcc inside the core.
+     - LVS of signoff/lna_core.toml on the kit's KLayout deck, which finds the diodes; the ESD trace of layout/esd_trace.py.
+   * - 36
+     - Magic extracts no ESD device, and antenna diodes of the same capacitance have about 41 % of the 2 kV cell's perimeter and are modelled for reverse bias only.
+     - medium
+     - The kit's 2 kV cells are kept and the core is signed off on the project's own extraction (Magic's netlist with the traced ESD cells and the routes).
+     - pex and lvs of signoff/lna_core.toml.
+   * - 37
+     - A second bias unit identical to Q2 and R2 halves Q1's current, and the noise figure at slow_hot then misses (about 3.54 dB).
+     - medium
+     - Open with the low-current mode, which is not built.
+     - open
+   * - 38
+     - The model bench mapped the ground to node 0 by the literal name gnd, so after the rename the cfeed bypass would float.
+     - low
+     - benches/model.sh maps vss and vss_rf to node 0 and stops on a copied line that still holds an unmapped ground.
+     - model bench at every corner (row model_agreement); tests/test_ground_names.py.
+   * - 39
+     - The whole macro cannot meet the core's area row (at least 169,200 µm² against 160,000 µm²).
+     - low
+     - Open with the macro, which is not drawn. core_area stays on lna_core.
+     - open
+   * - 40
+     - The capacitance-only extraction hides the routes' resistance. With the first drawing's routes in the netlist the noise figure at slow_hot is 3.80 dB against 3.5 dB, and S21 falls from 14.1 to 11.8 dB.
+     - high
+     - layout/lna_core.py counts every RF route from its drawing, layout/extract.py puts each across a split of its net with the metal's temperature coefficient, and the routes were redrawn to 0.67 Ω on the input side, at most 0.79 Ω on each output route and 0.105 Ω on the vss return. The noise figure at slow_hot is 3.21 dB.
+     - rows input_routes, coll_pin_route, coll_cout_route, mso_path_route and vss_return_route of signoff/lna_core.toml; every bench of signoff/lna.toml on the netlist with the routes; tests/test_layout_routes.py and tests/test_extract.py.
+   * - 41
+     - The ground sweep has windows, not one limit. With 0.05 nH shared by vss and vss_rf, high-gain μ is 0.973 at 5.5 GHz for vss of 0.20 to 0.45 nH at fast_cold, which a 0.25 nH grid misses.
+     - medium
+     - Open with the package work: a 0.05 nH sweep and a design change for μ of 1.02 or more.
+     - open
+   * - 42
+     - With the package the IP is not stable just above 10 GHz (K 0.976 at 12.5 GHz, μ 0.987 at 12.2 GHz at fast_cold).
+     - medium
+     - Open with the package bench, which will print the least K and μ from 10 to 20 GHz. On an ideal ground the redrawn core has its least high-gain μ at the 10 GHz edge (1.029 at fast_cold).
+     - open
+   * - 43
+     - The own extraction copied the ESD lines from the schematic, so a netlist built without sign-off could hold a diode that is not drawn.
+     - low
+     - layout/esd_trace.py traces every ESD cell of the GDS to its nets, and layout/extract.py adds only those.
+     - tests/test_esd_trace.py (a core with the emit diode to vss deleted gives five lines; a pad with no label or a ring on the wrong rail fails); LVS of signoff/lna_core.toml.
+   * - 44
+     - The first look is slow and says little: make typical takes about 4.5 minutes on a fresh clone and prints one figure.
+     - low
+     - Open with the macro work.
+     - open
+   * - 45
+     - The model was compared with a netlist that carries route resistance the model lacks. With the first drawing's routes the S21 error is about 2 to 2.8 dB against the 1 dB row.
+     - high
+     - The model reads the routes file that the layout script writes, in series in its branches and in the hold factor, at the corner's temperature.
+     - model bench at every corner (row model_agreement); a test in which 1 Ω more in the Cout branch lowers S21 by about 0.1 dB.
+   * - 46
+     - No current meets both the low-current mode's noise row and a 6 mW power row once routes and mismatch count.
+     - medium
+     - Open with the low-current mode.
+     - open
+   * - 47
+     - The core's vss return was counted nowhere: about 3 Ω and 0.2 nH from the cfeed bypass to the vss pin.
+     - medium
+     - The vss pin now sits on the cfeed units' bottom plates on the north edge, 0.105 Ω in the netlist. Its inductance is written for the ground sweep, and the damping resistor is left to the package work.
+     - row vss_return_route of signoff/lna_core.toml.
+   * - 48
+     - The route bookkeeping had holes: the base pin's strip was not counted, the pins are 82 µm from Q1 and not under 40 µm, the metal was counted at 27 C for a row judged at 85 C, and the collector has three ends.
+     - low
+     - Every RF route is counted, the collector, base and emitter are split three ways at hubs, each inserted resistor carries its metal's temperature coefficient, and the datasheet gives the coils at the pins less the routes' inductance.
+     - route rows of signoff/lna_core.toml; tests/test_extract.py; the datasheet's coil table.
+   * - 49
+     - Once the decoder is extracted from a drawn macro, a fault planted in its RTL would no longer reach the simulated netlist.
+     - low
+     - Open with the macro, which is not drawn. Today the decoder's netlist is rebuilt from the RTL by the fault's build step.
+     - open

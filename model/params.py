@@ -98,7 +98,8 @@ def check(values, source="parameters"):
     return values
 
 
-def load(path):
+def read_toml(path, kind):
+    """A TOML file's tables; any fault reading it is one ModelError."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -107,10 +108,13 @@ def load(path):
     except UnicodeDecodeError:
         raise ModelError(f"{path}: not a text file")
     try:
-        values = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not a valid parameter file ({error})")
-    return check(values, str(path))
+        raise ModelError(f"{path}: not a valid {kind} ({error})")
+
+
+def load(path):
+    return check(read_toml(path, "parameter file"), str(path))
 
 
 def dump(values, path):

@@ -4,11 +4,9 @@
 
 import argparse
 import sys
-import tomllib
-from pathlib import Path
 
 from measure.wrdata import MeasureError
-from model.params import ModelError, check_routes
+from model.params import ModelError, check_routes, read_toml
 from model.spice import read_printed
 
 REFERENCE_C = 27.0
@@ -21,18 +19,7 @@ COLLECTOR_SIDE = ("coll", "coll_q1")
 
 def load(path):
     """Routes file of layout/lna_core.py, one table per route with ohm at 27 C and tc1."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})")
-    except UnicodeDecodeError:
-        raise ModelError(f"{path}: not a text file")
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not a valid routes file ({error})")
-    return check_routes(table, str(path))
+    return check_routes(read_toml(path, "routes file"), str(path))
 
 
 def at_temperature(routes, temp_c):
