@@ -1245,6 +1245,18 @@ def route_figures(routes):
     return lines
 
 
+def routes_missing(path, routes):
+    """Routes whose resistor is absent from a netlist or differs from the drawing."""
+    found = {}
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if words and words[0].lower().startswith("rroute_"):
+                found[words[0][len("rroute_"):].lower()] = float(words[3])
+    return [name for name, path in sorted(routes.items())
+            if name not in found or abs(found[name] - path.ohm) > 1e-5]
+
+
 def routes_toml(routes):
     lines = ["# lna_core_routes.toml  Drawn route resistance, written by layout/lna_core.py",
              "# ohm at 27 C with typical sheet and cut resistances; tc1 in 1/K from 27 C;",
@@ -1258,7 +1270,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the LNA core")
     parser.add_argument("--loop-resistance", action="store_true", help="print the Cbe loop resistance only")
     parser.add_argument("--route-figures", action="store_true", help="print the route resistances only")
-    parser.add_argument("--netlist", help="with --loop-resistance: a netlist that must hold Cbe")
+    parser.add_argument("--netlist", help="a netlist that must hold Cbe (--loop-resistance) or the routes (--route-figures)")
     parser.add_argument("--points", action="store_true", help="print the connection points")
     parser.add_argument("--routes", help="write the route resistances to this file")
     parser.add_argument("--out", default=GDS_PATH)
@@ -1268,6 +1280,13 @@ def main():
         layout, top, points, loop = build()
 
     if args.route_figures:
+        if args.netlist:
+            try:
+                missing = routes_missing(args.netlist, ROUTES)
+            except (OSError, ValueError) as error:
+                sys.exit(f"lna_core: cannot read {args.netlist}: {error}")
+            if missing:
+                sys.exit(f"lna_core: {args.netlist} does not carry the drawn routes: {', '.join(missing)}")
         print("\n".join(route_figures(ROUTES)))
         return
     if args.routes:

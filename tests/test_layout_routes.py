@@ -93,3 +93,15 @@ def test_budget_figures_sum_their_pieces(routes):
     expected = routes["lna_out"].ohm + routes["rfout"].ohm
     assert float(figures["mso_path_ohm"]) == pytest.approx(expected, abs=1e-4)
     assert set(core.BUDGETS) <= set(figures)
+
+
+def test_route_figures_need_a_netlist_with_the_drawn_routes(routes, tmp_path):
+    lines = [f"Rroute_{name} a{name} b{name} {path.ohm:.6f} tc1={path.tc1:.7f}" for name, path in routes.items()]
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("\n".join([".subckt lna_core a b", *lines, ".ends lna_core"]) + "\n")
+    assert core.routes_missing(netlist, routes) == []
+    netlist.write_text("\n".join([".subckt lna_core a b", *lines[1:], ".ends lna_core"]) + "\n")
+    assert core.routes_missing(netlist, routes) == [next(iter(routes))]
+    changed = [line.replace(f" {routes['emit'].ohm:.6f} ", " 9.999999 ") for line in lines]
+    netlist.write_text("\n".join(changed) + "\n")
+    assert core.routes_missing(netlist, routes) == ["emit"]
