@@ -11,12 +11,12 @@ The drawn core (lna_core) is 440 µm by 340 µm. Its four coils are placed off t
 
 Features:
 
-- high-gain S21 of 14.1 dB or more and noise figure of 3.07 dB or less over every corner, coil losses included
-- IIP3 of -0.9 dBm or better in high gain (schematic transistors)
-- collector current within 3.3 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
-- low-gain S21 of -12.4 to -12.5 dB, a gain step of 26.6 dB or more
+- high-gain S21 of 13.7 dB or more and noise figure of 3.21 dB or less over every corner, coil losses and the drawn routes included
+- IIP3 of -0.8 dBm or better in high gain (schematic transistors)
+- collector current within 2.7 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
+- low-gain S21 of -12.5 to -12.6 dB, a gain step of 26.4 dB or more
 - unconditionally stable from 0.1 to 10 GHz in both modes and while the mode changes
-- 8.5 mW or less from 1.14 to 1.26 V at typical, Iref included, and power-down with the pins isolated
+- 8.5 mW or less at typical over mismatch, Iref included, and power-down with the pins isolated
 - -20 to 85 C
 
 .. figure:: lna_core.png
@@ -72,7 +72,7 @@ slow_hot    ss       wcs    wcs       1.14 V           85 C
 fast_cold   ff       bcs    bcs       1.26 V           -20 C
 =========== ======== ====== ========= ================ ======
 
-The figures below come from ``signoff run signoff/lna.toml`` in .ci/run on a clean clone of commit a1fd531, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core (capacitance only) of lna_core with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The run's netlist of lna_core is the one Magic extracted. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
+The figures below come from ``signoff run signoff/lna.toml`` (``make signoff``) in the work tree at commit 4c58622, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
 
 .. include:: characteristics_lna.rst
 
@@ -103,7 +103,7 @@ Each curve is drawn by datasheet/curves.py from the output of the runs that ``ma
 
 .. figure:: tx_leakage.png
 
-   Model S21 and collector current shift against the power of a TX tone at 1.95 GHz at four corners, with the bias_hold points of the extracted core (``make txsweep``, table model/tx_sweep.txt).
+   Model S21 and collector current shift against the power of a TX tone at 1.95 GHz at four corners, with the bias_hold points of the extracted core (``make txsweep``, table model/tx_sweep.txt). This sweep was made on the capacitance-only netlist, before the drawn routes entered the netlist and the model.
 
 5. Application circuit
 ======================
@@ -145,18 +145,18 @@ The table lists the model against the transistors from the model bench of the sa
 =========================== ======== ========= ======== =========
 Figure                      tt       slow_cold slow_hot fast_cold
 =========================== ======== ========= ======== =========
-S21 error (dB)              0.04     0.04      0.02     0.05
-S21, model (dB)             15.54    15.27     14.10    16.69
-S21, transistors (dB)       15.50    15.23     14.07    16.64
-S11 worst, model (dB)       -13.8    -14.9     -12.5    -13.4
-S11 worst, transistors (dB) -12.8    -14.1     -12.0    -12.3
-NF worst, model (dB)        1.99     2.06      2.91     1.37
-NF worst, transistors (dB)  2.14     2.20      3.07     1.49
-IIP3, model (dBm)           1.5      1.4       0.8      2.0
-IIP3, transistors (dBm)     0.3      0.4       -0.9     0.8
+S21 error (dB)              0.00     0.01      0.05     0.04
+S21, model (dB)             15.21    15.00     13.71    16.40
+S21, transistors (dB)       15.21    14.99     13.76    16.36
+S11 worst, model (dB)       -13.8    -15.0     -12.6    -13.3
+S11 worst, transistors (dB) -11.9    -13.5     -12.0    -10.9
+NF worst, model (dB)        2.08     2.13      3.04     1.43
+NF worst, transistors (dB)  2.26     2.28      3.21     1.60
+IIP3, model (dBm)           1.5      1.4       0.9      1.9
+IIP3, transistors (dBm)     0.3      0.5       -0.8     0.9
 =========================== ======== ========= ======== =========
 
-The model's noise figure is 0.12 to 0.16 dB below the transistors', and its IIP3 is 1.2 to 1.7 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
+The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.15 to 0.18 dB below the transistors', and its IIP3 is 1.0 to 1.7 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
 
 Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
 
@@ -169,7 +169,7 @@ slow_hot    0.09 / 0.09       0.30 / 0.30       1.00 / 0.29       1.233 / 1.217
 fast_cold   1.10 / 0.93       3.71 / 3.32       10.97 / 8.26      1.614 / 1.614, flagged
 =========== ================= ================= ================= ===========================
 
-The model is within 18 % of the transistors at -25 and -20 dBm. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough and the transistors' current falls, it gives the wrong sign, because collector clipping is not modelled. At fast_cold and -15 dBm the collector reaches the card's 1.6 V, and the current rises by 8.3 %. The specification's bias-hold row applies at -20 dBm.
+The model is within 18 % of the transistors at -25 and -20 dBm. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough and the transistors' current falls, it gives the wrong sign, because collector clipping is not modelled. At fast_cold and -15 dBm the collector reaches the card's 1.6 V, and the current rises by 8.3 %. The specification's bias-hold row applies at -20 dBm. The sweep table was made on the capacitance-only netlist, before the routes, and has not been run again. With the routes the bias_hold bench gives 2.62 % at -20 dBm at fast_cold, against 3.32 % in the table, because the emitter route adds to the hold factor.
 
 7. Mode decoder
 ===============

@@ -8,7 +8,7 @@ Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc
 
 The RF pins and emit carry the kit's 2 kV diodes to vcc and to vss inside the core. The diodes to vcc need the chip's rail clamp, which is the integrator's. Le returns on its own pin, vss_rf, and only vss taps the substrate.
 
-The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed and the pin returns) is drawn by layout/lna_core.py with klayout.db and the PDK's PCells, 440 µm by 340 µm, and every bench but IIP3 simulates its extracted netlist with the lumped coils. The picture below is made by `make plot`.
+The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed and the pin returns) is drawn by layout/lna_core.py with klayout.db and the PDK's PCells, 440 µm by 340 µm, and every bench but IIP3 simulates its extracted netlist with the lumped coils. The extraction gives capacitance only, so the layout script counts the resistance of every RF route from its drawing, and the extraction script puts each route into that netlist. The picture below is made by `make plot`.
 
 ![Drawn core](doc/lna_core.png)
 
@@ -40,76 +40,80 @@ The IP has the pins below.
 | en    | input     | enable, low for power-down                           |
 | iref  | input     | bias reference current, 0.5 mA; switched off by the transceiver in power-down, since the bias clamp sinks it |
 | vcc   | supply    | 1.14 to 1.26 V                                       |
-| vss   | supply    | ground of the core and decoder; the only net on the substrate |
+| vss   | supply    | ground of the core and decoder, the only net on the substrate; on the core's north edge beside the cfeed bypass |
 | vss_rf | supply   | return of Le alone, to the ground plane on its own path |
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in .ci/run on a clean clone of commit a1fd531. Every row but IIP3 and the logic rows was simulated on the extracted core (capacitance only) with the lumped coils and the decoder's transistor netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` (`make signoff`) in the work tree at commit 4c58622. Every row but IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
 
-| Row                                       | Limit          | Worst       | Corner     | Status             |
-|-------------------------------------------|----------------|-------------|------------|--------------------|
-| High-gain S21 at 2.14 GHz                 | 11 dB min      | 14.1 dB     | slow_hot   | met, extracted     |
-| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.07 dB     | slow_hot   | met, extracted     |
-| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -12.0 dB    | slow_hot   | met, extracted     |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 3.31 %      | fast_cold  | met, extracted     |
-| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.9 dBm    | slow_hot   | met, schematic     |
-| Supply power with Iref, 20 samples        | 10 mW max      | 8.53 mW     | tt         | met, extracted     |
-| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.55        | fast_cold  | met, extracted     |
-| Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.5 dB    | slow_hot   | met, extracted     |
-| Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, extracted     |
-| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.9 dB     | slow_hot   | met, extracted     |
-| IIP3, stretch                             | -5 dBm min     | -0.9 dBm    | slow_hot   | met, schematic     |
-| Gain step, stretch                        | 24 dB min      | 26.6 dB     | slow_hot   | met, extracted     |
-| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.049 dB    | fast_cold  | met, model and extracted |
-| Logic bench failures                      | 0              | 0           | one run    | met, RTL in Icarus |
-| Unknown outputs after reset               | 0              | 0           | one run    | met, RTL in Icarus |
-| Setup slack, slow and fast, 5 % derate    | 0 ns min       | 3.00 ns     | one run    | met, stock flow    |
-| Hold slack, slow and fast, 5 % derate     | 0 ns min       | 12.09 ns    | one run    | met, stock flow    |
-| Violations after detailed routing         | 0              | 0           | one run    | met, stock flow    |
+| Row                                       | Limit          | Worst       | Corner     | Status                     |
+|-------------------------------------------|----------------|-------------|------------|----------------------------|
+| High-gain S21 at 2.14 GHz                 | 11 dB min      | 13.76 dB    | slow_hot   | met, extracted with routes |
+| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.21 dB     | slow_hot   | met, extracted with routes |
+| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -10.9 dB    | fast_cold  | met, extracted with routes |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 2.62 %      | fast_cold  | met, extracted with routes |
+| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.8 dBm    | slow_hot   | met, schematic             |
+| Supply power with Iref, 20 samples        | 10 mW max      | 8.43 mW     | tt         | met, extracted with routes |
+| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.29        | fast_cold  | met, extracted with routes |
+| Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.6 dB    | slow_hot   | met, extracted with routes |
+| Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, extracted with routes |
+| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.6 dB     | slow_hot   | met, extracted with routes |
+| IIP3, stretch                             | -5 dBm min     | -0.8 dBm    | slow_hot   | met, schematic             |
+| Gain step, stretch                        | 24 dB min      | 26.4 dB     | slow_hot   | met, extracted with routes |
+| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.050 dB    | slow_hot   | met, model and extracted with routes |
+| Logic bench failures                      | 0              | 0           | one run    | met, RTL in Icarus         |
+| Unknown outputs after reset               | 0              | 0           | one run    | met, RTL in Icarus         |
+| Setup slack, slow and fast, 5 % derate    | 0 ns min       | 3.00 ns     | one run    | met, stock flow            |
+| Hold slack, slow and fast, 5 % derate     | 0 ns min       | 12.09 ns    | one run    | met, stock flow            |
+| Violations after detailed routing         | 0              | 0           | one run    | met, stock flow            |
 
 The project's own rows are listed below, from the same run.
 
-| Row                                             | Limit        | Worst       | Corner     | Status          |
-|-------------------------------------------------|--------------|-------------|------------|-----------------|
-| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -12.2 dB    | slow_hot   | met, extracted  |
-| Vce peak under the TX tone                      | 1.6 V max    | 1.30 V      | fast_cold  | met, extracted  |
-| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.057       | slow_hot   | met, extracted  |
-| Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.94        | slow_hot   | met, extracted  |
-| High-gain S21, 20 mismatch samples              | 11 dB min    | 15.4 dB     | tt         | met, extracted  |
-| Low-gain S21, 20 mismatch samples               | -15 to -9 dB | -12.4 dB    | tt         | met, extracted  |
-| K with both paths on, nine forced states        | 1 min        | 1.86        | slow_cold  | met, extracted  |
-| μ with both paths on, nine forced states        | 1 min        | 1.13        | slow_cold  | met, extracted  |
-| Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted  |
-| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted  |
-| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.30 V      | fast_cold  | met, model      |
+| Row                                             | Limit        | Worst       | Corner     | Status                     |
+|-------------------------------------------------|--------------|-------------|------------|----------------------------|
+| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -13.2 dB    | slow_hot   | met, extracted with routes |
+| Vce peak under the TX tone                      | 1.6 V max    | 1.32 V      | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.029       | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.58        | slow_hot   | met, extracted with routes |
+| High-gain S21, 20 mismatch samples              | 11 dB min    | 15.0 dB     | tt         | met, extracted with routes |
+| Low-gain S21, 20 mismatch samples               | -15 to -9 dB | -12.5 dB    | tt         | met, extracted with routes |
+| K with both paths on, nine forced states        | 1 min        | 1.65        | slow_cold  | met, extracted with routes |
+| μ with both paths on, nine forced states        | 1 min        | 1.06        | slow_cold  | met, extracted with routes |
+| Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted with routes |
+| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted with routes |
+| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.29 V      | fast_cold  | met, model                 |
 
-The function bench also prints the time in which both paths conduct at a change from high to low gain, from 7.3 ns (fast_cold) to 8.2 ns (slow_hot), which no row bounds. The state is held stable by the two rows with both paths on.
+The least high-gain K and μ now fall at the 10 GHz edge of the sweep (K 1.29 and μ 1.029 at fast_cold), where before the routes they fell near 0.1 GHz. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
 
-`signoff run signoff/lna_core.toml` in the same run gave zero DRC errors and an LVS match for the drawn core, whose area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists.
+`signoff run signoff/lna_core.toml` in the work tree at commit 791b1d9 gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
 
-| Row                                               | Limit      | Figure  |
-|---------------------------------------------------|------------|---------|
-| Resistance of the loop of Cbe and Q1, typical     | 0.5 Ω max  | 0.211 Ω |
-| N+ areas beyond 20 µm of a substrate tie (LU.b)   | 0          | 0       |
-| Metal1 wide-line spacing violations               | 0          | 0       |
-| Metal2 to Metal5 wide-line spacing violations     | 0          | 0       |
-| TopMetal2 wide-line spacing violations            | 0          | 0       |
+| Row                                                        | Limit      | Figure  |
+|------------------------------------------------------------|------------|---------|
+| Resistance of the loop of Cbe and Q1, typical              | 0.5 Ω max  | 0.211 Ω |
+| Input routes: rfin to Msi to Cin, Cin to lb_in, base, emit | 1.2 Ω max  | 0.673 Ω |
+| coll pin to Q1's collectors                                | 1 Ω max    | 0.635 Ω |
+| Q1's collectors to Cout                                    | 1 Ω max    | 0.792 Ω |
+| Cout through Mso to rfout                                  | 1 Ω max    | 0.300 Ω |
+| cfeed and node-B bypasses to the vss pin                   | 0.3 Ω max  | 0.105 Ω |
+| N+ areas beyond 20 µm of a substrate tie (LU.b)            | 0          | 0       |
+| Metal1 wide-line spacing violations                        | 0          | 0       |
+| Metal2 to Metal5 wide-line spacing violations              | 0          | 0       |
+| TopMetal2 wide-line spacing violations                     | 0          | 0       |
 
-The planted faults are listed below, from the same run. The older fault clamp_on_hg_on, which rewires the clamp in the schematic of lna_core, is missed, because the benches simulate the extracted layout, and signoff/pending lists it. Its slip is planted again in the decoder as bias_off_from_hg. With it, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, while `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. The whole .ci/run took 15 min 58 s on 8 cores.
+The planted faults are listed below. In the run of signoff/lna.toml at commit 4c58622, four of its five faults were caught, and clamp_on_hg_on failed at its build, because the first drawing of the slip crossed the redrawn collector bus on Metal4. The slip was redrawn past the bus. On a patched copy of commit 791b1d9, `make layout` passed and `signoff sim signoff/lna.toml sparam --corner tt` gave a high-gain S21 of -32.6 dB. The faults of signoff/lna_core.toml were both caught at commit 791b1d9.
 
-| Fault             | Slip                                                             | Caught by                   |
-|-------------------|------------------------------------------------------------------|-----------------------------|
-| bias_off_from_hg  | the RTL drives bias_off from the high-gain decode                | row s21_hg                  |
-| coil_loss_times_q | the coil's series loss takes ωL times Q instead of ωL over Q       | row s21_hg, see below       |
-| lc_to_vcc         | Lc returned to vcc, bypassing the collector feed                 | row model_vce_peak (model)  |
-| lg_without_delay  | the RTL's low-gain decode drops the delayed copy of hg           | row logic_bench             |
-| cbe_base_vias     | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
-| clamp_on_hg_on    | the clamp of lna_core's schematic on hg_on                       | missed, listed              |
+| Fault                     | Slip                                                             | Caught by                   |
+|---------------------------|------------------------------------------------------------------|-----------------------------|
+| bias_off_from_hg          | the RTL drives bias_off from the high-gain decode                | row s21_hg                  |
+| coil_loss_times_q         | the coil's series loss takes ωL times Q instead of ωL over Q       | row s21_hg                  |
+| lc_to_vcc                 | Lc returned to vcc, bypassing the collector feed                 | row model_vce_peak (model)  |
+| lg_without_delay          | the RTL's low-gain decode drops the delayed copy of hg           | row logic_bench             |
+| clamp_on_hg_on            | the bias clamp drawn and wired on hg_on, schematic and layout    | row s21_hg                  |
+| clamp_on_hg_on_schematic  | the same slip in the schematic of lna_core alone                 | LVS of lna_core             |
+| cbe_base_vias             | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
 
-coil_loss_times_q was added after that run. On a patched copy, `signoff sim signoff/lna.toml sparam` gave a high-gain S21 of -15.5 to -21.8 dB at the four corners, so row s21_hg fails at each. A second .ci/run on a clean clone of commit c580f5e, which added only this fault and documents, judged all five faults: four were caught (coil_loss_times_q by s21_hg at -21.8 dB at slow_hot), clamp_on_hg_on was missed as listed, and the run took 13 min 17 s with exit status 0.
-
-The model of gain, noise and IM3 agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
+The model of gain, noise and IM3 reads the same route resistances as the netlist and agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep (model/tx_sweep.txt) was made before the routes entered the netlist. It is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
 ## 4. Use
 
@@ -117,7 +121,7 @@ The sign-off tool `signoff` must be installed on the machine, with ngspice 45, K
 
 | Command                  | Action                                                                     |
 |--------------------------|----------------------------------------------------------------------------|
-| `make layout`            | draws the core into build/gds/lna_core.gds                                 |
+| `make layout`            | draws the core into build/gds/lna_core.gds with its route resistances, and writes its extracted netlist with the ESD cells and routes into build/extract |
 | `make logic`             | runs the mode decoder through the stock OpenROAD flow into build/logic     |
 | `make netlist`           | copies the decoder's transistor netlist from build/logic to circuit/       |
 | `make plot`              | writes doc/lna_core.png from the drawn core                                |
@@ -137,7 +141,7 @@ The project is laid out as follows.
 | Folder     | Contents                                                                 |
 |------------|--------------------------------------------------------------------------|
 | circuit/   | one hand-written SPICE subcircuit per block; lna_ctrl.sp is generated by flow/write_spice.py |
-| layout/    | the core's drawing script, the LU.b and wide-metal rule script, the plot |
+| layout/    | the core's drawing script with its route count, the ESD trace and the extraction script, the LU.b and wide-metal rule script, the plot |
 | rtl/       | the mode decoder in SystemVerilog                                        |
 | flow/      | the stock OpenROAD flow's configuration, SDC, hook and script, and the netlist writer |
 | benches/   | ngspice benches, the decoder's Icarus testbench, the model bench, the curves configuration |

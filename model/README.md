@@ -89,27 +89,29 @@ model_vce_peak of the project holds tx_vce_peak_v to the card's 1.6 V.
 
 ## 4. Results
 
-The table lists the figures of `signoff sim signoff/lna.toml model --corner CORNER` at
-each corner, about 10 s of CPU each.
+The table lists the figures of the model bench at each corner from `make signoff` in the
+work tree at commit 4c58622, on the extracted core with the drawn routes in the netlist and
+the same routes in the model.
 
 | Figure                          | tt     | slow_cold | slow_hot | fast_cold |
 |---------------------------------|--------|-----------|----------|-----------|
-| S21 error (dB)                  | 0.04   | 0.04      | 0.02     | 0.05      |
-| Model S21 (dB)                  | 15.54  | 15.27     | 14.10    | 16.69     |
-| Transistor S21 (dB)             | 15.50  | 15.23     | 14.07    | 16.64     |
-| Model S11, worst (dB)           | -13.8  | -14.9     | -12.5    | -13.4     |
-| Transistor S11, worst (dB)      | -12.8  | -14.1     | -12.0    | -12.3     |
-| Model NF, worst (dB)            | 1.99   | 2.06      | 2.91     | 1.37      |
-| Transistor NF, worst (dB)       | 2.14   | 2.20      | 3.07     | 1.49      |
-| Model IIP3 (dBm)                | 1.5    | 1.4       | 0.8      | 2.0       |
-| Model shift at -20 dBm (%)      | 1.29   | 0.72      | 0.30     | 3.71      |
-| Model Vce peak at -20 dBm (V)   | 1.15   | 1.04      | 1.00     | 1.30      |
+| S21 error (dB)                  | 0.001  | 0.010     | 0.050    | 0.040     |
+| Model S21 (dB)                  | 15.21  | 15.00     | 13.71    | 16.40     |
+| Transistor S21 (dB)             | 15.21  | 14.99     | 13.76    | 16.36     |
+| Model S11, worst (dB)           | -13.8  | -15.0     | -12.6    | -13.3     |
+| Transistor S11, worst (dB)      | -11.9  | -13.5     | -12.0    | -10.9     |
+| Model NF, worst (dB)            | 2.08   | 2.13      | 3.04     | 1.43      |
+| Transistor NF, worst (dB)       | 2.26   | 2.28      | 3.21     | 1.60      |
+| Model IIP3 (dBm)                | 1.5    | 1.4       | 0.9      | 1.9       |
+| Model shift at -20 dBm (%)      | 1.28   | 0.72      | 0.30     | 3.67      |
+| Model Vce peak at -20 dBm (V)   | 1.13   | 1.03      | 0.99     | 1.29      |
 
-The model's noise figure stays 0.12 to 0.16 dB below the transistors'. The model's IIP3
-is about 1.7 dB above the worst schematic figure of the ip3 bench (-0.9 dBm at slow_hot).
+The model's noise figure is 0.15 to 0.18 dB below the transistors', and its S11 reads 1.9 to
+2.4 dB better at tt and fast_cold. Its IIP3 is about 1.7 dB above the worst schematic figure
+of the ip3 bench (-0.8 dBm at slow_hot). The TX sweep table, model/tx_sweep.txt, was made
+before the routes entered the netlist and the model and has not been run again.
 
-These figures were taken on the capacitance-only netlist, before the routes entered the
-model. A check was made on a copy of the extracted core with the first drawing's routes
+Before the routes were drawn into the netlist, a check was made on a copy of the extracted core with the first drawing's routes
 inserted by hand at the splits of section 1 (from tests/cases/lna_core_routes.toml, tc1 of
 0.0035 each), with the same routes file in the bench. The table compares it with the
 previous model, which placed no route and biased Q1 at the pins' Vbe and Vce.
