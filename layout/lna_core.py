@@ -689,7 +689,7 @@ def draw_mim_block(draw):
     # island splits the Metal5 in two
     top = MIM_ROWS[1] + MIM_SIDE
     west = draw.box("Metal5", MIM_COLUMNS[0] - PLATE_MARGIN, top, RC_X - 1.0, REGION.top)
-    east = draw.box("Metal5", RC_X + 11.0, top, MIM_COLUMNS[-1] + MIM_SIDE + PLATE_MARGIN, REGION.top)
+    draw.box("Metal5", RC_X + 11.0, top, MIM_COLUMNS[-1] + MIM_SIDE + PLATE_MARGIN, REGION.top)
     pin = db.DBox(west.left, REGION.top - 2.0, west.right, REGION.top)
 
     # Each cfeed unit returns from its plate to the plate's north edge, then
@@ -973,7 +973,6 @@ def draw_side(layout):
     source_cuts = draw.stack("Metal1", "Metal3", source.left, source.bottom, source.right, source.top)
     gate_resistor(draw, pins["g"], HG_RISER)
     ties.append(pins["tie"])
-    path = source
 
     # pin to the drain fingers, the same on both sides
     trunk_x = (TRUNK[0] + TRUNK[1]) / 2
@@ -1020,7 +1019,7 @@ def draw_side(layout):
     for tie in ties:
         draw.stack("Metal1", "Metal2", tie.left, tie.bottom, tie.right, tie.top)
         draw.box("Metal2", CORE.left, tie.bottom, tie.left + 1, tie.top)
-    return draw.cell, {"path": path}, source_end
+    return draw.cell, source_end
 
 
 # -----------------------------------------------------------------------------
@@ -1054,10 +1053,10 @@ def draw_core(layout, points):
     draw = Canvas(layout, layout.create_cell("lna_core"))
     draw_ring(draw)
     middle = CORE.center().x
-    side, local, source_end = draw_side(layout)
-    west = moved(local, draw.place(side, db.DTrans()))
+    side, source_end = draw_side(layout)
+    draw.place(side, db.DTrans())
     mirror = db.DTrans(2, True, CORE.width(), 0)
-    east = moved(local, draw.place(side, mirror))
+    draw.place(side, mirror)
 
     def source_side(bar, feed_x):
         """Switch source fingers and bar, fed at feed_x."""
