@@ -430,15 +430,10 @@ def draw_gain_stage(draw):
     stub_x = snap(emit_east + EMIT_STUB_GAP)
     emit_stub = db.DBox(stub_x, CORE.bottom, stub_x + 6.0, EMIT_ESD_Y + 37.0)
 
-    # Loop of Cbe and Q1
-    loop = loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
-                           fingers, cbe_plate, cbe_top_cuts)
-
     # Base and emitter: each pin strip and its spread along the row to the
     # four devices is the pin's route. The loop's own metal, from each
     # device's stacks to Cbe, is split into the four pieces of the loop,
     # each the four devices in parallel.
-    finger_width = min(x2 - x1 for x1, x2 in fingers)
     hub_x = tm1_band.left
     join_y = tm1_band.center().y
     centres = [device["base"].center().x for device in devices]
@@ -447,22 +442,16 @@ def draw_gain_stage(draw):
                       + fed_bar("TopMetal1", tm1_band.height(), centres[-1] - hub_x))
     ROUTES["emit"] = sheet("Metal5", emit_sheet.top, emit_sheet.width())
 
-    base_q1, base_cbe, emit_q1, emit_cbe = [], [], [], []
-    for device in devices:
-        base, emitter = device["base"], device["emitter"]
-        centre = base.center().x
-        lateral = max(cbe_plate.left - centre, centre - cbe_plate.right, 0.0)
-        island = (island_bottom + island_top) / 2
-        base_q1.append(sheet("Metal1", island - base.center().y, base.width()) + cut_arrays(device["base_cuts"]))
-        base_cbe.append(sheet("TopMetal1", cbe_plate.bottom - island, cbe_plate.width())
-                        + (sheet("TopMetal1", lateral, tm1_band.height()) if lateral else Path()))
-        emit_q1.append(cut("Via1", device["emitter_via1"]) + cut_arrays(device["emitter_cuts"]))
-        emit_cbe.append(sheet("Metal5", (band_bottom + band_top) / 2 - emitter.center().y, finger_width)
-                        + (sheet("Metal5", lateral, band_top - band_bottom) if lateral else Path()))
-    ROUTES["base_q1"] = parallel(base_q1)
-    ROUTES["base_cbe"] = parallel(base_cbe) + cut("Vmim", cbe_top_cuts)
-    ROUTES["emit_q1"] = parallel(emit_q1)
-    ROUTES["emit_cbe"] = parallel(emit_cbe)
+    pieces = loop_pieces(devices, island_bottom, island_top, band_bottom, band_top, tm1_band, fingers, cbe_plate)
+    base_q1, base_cbe, emit_q1, emit_cbe = (parallel(list(piece)) for piece in zip(*pieces))
+    ROUTES["base_q1"] = base_q1
+    ROUTES["base_cbe"] = base_cbe + cut("Vmim", cbe_top_cuts)
+    ROUTES["emit_q1"] = emit_q1
+    ROUTES["emit_cbe"] = emit_cbe
+
+    # Loop of Cbe and Q1: each device one path, the four in parallel, in
+    # series with Cbe's top-plate cuts
+    loop = (parallel([sum(device, Path()) for device in pieces]) + cut("Vmim", cbe_top_cuts)).ohm
 
     # Collector: pin strip to the bus, the bus to the four stacks, and the
     # bus east toward Cout (finished in the core)
@@ -493,40 +482,27 @@ def pin_straps(draw, variant, trans):
     return local[0], local[1]
 
 
-def loop_resistance(devices, island_bottom, island_top, band_bottom, band_top, tm1_band,
-                    fingers, cbe_plate, cbe_top_cuts):
-    """Metal and cut resistance from Q1's base through Cbe to Q1's emitter, in ohm.
+def loop_pieces(devices, island_bottom, island_top, band_bottom, band_top, tm1_band, fingers, cbe_plate):
+    """Metal and cuts from each Q1 device through Cbe and back, in four pieces.
 
-    Each Q1 device is one path: its own cut arrays, the rise from its straps
-    to the bands, and the run along the bands to Cbe's nearest edge. The four
-    paths are in parallel, in series with Cbe's top-plate cuts.
+    For each device: its base stack, the TopMetal1 rise and run to Cbe's
+    nearest edge, its emitter stack, and the Metal5 rise and run to Cbe.
     """
     finger_width = min(x2 - x1 for x1, x2 in fingers)
-    paths = []
+    island = (island_bottom + island_top) / 2
+    pieces = []
     for device in devices:
         base, emitter = device["base"], device["emitter"]
         centre = base.center().x
         lateral = max(cbe_plate.left - centre, centre - cbe_plate.right, 0.0)
-        ohm = 0.0
-
-        # base side
-        rise = (island_bottom + island_top) / 2 - base.center().y
-        ohm += SHEET_OHM["Metal1"] * rise / base.width()
-        ohm += sum(CUT_OHM[via] / count for via, count in device["base_cuts"].items())
-        tm1_rise = cbe_plate.bottom - (island_bottom + island_top) / 2
-        ohm += SHEET_OHM["TopMetal1"] * tm1_rise / cbe_plate.width()
-        ohm += SHEET_OHM["TopMetal1"] * lateral / tm1_band.height()
-
-        # emitter side
-        ohm += CUT_OHM["Via1"] / device["emitter_via1"]
-        ohm += sum(CUT_OHM[via] / count for via, count in device["emitter_cuts"].items())
-        m5_rise = (band_bottom + band_top) / 2 - emitter.center().y
-        ohm += SHEET_OHM["Metal5"] * m5_rise / finger_width
-        ohm += SHEET_OHM["Metal5"] * lateral / (band_top - band_bottom)
-        paths.append(ohm)
-
-    shared = CUT_OHM["Vmim"] / cbe_top_cuts
-    return 1.0 / sum(1.0 / ohm for ohm in paths) + shared
+        pieces.append((
+            sheet("Metal1", island - base.center().y, base.width()) + cut_arrays(device["base_cuts"]),
+            sheet("TopMetal1", cbe_plate.bottom - island, cbe_plate.width())
+            + (sheet("TopMetal1", lateral, tm1_band.height()) if lateral else Path()),
+            cut("Via1", device["emitter_via1"]) + cut_arrays(device["emitter_cuts"]),
+            sheet("Metal5", (band_bottom + band_top) / 2 - emitter.center().y, finger_width)
+            + (sheet("Metal5", lateral, band_top - band_bottom) if lateral else Path())))
+    return pieces
 
 
 # -----------------------------------------------------------------------------
