@@ -11,6 +11,9 @@ Z0             = 50.0
 SPOT           = 2.14e9
 BAND           = (2.11e9, 2.17e9)
 STABILITY_SPAN = (0.1e9, 10e9)
+# Above the rows' span, printed as indicative: the lumped coils have no
+# self-resonance and a Q that rises with frequency.
+UPPER_SPAN     = (10e9, 20e9)
 
 
 def load(path):
@@ -44,9 +47,9 @@ def edwards_sinsky_mu(s):
     return (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
 
 
-def least(network, measure):
-    """Least value of measure(s) over the stability span and its frequency."""
-    inside = sweep.band(network.f, *STABILITY_SPAN)
+def least(network, measure, span=STABILITY_SPAN):
+    """Least value of measure(s) over a span and its frequency."""
+    inside = sweep.band(network.f, *span)
     values = measure(network.s)[inside]
     worst = np.argmin(values)
     return values[worst], network.f[inside][worst]
@@ -85,7 +88,19 @@ def stability(network, mode):
     }
 
 
-def figures(hg_path, lg_path=None):
+def upper_stability(network, mode):
+    """Least K and mu over 10 to 20 GHz, named with the span."""
+    k, k_frequency = least(network, rollett_k, UPPER_SPAN)
+    mu, mu_frequency = least(network, edwards_sinsky_mu, UPPER_SPAN)
+    return {
+        f"k_{mode}_min_10_20":      k,
+        f"k_{mode}_min_10_20_ghz":  k_frequency / 1e9,
+        f"mu_{mode}_min_10_20":     mu,
+        f"mu_{mode}_min_10_20_ghz": mu_frequency / 1e9,
+    }
+
+
+def figures(hg_path, lg_path=None, upper=False):
     hg = load(hg_path)
     result = {
         "s21_hg_db":     s21_db(hg),
@@ -93,10 +108,16 @@ def figures(hg_path, lg_path=None):
         "s22_hg_max_db": worst_in_band_db(hg, 1),
         **stability(hg, "hg"),
     }
+    if upper:
+        result.update(upper_stability(hg, "hg"))
     if lg_path is not None:
         lg = load(lg_path)
         result["s21_lg_db"] = s21_db(lg)
+        result["s11_lg_max_db"] = worst_in_band_db(lg, 0)
+        result["s22_lg_max_db"] = worst_in_band_db(lg, 1)
         result.update(stability(lg, "lg"))
+        if upper:
+            result.update(upper_stability(lg, "lg"))
         result["gain_step_db"] = result["s21_hg_db"] - result["s21_lg_db"]
     return result
 
@@ -125,12 +146,14 @@ def main(argv=None):
     files.add_argument("--both", nargs="+", metavar="FILE",
                        help="S-parameter files of the states with both paths on")
     parser.add_argument("--lg", help="low-gain S-parameter file, with --hg")
+    parser.add_argument("--upper", action="store_true",
+                        help="also the least K and mu over 10 to 20 GHz, with --hg")
     args = parser.parse_args(argv)
     if args.both:
-        if args.lg:
-            parser.error("--lg goes with --hg")
+        if args.lg or args.upper:
+            parser.error("--lg and --upper go with --hg")
         return cli.run(parser.prog, both_on_figures, args.both)
-    return cli.run(parser.prog, figures, args.hg, args.lg)
+    return cli.run(parser.prog, figures, args.hg, args.lg, args.upper)
 
 
 if __name__ == "__main__":

@@ -135,6 +135,28 @@ def test_k_outside_its_span_is_ignored(write_wrdata):
     assert figures["k_hg_min_ghz"] == pytest.approx(4.0)
 
 
+WIDE = np.linspace(0.1e9, 20e9, 1991)
+
+
+def test_upper_span_is_judged_apart_from_the_rows_span(write_wrdata):
+    ports = two_port(WIDE)
+    for name in ("s11", "s22"):
+        ports[name][index(WIDE, 4.0)] = 0.4
+        ports[name][index(WIDE, 12.5)] = 0.5
+    figures = sparam.figures(write(write_wrdata, "hg.txt", ports, WIDE), upper=True)
+    assert figures["k_hg_min"] == pytest.approx(K_RHO_0P4, rel=1e-6)
+    assert figures["k_hg_min_ghz"] == pytest.approx(4.0)
+    assert figures["k_hg_min_10_20"] == pytest.approx(K_RHO_0P5, rel=1e-6)
+    assert figures["k_hg_min_10_20_ghz"] == pytest.approx(12.5)
+    assert figures["mu_hg_min_10_20_ghz"] == pytest.approx(12.5)
+
+
+def test_upper_span_needs_a_sweep_to_20_ghz(write_wrdata):
+    path = write(write_wrdata, "hg.txt", two_port())
+    with pytest.raises(MeasureError, match="does not cover"):
+        sparam.figures(path, upper=True)
+
+
 def test_k_matches_scikit_rf(write_wrdata):
     rng = np.random.default_rng(7)
     frequency = GRID[::10]
@@ -308,8 +330,8 @@ def test_command_line(write_wrdata, run_module):
     assert result.returncode == 0, result.stderr
     assert list(result.figures) == [
         "s21_hg_db", "s11_hg_max_db", "s22_hg_max_db", "k_hg_min", "k_hg_min_ghz",
-        "mu_hg_min", "mu_hg_min_ghz", "s21_lg_db", "k_lg_min", "k_lg_min_ghz",
-        "mu_lg_min", "mu_lg_min_ghz", "gain_step_db"]
+        "mu_hg_min", "mu_hg_min_ghz", "s21_lg_db", "s11_lg_max_db", "s22_lg_max_db",
+        "k_lg_min", "k_lg_min_ghz", "mu_lg_min", "mu_lg_min_ghz", "gain_step_db"]
     assert result.figures["gain_step_db"] == pytest.approx(20.0, abs=1e-4)
 
     result = run_module("sparam", "--both", hg, lg)
@@ -323,6 +345,7 @@ def test_command_line_failure(write_wrdata, run_module, tmp_path):
     run_module("sparam").assert_failed()
     run_module("sparam", "--hg", hg, "--both", hg).assert_failed()
     run_module("sparam", "--both", hg, "--lg", hg).assert_failed()
+    run_module("sparam", "--both", hg, "--upper").assert_failed()
 
 
 def test_unilateral_two_port_fails(write_wrdata, capsys):

@@ -1,0 +1,36 @@
+LNA noise figure bench in the package
+* ============================================================================
+* package_noise.sp  High-gain noise figure of the packaged IP, 2.11 to 2.17 GHz
+* ============================================================================
+* As noise.sp, with the source and load on the board side of the bond
+* wires, whose resistance is noisy. benches/package.sh sets lreturn as for
+* package.sp.
+
+.include ../circuit/lna.sp
+.include supply.inc
+.include mode_hg.inc
+.include package.inc
+
+.param lreturn = 0
+.param lvss    = 0.5n
+.param lvss_rf = 0.3n
+.param lshared = 0
+.param le_total = 0.6n
+
+vs    src    0      dc 0 ac 1
+rs    src    rfin   50 noisy=0
+rl    rfout  0      50 noisy=0
+
+xpkg rfin rfout vcc rfin_die rfout_die vcc_die vss vss_rf package
++ lvss={lvss+lreturn} lvss_rf={lvss_rf} lshared={lshared}
+xdut rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le_total-lvss_rf}
+
+.control
+noise v(rfout) vs lin 61 2.11g 2.17g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+.endc
+
+.end
