@@ -1,8 +1,9 @@
 * ============================================================================
 * package.inc  Package between the board and the IP's pins
 * ============================================================================
-* The integration conditions of the datasheet. Node 0 is the board's ground
-* plane; the die's vss and vss_rf reach it only through their bond wires.
+* The integration conditions of the datasheet. The port board is the
+* board's ground plane, which the die's vss and vss_rf reach only through
+* their bond wires.
 * Each RF pin has a 60 fF pad to the die's vss and a 1 nH, 0.1 Ω bond wire.
 * vss has its own bond (lvss with 0.05 Ω) and vss_rf its own (lvss_rf with
 * 0.03 Ω, the same 0.1 Ω a nanohenry), and both meet the board through an
@@ -12,7 +13,7 @@
 * supply. The lna instance takes vss_rf's bond out of Le, so that the
 * inductance from emit to the ground plane stays Le.
 
-.subckt package rfin rfout vcc rfin_die rfout_die vcc_die vss vss_rf
+.subckt package rfin rfout vcc board rfin_die rfout_die vcc_die vss vss_rf
 + lvss=0.5n lvss_rf=0.3n lshared=0
 
 * RF pins: bond wire, then the pad on the die
@@ -32,6 +33,6 @@ rbvss  vss     bvss     0.05
 lbvss  bvss    common   {lvss}
 rbrf   vss_rf  brf      0.03
 lbrf   brf     common   {lvss_rf}
-lshare common  0        {lshared}
+lshare common  board    {lshared}
 
 .ends package

@@ -22,7 +22,7 @@ LNA S-parameter bench in the package
 v1    rfin   0   dc 0 ac 1 portnum 1 z0 50
 v2    rfout  0   dc 0 ac 0 portnum 2 z0 50
 
-xpkg rfin rfout vcc rfin_die rfout_die vcc_die vss vss_rf package
+xpkg rfin rfout vcc 0 rfin_die rfout_die vcc_die vss vss_rf package
 + lvss={lvss+lreturn} lvss_rf={lvss_rf} lshared={lshared}
 xdut rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le_total-lvss_rf}
 

@@ -21,7 +21,7 @@ vs    src    0      dc 0 ac 1
 rs    src    rfin   50 noisy=0
 rl    rfout  0      50 noisy=0
 
-xpkg rfin rfout vcc rfin_die rfout_die vcc_die vss vss_rf package
+xpkg rfin rfout vcc 0 rfin_die rfout_die vcc_die vss vss_rf package
 + lvss={lvss+lreturn} lvss_rf={lvss_rf} lshared={lshared}
 xdut rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le_total-lvss_rf}
 
