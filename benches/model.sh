@@ -223,7 +223,7 @@ LNA model bench, bias cell seen from chk
 .include $benches/supply.inc
 
 vchk  chk    0   dc $vchk ac 1
-xbias iref chk 0 0 bias
+xbias iref chk 0 0 0 bias
 
 .option method=gear reltol=1e-4
 

@@ -4,7 +4,7 @@
 * N1 = 32, N2 = 2, R1 = 8.0 kΩ, R2 = 101 kΩ, so R1·N1 = α·R2·N2 with α = 1.27.
 * R1's drop under the rectified base current holds Q1's operating point.
 
-.subckt bias iref chk bias_off vss
+.subckt bias iref chk bias_off vss vss_rf
 
 * Q2, diode connected through R2; node B is iref
 xq2a iref nb2 vss vss npn13G2 Nx=1
@@ -21,10 +21,13 @@ xr2d r2cd nb2 vss rppd w=0.5u l=49.34u
 xr1 iref chk vss rppd w=0.5u l=15.5u
 
 * node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees;
-* three units because one MIM may not exceed 5625 um2 (MIM.g)
-xcba iref vss cap_cmim w=66.4u l=66.4u
-xcbb iref vss cap_cmim w=66.4u l=66.4u
-xcbc iref vss cap_cmim w=66.4u l=66.4u
+* three units because one MIM may not exceed 5625 um2 (MIM.g). It returns
+* to vss_rf, Le's ground, because through vss's bond the collector's
+* bypass current reached Q1's base through Lchk (K 0.91 near 4 GHz in the
+* package at fast_cold).
+xcba iref vss_rf cap_cmim w=66.4u l=66.4u
+xcbb iref vss_rf cap_cmim w=66.4u l=66.4u
+xcbc iref vss_rf cap_cmim w=66.4u l=66.4u
 
 * clamp for low gain and power-down; Iref then sinks here at about 30 mV
 xmclamp iref bias_off vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=14.7u pd=10.4u

@@ -8,7 +8,7 @@
 
 .subckt lna rfin rfout hg en iref vcc vss vss_rf le=0.6n
 
-xcore rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss lna_core
+xcore rfin rfout lb_in base emit coll cfeed chk iref hg_on lg_on bias_off vcc vss vss_rf lna_core
 xctrl en hg hg_on lg_on bias_off vcc vss lna_ctrl
 
 * ----------------------------------------------------------------------------

@@ -82,6 +82,15 @@ The planted fault clamp_on_hg_on first rewired the bias clamp to hg_on in circui
 
 Note that sign-off's LVS of a copy with the drawn fault fails, because the kit's deck writes no net for the bias_off pin once no device touches it, and sign-off then reports that port as unlabelled. On the same copy, Magic's match against the schematic without its ESD cells (layout/magic.toml, as ``make layout`` runs it) passes with 46 devices and 14 ports.
 
+1.12 The IP unstable in its package
+-----------------------------------
+
+The package bench (section 12) puts pads, 1 nH bond wires on the RF pins, 0.5 nH on vss, 0.3 nH on vss_rf and 1 nH on vcc around the extracted core. On the core of commit d2d7c7f it found high gain unstable at every corner: K 0.89 and μ 0.035 at 10 GHz at tt with \|S11\| up to 1.46 near 10.7 GHz, K 0.72 at 4.2 GHz and μ -0.16 at fast_cold, μ 0.79 at slow_hot and 0.20 at slow_cold (``signoff sim signoff/lna.toml package``). Low gain held (K 1.64, μ 1.38 or more).
+
+Runs of the package deck on that netlist with single device lines edited, at tt and fast_cold, found two causes. Behind its bond, vcc had no bypass on the die, so it floated at RF, and the 2 kV diodes from emit, rfin and rfout to vcc (about 30 fF each) closed a loop from the output to the input. With vcc ideal the package was stable (K 1.16 at 3.9 GHz at tt). Removing both emit diodes also cured the loop near 11 GHz, but 64 fF from emit to an ideal ground in their place did not (μ -0.30 at 11.1 GHz). With vcc bypassed to vss_rf as below, that loop was gone with the diodes in place (K 1.17 at fast_cold). A vcc bypass to vss made things worse (K 0.34 at 4.4 GHz at fast_cold), because vss carries the collector's bypass current through its own bond. The second cause was node B's 20 pF bypass on vss, which let that current reach Q1's base through Lchk. With node B's bypass on an ideal ground, tt held K 1.08 and μ 1.03.
+
+The fix gives the core a vss_rf pin, Le's ground, and returns two things to it: node B's 20 pF bypass, and a new vcc bypass of 2.7 pF in series with a 5.7 Ω rsil resistor, which damps the bond's resonance near 3 GHz. A 20 pF vcc bypass held the nominal package too, but its resonance with the bond near 1.1 GHz took μ to 0.54 with a vss bond of 0.8 nH and more, so the small one was kept. The emit diodes stay. With the drawn fix, the package bench gives K 1.25 and μ 1.055 at fast_cold, and μ 1.015 or more from 10 to 20 GHz (``signoff sim signoff/lna.toml package --corner fast_cold``, extracted core). Section 12 gives the attempts on the ground sweep that followed.
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 

@@ -42,8 +42,7 @@ MOVES: list[Move] = [
     ("cap_cmim",     frozenset({"lna_out"}),      "coll",    "coll_cout"),
     ("sg13_lv_nmos", frozenset({"xatt_gate_so"}), "lna_out", "lna_out_mso"),
     ("sg13_lv_nmos", frozenset({"xatt_gate_so"}), "rfout",   "rfout_mso"),
-    ("cap_cmim",     frozenset({"cfeed"}),        "vss",     "vss_bypass"),
-    ("cap_cmim",     frozenset({"iref"}),         "vss",     "vss_bypass"),
+    ("cap_cmim",     frozenset({"cfeed_byp"}),    "vss",     "vss_bypass"),
 ]
 
 # route: pin side, device side; the three-way splits meet at a hub

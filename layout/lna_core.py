@@ -219,6 +219,15 @@ OFF_Y         = 185.0            # bias_off run west to the channel, above R2
 
 RC_X          = 215.0
 RC_Y          = 333.0
+DAMP_X        = 236.0            # cfeed bypass damping resistor, rsil 10 by 3 um
+DAMP_Y        = 330.6
+
+# Le's ground: the node B plates reach the vss_rf pin east of the emit
+# diodes on a TopMetal2 strap, beside the vcc bypass and its resistor
+VSS_RF_PIN    = (285.5, 293.5)   # TopMetal1
+VSS_RF_STRAP  = (287.5, 292.5)   # TopMetal2, 5 um so that no wide-line space applies
+VCC_BYPASS    = (295.5, 9.0, 33.0, 55.0)   # MIM x, y, w, l
+DEC_R_Y       = 22.5             # rsil 8 by 5.2 um
 
 
 # -----------------------------------------------------------------------------
@@ -640,14 +649,24 @@ def draw_mim_block(draw):
         for x in MIM_COLUMNS:
             draw.pcell("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"}, x, y)
 
-    # vss strip between the rows, stacked down to Metal1
+    # vss strip between the rows on the cfeed plates, stacked down to Metal1.
+    # The node B plates below sit on vss_rf, a wide-line space away.
     gap_bottom = MIM_ROWS[0] + MIM_SIDE
     gap_top = MIM_ROWS[1]
-    strip = (gap_bottom + PLATE_MARGIN, gap_top - PLATE_MARGIN)
+    strip = (gap_bottom + PLATE_MARGIN + M5_WIDE_SPACE + 0.02, gap_top - PLATE_MARGIN)
     for x in MIM_COLUMNS:
-        draw.box("Metal5", x - PLATE_MARGIN, gap_bottom, x + MIM_SIDE + PLATE_MARGIN, gap_top)
+        draw.box("Metal5", x - PLATE_MARGIN, strip[0], x + MIM_SIDE + PLATE_MARGIN, gap_top)
         draw.stack("Metal1", "Metal5", x, strip[0], x + MIM_SIDE, strip[1])
     draw.box("Metal1", REGION.left, strip[0], REGION.right, strip[1])
+
+    # node B plates joined across the channels, clear of the iref island
+    bottom = MIM_ROWS[0]
+    for left, right in zip(MIM_COLUMNS, MIM_COLUMNS[1:]):
+        draw.box("Metal5", left + MIM_SIDE, bottom + 2.0, right, bottom + 12.0)
+
+    # vss_rf tap below the east plate, up to the strap
+    draw.box("Metal5", VSS_RF_STRAP[0], bottom - 10.2, VSS_RF_STRAP[1], bottom)
+    draw.stack("Metal5", "TopMetal2", VSS_RF_STRAP[0], bottom - 10.2, VSS_RF_STRAP[1], bottom - 2.2)
 
     # top plates joined across the channels
     for y in MIM_ROWS:
@@ -665,7 +684,7 @@ def draw_mim_block(draw):
     # island splits the Metal5 in two
     top = MIM_ROWS[1] + MIM_SIDE
     west = draw.box("Metal5", MIM_COLUMNS[0] - PLATE_MARGIN, top, RC_X - 1.0, REGION.top)
-    draw.box("Metal5", RC_X + 11.0, top, MIM_COLUMNS[-1] + MIM_SIDE + PLATE_MARGIN, REGION.top)
+    draw.box("Metal5", DAMP_X + 11.0, top, MIM_COLUMNS[-1] + MIM_SIDE + PLATE_MARGIN, REGION.top)
     pin = db.DBox(west.left, REGION.top - 2.0, west.right, REGION.top)
 
     # Each cfeed unit returns from its plate to the plate's north edge, then
@@ -697,14 +716,24 @@ def draw_collector_feed(draw):
     draw.stack("Metal1", "Metal2", vcc_end.left, vcc_end.top + 0.3, vcc_end.right, vcc_end.bottom + 1.8)
     vcc = draw.box("Metal2", vcc_end.left, vcc_end.top + 0.3, vcc_end.right, REGION.top)
 
-    # cfeed end down to the top plates through a Metal5 island
+    # cfeed end to the pin tab on a TopMetal1 island above the plates
     plate_top = MIM_ROWS[1] + MIM_SIDE + PLATE_MARGIN
     island = (plate_top + 0.8, cfeed_end.top)
     draw.box("Metal1", cfeed_end.left, island[0], cfeed_end.right, cfeed_end.top)
     draw.stack("Metal1", "TopMetal1", cfeed_end.left, island[0], cfeed_end.right, island[1])
-    draw.box("TopMetal1", cfeed_end.left - 0.5, MIM_ROWS[1] + MIM_SIDE - 2.0, cfeed_end.right + 0.5, island[1] + 0.42)
     tab_x = cfeed_end.right + 4.0
-    cfeed = draw.box("TopMetal1", tab_x, MIM_ROWS[1] + MIM_SIDE - 2.0, tab_x + 4.0, REGION.top)
+    draw.box("TopMetal1", cfeed_end.left - 0.5, island[0], tab_x + 4.0, island[1] + 0.42)
+    cfeed = draw.box("TopMetal1", tab_x, island[0], tab_x + 4.0, REGION.top)
+
+    # damping resistor from the tab down to the top plates
+    ends = rsil(draw, 10, 3.0, DAMP_X, DAMP_Y)
+    lower, upper = ends["a"], ends["b"]
+    draw.box("Metal1", lower.left, plate_top + 0.7, lower.right, lower.top)
+    draw.stack("Metal1", "TopMetal1", lower.left, plate_top + 0.7, lower.right, lower.bottom)
+    draw.box("TopMetal1", lower.left, MIM_ROWS[1] + MIM_SIDE - 1.0, lower.right, lower.bottom)
+    draw.box("Metal1", upper.left, upper.bottom, upper.right, REGION.top - 0.8)
+    draw.stack("Metal1", "TopMetal1", upper.left, upper.top + 0.4, upper.right, REGION.top - 0.8)
+    draw.box("TopMetal1", tab_x + 2.0, upper.top + 0.4, upper.right, REGION.top - 0.8)
 
     return {
         "vcc": ("Metal2", db.DBox(vcc.left, REGION.top - 2.0, vcc.right, REGION.top)),
@@ -803,6 +832,13 @@ def rppd(draw, width, length, x, y):
     draw.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
     return {"a": db.DBox(x + 0.02, y - 0.43, x + width - 0.02, y - 0.13),
             "b": db.DBox(x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)}
+
+
+def rsil(draw, width, length, x, y):
+    """Straight rsil; returns its bottom (a) and top (b) Metal1 terminals."""
+    draw.pcell("rsil", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    return {"a": db.DBox(x + 0.02, y - 0.33, x + width - 0.02, y - 0.07),
+            "b": db.DBox(x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.33)}
 
 
 def cmim(draw, side, x, y):
@@ -1132,7 +1168,7 @@ def draw_core(layout, points):
         "hg_on": ("Metal3", db.DBox(HG_RISER[0], CORE.top - 4, HG_RISER[1], CORE.top)),
         "lg_on": ("Metal3", db.DBox(lg_riser[0], CORE.top - 4, lg_riser[1], CORE.top)),
     }
-    for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed", "vss"):
+    for name in ("base", "emit", "coll", "iref", "chk", "bias_off", "vcc", "cfeed", "vss", "vss_rf"):
         pins[name] = points[name]
     stub = points["emit_stub"][1]
     link = emit_diodes(draw, stub)
@@ -1147,6 +1183,32 @@ def draw_core(layout, points):
     return draw.cell
 
 
+def draw_vss_rf(draw):
+    """vss_rf pin, the vcc bypass with its resistor, and the strap north."""
+    x, y, width, length = VCC_BYPASS
+    draw.pcell("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+
+    # top plate on the vcc ring above it
+    top = draw.box("TopMetal1", x + 4.5, 0.3, x + width - 4.5, y + 1.0)
+    inset = CUT_ENCLOSE["TopVia2"]
+    draw.cuts("TopVia2", top.left + inset, top.bottom + inset, top.right - inset, VCC_RING - inset)
+
+    # resistor: a end to the pin, b end to the bottom plate
+    ends = rsil(draw, 8, 5.2, VSS_RF_PIN[0], DEC_R_Y)
+    lower, upper = ends["a"], ends["b"]
+    draw.box("Metal1", lower.left, 17.5, lower.right, lower.top)
+    draw.stack("Metal1", "TopMetal1", lower.left, 17.5, lower.right, 20.5)
+    draw.box("Metal1", upper.left, upper.bottom, upper.right, 32.5)
+    draw.stack("Metal1", "Metal5", upper.left, 29.0, upper.right, 32.5)
+    draw.box("Metal5", upper.left, 29.0, x, 32.5)
+
+    # pin and the strap to the node B plates
+    pin = draw.box("TopMetal1", VSS_RF_PIN[0], 0, VSS_RF_PIN[1], 20.5)
+    draw.box("TopMetal2", VSS_RF_STRAP[0], 6.0, VSS_RF_STRAP[1], MIM_ROWS[0] - 2.2)
+    draw.cuts("TopVia2", VSS_RF_STRAP[0] + inset, 6.0 + inset, VSS_RF_STRAP[1] - inset, 20.5 - inset)
+    return {"vss_rf": ("TopMetal1", db.DBox(pin.left, 0, pin.right, 2.0))}
+
+
 def draw_centre(layout):
     draw = Canvas(layout, layout.create_cell("gain_bias"))
     points, loop = draw_gain_stage(draw)
@@ -1154,6 +1216,7 @@ def draw_centre(layout):
     mim_strip, points["vss"] = draw_mim_block(draw)
     points.update(draw_collector_feed(draw))
     points.update(draw_ties(draw, mim_strip))
+    points.update(draw_vss_rf(draw))
     return draw.cell, points, loop
 
 

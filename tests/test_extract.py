@@ -15,7 +15,7 @@ spec.loader.exec_module(extract)
 # one device of every kind that a route splits, terminals as Magic writes them
 MAGIC = """\
 * lna_core, extracted by Magic
-.subckt lna_core rfin rfout lb_in base emit coll cfeed iref vcc vss
+.subckt lna_core rfin rfout lb_in base emit coll cfeed iref vcc vss vss_rf
 X1 rfin xatt_gate_si lna_in vss sg13_lv_nmos w=5u l=0.13u
 X2 lna_in xatt_gate_si rfin vss sg13_lv_nmos w=5u l=0.13u
 X3 rfout xatt_gate_so lna_out vss sg13_lv_nmos w=5u l=0.13u
@@ -23,8 +23,8 @@ X4 lb_in lna_in cap_cmim l=57.7u w=57.7u
 X5 base emit cap_cmim l=36u w=36u
 X6 coll base emit vss npn13g2 nx=8
 X7 lna_out coll cap_cmim l=28.3u w=28.3u
-X8 cfeed vss cap_cmim l=66.4u w=66.4u
-X9 iref vss cap_cmim l=66.4u w=66.4u
+X8 cfeed_byp vss cap_cmim l=66.4u w=66.4u
+X9 iref vss_rf cap_cmim l=66.4u w=66.4u
 X10 iref nb2 vss vss npn13g2 nx=1
 X11 rfin vss vss rppd l=19.6u w=0.5u
 C0 rfin vss 1e-15
@@ -48,16 +48,16 @@ def test_split_renames_the_device_terminals_of_each_route():
     assert "X5 base_cbe emit_cbe cap_cmim l=36u w=36u" in rows
     assert "X6 coll_q1 base_q1 emit_q1 vss npn13g2 nx=8" in rows
     assert "X7 lna_out coll_cout cap_cmim l=28.3u w=28.3u" in rows
-    assert "X8 cfeed vss_bypass cap_cmim l=66.4u w=66.4u" in rows
-    assert "X9 iref vss_bypass cap_cmim l=66.4u w=66.4u" in rows
+    assert "X8 cfeed_byp vss_bypass cap_cmim l=66.4u w=66.4u" in rows
 
 
 def test_split_leaves_other_devices_and_the_pin_side_alone():
     rows, _ = body()
+    assert "X9 iref vss_rf cap_cmim l=66.4u w=66.4u" in rows
     assert "X10 iref nb2 vss vss npn13g2 nx=1" in rows
     assert "X11 rfin vss vss rppd l=19.6u w=0.5u" in rows
     assert "C0 rfin vss 1e-15" in rows
-    assert ".subckt lna_core rfin rfout lb_in base emit coll cfeed iref vcc vss" in rows
+    assert ".subckt lna_core rfin rfout lb_in base emit coll cfeed iref vcc vss vss_rf" in rows
 
 
 def test_each_route_becomes_one_resistor_across_its_split():
@@ -69,7 +69,7 @@ def test_each_route_becomes_one_resistor_across_its_split():
 
 
 @pytest.mark.parametrize("line", ["X5 base emit cap_cmim", "X6 coll base emit vss npn13g2",
-                                  "X3 rfout xatt_gate_so", "X8 cfeed vss cap_cmim"])
+                                  "X3 rfout xatt_gate_so", "X8 cfeed_byp vss cap_cmim"])
 def test_a_netlist_without_a_device_to_split_fails(line):
     text = "\n".join(row for row in MAGIC.splitlines() if not row.startswith(line))
     with pytest.raises(ValueError, match="no device to split"):
