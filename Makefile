@@ -24,7 +24,12 @@ IP3_POWERS     = -40,-35,-30,-25,-20
 TOUCHSTONE     = build/touchstone
 CIRCUIT        = $(wildcard circuit/*.sp) benches/supply.inc benches/mode_hg.inc
 
-.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone txsweep pending clean
+# vss bond sweep, outside CI
+GROUND         = build/ground
+GROUND_CORNERS = tt slow_cold slow_hot fast_cold
+GROUND_SHARED  = 0,0.05,0.1,0.2
+
+.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone txsweep ground pending clean
 
 all: test signoff
 
@@ -114,6 +119,18 @@ touchstone: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt
 # the model bench.
 txsweep: layout
 	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt $(if $(REUSE),--reuse)
+
+# vss bond sweep at every corner and shared inductance, outside CI. A failed
+# corner does not stop the others, and the collector then names the gap
+# (PARTIAL=1 records it in datasheet/ground_sweep.txt instead of failing).
+ground: layout
+	@status=0; \
+	for corner in $(GROUND_CORNERS); do \
+		signoff sim $(CURVES_CONFIG) ground_sweep --corner $$corner --samples 0 --at lshared=$(GROUND_SHARED) -j 4 --out $(GROUND)/$$corner || status=1; \
+	done; \
+	python3 datasheet/ground.py --runs $(GROUND) --corners $(GROUND_CORNERS) --shared $(GROUND_SHARED) \
+		--out datasheet/ground_sweep.txt --plot doc/ground_sweep.png $(if $(PARTIAL),--partial) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

@@ -133,6 +133,7 @@ The sign-off tool `signoff` must be installed on the machine, with ngspice 45, K
 | `make txsweep`           | runs bias_hold at -25, -20 and -15 dBm at every corner beside the model, outside CI, and writes model/tx_sweep.txt |
 | `make curves`            | runs the benches of the datasheet's curves and writes the PNG files in doc/, outside CI |
 | `make touchstone`        | writes Touchstone files of both modes at every corner into build/touchstone, outside CI |
+| `make ground`            | sweeps the vss bond at four shared inductances and every corner in the package, outside CI, and writes datasheet/ground_sweep.txt and doc/ground_sweep.png |
 
 ## 5. Files
 

@@ -15,6 +15,11 @@ a number, a NaN, too few points, a band or window that the data does not
 cover, or a figure that comes out infinite, it prints one line on stderr,
 nothing on stdout, and exits with status 1. Usage errors exit with status 2.
 
+measure.ground is the exception. It reads hg_N.txt and lg_N.txt for N = 0 to
+30 (vss bond N x 0.05 nH) and writes a table with one row per step and mode.
+A step whose file is missing or unreadable is recorded as failed in the table
+and counted in failed_steps. It fails only when no step can be read.
+
 The modules are run from the top of the working tree, for example
 `python3 -m measure.sparam --hg hg.txt`. They need numpy, scipy and
 scikit-rf.
@@ -28,6 +33,7 @@ are in hertz, times in seconds, currents in amperes.
 |-----------|--------------------------------------------------------------------|----------------------------------|
 | sparam    | `measure.sparam --hg FILE [--lg FILE]`                             | frequency, S11, S21, S12, S22    |
 | sparam    | `measure.sparam --both FILE [FILE ...]`                            | frequency, S11, S21, S12, S22    |
+| ground    | `measure.ground --lshared NH --lreturn NH --out FILE FOLDER`       | frequency, S11, S21, S12, S22    |
 | loop      | `measure.loop --node FILE --base FILE`                             | frequency, v(node B), v(Q2 base) |
 | noise     | `measure.noise [--rs OHM] [--band LOW HIGH] FILE`                  | frequency, inoise_spectrum       |
 | spectrum  | `measure.spectrum gain --tone F --window W [--name N] FILE`        | time, v(src), v(out)             |
@@ -53,6 +59,10 @@ and sources are 50 ohm.
 | k_both_min, mu_both_min      | Least K and least μ from 0.1 to 10 GHz over every file given to --both   |      |
 | k_both_min_ghz, mu_both_min_ghz | Frequency of each                                                     | GHz  |
 | gain_step_db                 | s21_hg_db - s21_lg_db                                                    | dB   |
+| mu_hg_min, mu_lg_min (ground) | Least μ over every step of the sweep that was read                     |      |
+| mu_hg_min_vss_nh             | vss bond of the step with the least high-gain μ                          | nH   |
+| failed_steps                 | Files of the sweep (step and mode) that are missing or unreadable        |      |
+| steps_below_1, steps_below_1p02 | High-gain steps read whose least μ is below 1, below 1.02             |      |
 | nf_max_db                    | Largest NF on the grid over the band (2.11 to 2.17 GHz by default)       | dB   |
 | nf_2g14_db                   | NF at 2.14 GHz                                                           | dB   |
 | hg_gain_db                   | Transducer gain at the tone, 20 log10(2 \|Vout\| / \|Vsrc\|)             | dB   |
