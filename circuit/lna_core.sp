@@ -35,7 +35,7 @@ xrc vcc cfeed vss rppd w=10u l=2.0u
 * 20 pF bypass as three units, within the MIM area limit. The 3 Ω in
 * series damps its resonance with the vss bond near 0.85 GHz, so that
 * high gain stays stable up to 1.3 nH of vss bond at fast_cold (1.2 nH
-* without it). 9.5 Ω held 1.5 nH but cost 1.1 dB of S21 at slow_hot.
+* without it). About 9 Ω held 1.5 nH but cost 1.1 dB of S21 at slow_hot.
 xcfeed_damp cfeed cfeed_byp vss rsil w=10u l=3u
 xcfeeda cfeed_byp vss cap_cmim w=66.4u l=66.4u
 xcfeedb cfeed_byp vss cap_cmim w=66.4u l=66.4u

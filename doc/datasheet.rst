@@ -39,7 +39,7 @@ hg        input     gain mode, high for high gain
 iref      input     bias reference current, 0.5 mA into the pin
 vcc       supply    1.14 to 1.26 V
 vss       supply    ground of the core and the decoder, the only net that taps the substrate, with its pin on the core's north edge beside the cfeed bypass
-vss_rf    supply    return of Le alone, taken to the ground plane on its own path
+vss_rf    supply    Le's ground, which node B's bypass and the damped vcc bypass share, taken to the ground plane on its own path
 ========= ========= ============================================================================
 
 The drawn core has further pins for the off-core coils and the decoder, listed below.
@@ -51,7 +51,7 @@ lb_in     Lb to base (Cin's top plate)
 base      Q1's base, to Lb and Lchk
 emit      Q1's emitter, Le to vss_rf
 coll      Q1's collector, Lc to cfeed
-cfeed     the 60 Ω collector feed from vcc, bypassed by 20 pF inside the core
+cfeed     the 60 Ω collector feed from vcc, bypassed by 20 pF in series with 3 Ω inside the core
 chk       R1's end, Lchk to base
 hg_on     decoder output, Msi, Mso and Mt gates through 10 kΩ each
 lg_on     decoder output, Π switch gates through 10 kΩ each

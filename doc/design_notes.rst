@@ -403,3 +403,49 @@ flow/run.sh first emptied its whole output folder. Under sign-off that folder is
 ====================
 
 The first PNG files were about 96 kB each. datasheet/curves.py now stores them with a 64-colour palette, 12 to 24 kB each.
+
+12. Package and ground
+======================
+
+12.1 Package bench
+------------------
+
+benches/package.inc holds the integration conditions of the datasheet's section 9. Each RF pin has a 60 fF pad to the die's vss and a 1 nH, 0.1 Ω bond wire. vss has its own bond of 0.5 nH and 0.05 Ω, and vss_rf its own of 0.3 nH and 0.03 Ω, which Le's coil gives up, so that the inductance from emit to the ground plane stays 0.6 nH. The two meet the board through an inductance that they share, which is zero in the bench. vcc has a 1 nH, 0.1 Ω bond to the supply. The drawn vss return's estimated inductance (0.010 nH) is added to the vss bond. benches/package.sh runs the S-parameters of both modes from 0.1 to 20 GHz and the high-gain noise figure on the extracted core with its routes. The rows package_k_hg, package_mu_hg, package_k_lg and package_mu_lg hold K and μ at 1 or more from 0.1 to 10 GHz, and the least K and μ from 10 to 20 GHz are printed with no row, because the lumped coils have no self-resonance and a Q that rises with frequency. The table lists the figures of ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827 (extracted core with routes, in the package).
+
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+Corner      S21 (dB)  S11 (dB)   S22 (dB)   NF (dB)   K 0.1-10     μ 0.1-10     K 10-20      μ 10-20
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+tt          13.49     -10.96     -20.35     2.51      1.44         1.062        1.048        1.016
+slow_cold   13.32     -11.59     -17.26     2.59      1.49         1.058        1.051        1.016
+slow_hot    12.16     -10.27     -15.70     3.51      1.62         1.057        1.048        1.016
+fast_cold   14.57     -11.19     -30.40     1.83      1.26         1.058        1.051        1.015
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+
+S21 and S11 are the high-gain figures at 2.14 GHz and worst over the band. Low gain gives K of 8.0 and μ of 1.39 or more below 10 GHz, and K of 1.39 and μ of 1.046 or more from 10 to 20 GHz. In the package the noise figure at slow_hot is 3.51 dB against 3.22 dB on 50 Ω ports. Runs of the package noise deck at slow_hot with single lines of that netlist changed gave 3.36 dB without the vcc bypass, and 3.49 dB with its resistor noiseless, so about 0.14 dB is noise of the supply path (Rc and the vcc bond) that the vcc bypass carries onto vss_rf. Lb of 2 to 2.5 nH in place of 3 nH did not lower it (3.50 to 3.55 dB). The specification's noise row is judged on 50 Ω ports and is met.
+
+12.2 Ground sweep
+-----------------
+
+``make ground`` runs bench ground_sweep of benches/curves.toml at the four corners with 0, 0.05, 0.10 and 0.20 nH shared by vss and vss_rf. Each run steps the vss bond from 0 to 1.5 nH in 0.05 nH steps in one ngspice process and runs the S-parameters of both modes at each step. measure/ground.py takes the least K and μ from 0.1 to 10 GHz at each step, and datasheet/ground.py writes the least μ over the corners into datasheet/ground_sweep.txt with the rule that the datasheet states, and draws doc/ground_sweep.png. The design aim was μ of 1.02 or more in high gain for every vss bond up to 1.5 nH with up to 0.05 nH shared, at every corner. Three attempts were made. Each was run on the package deck with device lines of the extracted netlist edited, at fast_cold in high gain, before it was drawn.
+
+1. vcc bypass and node B's bypass on vss_rf (section 1.12). With 2.7 to 3 pF and about 5 Ω on vcc the nominal package held K 1.14 and μ 1.05 at fast_cold. With nothing shared μ stayed at 1.02 or more up to 1.0 nH of vss bond, and fell to -0.35 at 0.69 GHz with 1.5 nH, the cfeed bypass resonating with the vss bond. With 0.05 nH shared, μ fell to 0.957 near 4.3 GHz for vss bonds of 0.2 to 0.5 nH.
+2. A kit resistor in series with the cfeed bypass. About 9 Ω (rsil 20 by 24 µm) held 1.5 nH (K 1.035 at 0.81 GHz), but 9.5 Ω (rsil 5 by 5.5 µm, drawn) lowered S21 on 50 Ω ports at slow_hot to 12.32 dB, against 13.44 dB with the same part shortened to its contacts (about 1.8 Ω). 5 Ω still failed at 1.5 nH (μ 0.46). 3 Ω (rsil 10 by 3 µm) holds up to 1.3 nH and was drawn. With it the sign-off run gives S21 of 13.20 dB at slow_hot, against 13.76 dB before this change. The shared window stayed (μ 0.958 at 0.3 nH).
+3. A series RC of 3 pF with 20 or 38 Ω from vss to vss_rf. It closed the shared window at 0.3 nH (μ 1.068), but coupled vss's bond into Le's ground. K fell below 1 near 2.45 GHz, in band, with vss bonds of 0.7 nH and more (0.73 at 1.5 nH with 20 Ω), and μ to 0.963 at 8.2 GHz with no vss bond and 0.05 nH shared. It was not drawn.
+
+The sweep after the second attempt, on the drawn core (``make ground``, extracted core with routes in the package, in the work tree at commit c4e54fc), gives the rule below. No step failed at any point.
+
+============== ============================================= ==============================================
+Shared (nH)    vss bond with μ ≥ 1 at every corner           vss bond with μ ≥ 1.02 at every corner
+============== ============================================= ==============================================
+0              0 to 1.30 nH                                  0.10 to 1.30 nH
+0.05           0.05 to 0.15 nH and 0.45 to 1.30 nH           0.10 nH and 0.55 to 1.30 nH
+0.10           0.70 to 1.25 nH                               0.75 to 1.25 nH
+0.20           0.95 to 1.20 nH                               1.00 to 1.20 nH
+============== ============================================= ==============================================
+
+The aim is therefore met only from 0.10 to 1.30 nH with nothing shared. Three regions stay short, all at fast_cold in high gain. Above 1.30 nH the cfeed bypass resonates with the vss bond near 0.8 GHz (μ 0.966 at 1.35 nH, 0.039 at 1.5 nH). With no vss bond μ is 1.010 at 9.6 GHz, near the top of the sweep. With 0.05 nH shared, μ falls to 0.989 near 4.3 GHz for bonds of 0.20 to 0.40 nH, and to 0.993 at 8.4 GHz with no bond, because the shared inductance carries the collector's bypass current into Le's return. Low gain keeps μ of 1.25 or more everywhere. The least high-gain μ of most steps lies at 9.5 to 10 GHz, the top of the sweep, so the sweep stops where the rows stop and the package bench covers 10 to 20 GHz at the nominal bonds only.
+
+12.3 Routes of Le's ground
+--------------------------
+
+vss_rf leaves the core on the south edge east of the emit diodes, on TopMetal1 beside the vcc bypass, and a 5 µm TopMetal2 strap over the collector bus takes it north to node B's plates. The strap's resistance (about 0.4 Ω) and inductance (about 0.15 nH) are not in the netlist. They sit in series with node B's 20 pF, behind Lchk's 15 nH at 2.14 GHz, and were left out for that reason.

@@ -4,9 +4,9 @@
 
 This is hard IP for the receive low-noise amplifier of a WCDMA band I transceiver on IHP SG13G2. A single common-emitter npn13G2 stage with inductive emitter degeneration covers 2.11 to 2.17 GHz in high gain, and a MOS switched Π attenuator gives a low-gain mode near -12 dB. The stage is biased by a resistor-and-inductor predistortion network. Q2 with N2 emitters and base resistor R2 feeds Q1 with N1 emitters through R1 and an RF choke, with the asymmetric ballast R1·N1 = α·R2·N2 (α = 1.27). The drop across R1 rises with the rectified base current, so the operating point holds while transmitter leakage arrives through the duplexer.
 
-Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc, bypassed at cfeed, keeps the collector peak low under the TX tone. The supply is 1.14 to 1.26 V and the temperature range is -20 to 85 C. Iref is a DC current from the transceiver. The four coils are lumped models with a Q of 10 and sit outside the core.
+Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc, bypassed at cfeed through 3 Ω, keeps the collector peak low under the TX tone. The supply is 1.14 to 1.26 V and the temperature range is -20 to 85 C. Iref is a DC current from the transceiver. The four coils are lumped models with a Q of 10 and sit outside the core.
 
-The RF pins and emit carry the kit's 2 kV diodes to vcc and to vss inside the core. The diodes to vcc need the chip's rail clamp, which is the integrator's. Le returns on its own pin, vss_rf, and only vss taps the substrate.
+The RF pins and emit carry the kit's 2 kV diodes to vcc and to vss inside the core. The diodes to vcc need the chip's rail clamp, which is the integrator's. Le returns on its own pin, vss_rf, which also takes node B's bypass and a damped vcc bypass, and only vss taps the substrate. The IP is signed off in the package of the datasheet's section 9, and the datasheet states the ground inductance in which it stays stable.
 
 The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed and the pin returns) is drawn by layout/lna_core.py with klayout.db and the PDK's PCells, 440 µm by 340 µm, and every bench but IIP3 simulates its extracted netlist with the lumped coils. The extraction gives capacitance only, so the layout script counts the resistance of every RF route from its drawing, and the extraction script puts each route into that netlist. The picture below is made by `make plot`.
 
@@ -41,7 +41,7 @@ The IP has the pins below.
 | iref  | input     | bias reference current, 0.5 mA; switched off by the transceiver in power-down, since the bias clamp sinks it |
 | vcc   | supply    | 1.14 to 1.26 V                                       |
 | vss   | supply    | ground of the core and decoder, the only net on the substrate; on the core's north edge beside the cfeed bypass |
-| vss_rf | supply   | return of Le alone, to the ground plane on its own path |
+| vss_rf | supply   | Le's ground: Le, node B's bypass and the damped vcc bypass return here, to the ground plane on its own path; on the core's south edge east of emit |
 
 ## 3. Results
 
