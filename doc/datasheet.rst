@@ -11,11 +11,11 @@ The drawn core (lna_core) is 440 µm by 340 µm. Its four coils are placed off t
 
 Features:
 
-- high-gain S21 of 13.7 dB or more and noise figure of 3.21 dB or less over every corner, coil losses and the drawn routes included
+- high-gain S21 of 13.2 dB or more and noise figure of 3.22 dB or less over every corner, coil losses and the drawn routes included
 - IIP3 of -0.8 dBm or better in high gain (schematic transistors)
-- collector current within 2.7 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
-- low-gain S21 of -12.5 to -12.6 dB, a gain step of 26.4 dB or more
-- unconditionally stable from 0.1 to 10 GHz in both modes and while the mode changes
+- collector current within 2.6 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
+- low-gain S21 of -12.5 to -12.6 dB, a gain step of 25.8 dB or more
+- unconditionally stable from 0.1 to 10 GHz in both modes and while the mode changes, on 50 Ω ports and in the package of section 9
 - 8.5 mW or less at typical over mismatch, Iref included, and power-down with the pins isolated
 - -20 to 85 C
 
@@ -72,11 +72,11 @@ slow_hot    ss       wcs    wcs       1.14 V           85 C
 fast_cold   ff       bcs    bcs       1.26 V           -20 C
 =========== ======== ====== ========= ================ ======
 
-The figures below come from ``signoff run signoff/lna.toml`` (``make signoff``) in the work tree at commit 4c58622, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
 
 .. include:: characteristics_lna.rst
 
-The drawn core's own rows are computed from the drawing, not simulated, in the same run of ``signoff run signoff/lna_core.toml``, which also gave zero DRC errors and an LVS match.
+The drawn core's own rows are computed from the drawing, not simulated, in a run of ``signoff run signoff/lna_core.toml`` in the work tree at commit c4a0827, which also gave zero DRC errors and an LVS match.
 
 .. include:: characteristics_core.rst
 
@@ -131,7 +131,7 @@ high gain   1      1      1       0       0          about 6.4 mA and Iref
 low gain    1      0      0       1       1          leakage and Iref
 =========== ====== ====== ======= ======= ========== ====================
 
-The RF pins and emit carry the kit's 2 kV diodes inside the core, one to vcc (diodevdd_2kv) and one to vss (diodevss_2kv) at each pin. The diodes to vcc need the chip's rail clamp between vcc and vss, which the integrator provides. The mode pins and iref are driven on chip and have no diodes. Only vss taps the substrate. vss_rf is the return of Le alone and must reach the ground plane on its own path, because a return shared with vss joins Le's degeneration to the output's bypasses.
+Section 9 gives the ground pins, the ESD cells, the package conditions and the ground rule.
 
 6. Model
 ========
@@ -140,23 +140,23 @@ The model computes the high-gain S-parameters, noise figure and IIP3 from the eq
 
 Its parameters come from block simulations at the same corner in the model bench of signoff/lna.toml (benches/model.sh). Q1's four npn13G2 instances are fitted without Cbe, so the model does not count Cbe twice, and Q1, the bias cell and the attenuator are simulated from their schematic block files, because the extracted core names no devices. The same bench runs the whole circuit on the extracted core at that corner and prints the model's figures beside the transistors'. The model package carries its own description of the equations and the parameter file.
 
-The table lists the model against the transistors from the model bench of the same run (extracted core for the transistors, schematic for IIP3, whose figures come from the ip3 bench). Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
+The table lists the model against the transistors from ``signoff sim signoff/lna.toml model`` at each corner in the work tree at commit dc4d1e8 (extracted core for the transistors), and IIP3 from the ip3 bench of the run of section 3 (schematic). Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
 
 =========================== ======== ========= ======== =========
 Figure                      tt       slow_cold slow_hot fast_cold
 =========================== ======== ========= ======== =========
-S21 error (dB)              0.00     0.01      0.05     0.04
-S21, model (dB)             15.21    15.00     13.71    16.40
-S21, transistors (dB)       15.21    14.99     13.76    16.36
-S11 worst, model (dB)       -13.8    -15.0     -12.6    -13.3
-S11 worst, transistors (dB) -11.9    -13.5     -12.0    -10.9
-NF worst, model (dB)        2.08     2.13      3.04     1.43
-NF worst, transistors (dB)  2.26     2.28      3.21     1.60
+S21 error (dB)              0.10     0.09      0.07     0.12
+S21, model (dB)             14.85    14.67     13.27    16.12
+S21, transistors (dB)       14.76    14.59     13.20    16.00
+S11 worst, model (dB)       -14.3    -15.5     -13.1    -13.8
+S11 worst, transistors (dB) -12.2    -13.8     -12.3    -11.2
+NF worst, model (dB)        2.09     2.14      3.05     1.44
+NF worst, transistors (dB)  2.27     2.29      3.22     1.60
 IIP3, model (dBm)           1.5      1.4       0.9      1.9
-IIP3, transistors (dBm)     0.3      0.5       -0.8     0.9
+IIP3, transistors (dBm)     0.4      0.5       -0.7     0.9
 =========================== ======== ========= ======== =========
 
-The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.15 to 0.18 dB below the transistors', and its IIP3 is 1.0 to 1.7 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
+The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.15 to 0.18 dB below the transistors', and its IIP3 is 0.9 to 1.6 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
 
 Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
 
@@ -196,3 +196,60 @@ The testbench compares the RTL with a separate model of the truth table over eve
 ===========================
 
 ``make touchstone`` writes Touchstone files of both modes at every corner from the extracted core's S-parameter runs, and the high-gain noise figure beside them, into build/touchstone (not kept in the repository). The files are lna_hg_CORNER.s2p and lna_lg_CORNER.s2p (0.1 to 10 GHz, 991 points, 50 Ω, real and imaginary parts) and lna_hg_CORNER_nf.csv (frequency in Hz and noise figure in dB from 1.5 to 3 GHz). The S-parameters come from the sign-off sparam bench, the noise figure from the wider noise_wide bench of benches/curves.toml. datasheet/touchstone.py reads every file back and compares its S21 at 2.14 GHz with the figure that the bench printed.
+
+9. Integration
+==============
+
+9.1 Grounds, ESD and supply
+---------------------------
+
+The IP has two ground pins. vss is the ground of the core and the decoder and the only net that taps the substrate. vss_rf is Le's ground. Le returns to it, and so do node B's 20 pF bypass and a vcc bypass of 2.7 pF in series with 5.7 Ω inside the core, so that the base's bias and the supply are quiet against Q1's emitter. vss_rf must reach the ground plane on its own path, because inductance shared with vss carries the collector's bypass current into Le's return (section 9.3). The cfeed bypass returns to vss through 3 Ω, which damps its resonance with the vss bond.
+
+The RF pins and emit carry the kit's 2 kV diodes inside the core, one to vcc (diodevdd_2kv) and one to vss (diodevss_2kv) at each pin. The diodes to vcc need the chip's rail clamp between vcc and vss, which the integrator provides. The mode pins and iref are driven on chip and have no diodes.
+
+9.2 Package conditions
+----------------------
+
+The IP is signed off in the package below (benches/package.inc), in which Le's coil is 0.3 nH and the vss_rf bond gives the rest of Le's 0.6 nH. The rows package_k_hg, package_mu_hg, package_k_lg and package_mu_lg hold K and μ at 1 or more from 0.1 to 10 GHz in both modes at every corner.
+
+============ ================================================================
+Pin          Condition
+============ ================================================================
+rfin, rfout  60 fF pad to the die's vss, then a 1 nH, 0.1 Ω bond wire to the 50 Ω port
+vss          0.5 nH, 0.05 Ω bond to the ground plane, plus the drawn return (0.010 nH)
+vss_rf       0.3 nH, 0.03 Ω bond of its own to the ground plane
+vcc          1 nH, 0.1 Ω bond to the supply
+============ ================================================================
+
+The table lists the figures in that package from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827 (extracted core with routes, bench package). S21 is at 2.14 GHz, S11, S22 and NF are the worst over 2.11 to 2.17 GHz, and K and μ are the least in high gain over the span named. The figures from 10 to 20 GHz are indicative only, because the coil models have no self-resonance and their Q rises with frequency.
+
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+Corner      S21 (dB)  S11 (dB)   S22 (dB)   NF (dB)   K 0.1-10     μ 0.1-10     K 10-20      μ 10-20
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+tt          13.49     -10.96     -20.35     2.51      1.44         1.062        1.048        1.016
+slow_cold   13.32     -11.59     -17.26     2.59      1.49         1.058        1.051        1.016
+slow_hot    12.16     -10.27     -15.70     3.51      1.62         1.057        1.048        1.016
+fast_cold   14.57     -11.19     -30.40     1.83      1.26         1.058        1.051        1.015
+=========== ========= ========== ========== ========= ============ ============ ============ ============
+
+In low gain K is 8.0 and μ 1.39 or more from 0.1 to 10 GHz, and K 1.39 and μ 1.046 or more from 10 to 20 GHz. Note that in the package the noise figure at slow_hot is 3.51 dB, above the specification's 3.5 dB, which is judged on 50 Ω ports at the pins. About 0.14 dB of the rise is noise of the supply path that the vcc bypass carries onto vss_rf.
+
+9.3 Ground rule
+---------------
+
+The table gives the vss bond, the integrator's inductance from the vss pad to the ground plane, for which high-gain μ stays at 1 or more from 0.1 to 10 GHz at every corner, for each inductance that vss and vss_rf share before the plane. It comes from ``make ground`` (datasheet/ground_sweep.txt, extracted core with routes in the package, 0.05 nH steps, in the work tree at commit c4e54fc). Low gain keeps μ of 1.25 or more at every point.
+
+============== ============================================= ==============================================
+Shared (nH)    vss bond with μ ≥ 1                           vss bond with μ ≥ 1.02
+============== ============================================= ==============================================
+0              0 to 1.30 nH                                  0.10 to 1.30 nH
+0.05           0.05 to 0.15 nH and 0.45 to 1.30 nH           0.10 nH and 0.55 to 1.30 nH
+0.10           0.70 to 1.25 nH                               0.75 to 1.25 nH
+0.20           0.95 to 1.20 nH                               1.00 to 1.20 nH
+============== ============================================= ==============================================
+
+The rule for the integrator is therefore a vss bond of 0.10 to 1.30 nH with no inductance shared with vss_rf. Every edge of the table is set at fast_cold. Above 1.30 nH the cfeed bypass resonates with the vss bond near 0.8 GHz. With shared inductance a window opens near 4 to 5 GHz for short vss bonds, where the shared part carries the collector's bypass current into Le's return.
+
+.. figure:: ground_sweep.png
+
+   Least high-gain μ over the four corners against the vss bond, one line for each shared inductance (``make ground``, extracted core with routes in the package).

@@ -256,10 +256,10 @@ Region          x (µm)                Contents
 West            0 to 110              rfin trunk (Metal3), Msi, the input shunt arm, Msa, the 10 kΩ return, Cin, the hg_on bypass
 Centre          110 to 330            Q1 row with Q2 at its end, Cbe, R1 and R2, the clamp, the six 20 pF MIM units, Rc
 East            330 to 440            mirror of the west with Mso, the output shunt arm, Msb, the 2 kΩ shunt, Cout, the lg_on bypass
-South           below 60              the series arm middle with Mt, the hg_on and lg_on buses, the base, emit, coll and lb_in pins
+South           below 60              the series arm middle with Mt, the hg_on and lg_on buses, the base, emit, coll, lb_in and vss_rf pins, the vcc bypass
 =============== ===================== ==============================================================================
 
-The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, about 82 µm south of the Q1 row, and the vss pin is on the north edge on the cfeed units' bottom plates.
+The two attenuator sides are one cell, placed once and once mirrored about the core's centre line, so the input and output switches and Π arms are identical. Every Π resistor is the same 8 µm by 0.86 µm unit. The four Q1 devices (Nx = 8) stand in one row at a 22 µm pitch with Q2's two devices at its east end in the same orientation, and R1 and R2's four segments stand side by side in one width and orientation. rfin and rfout are 440 µm apart on opposite edges. The base, emit and coll pins are on the south edge, about 82 µm south of the Q1 row, and the vss pin is on the north edge on the cfeed units' bottom plates. The cfeed pin and Rc meet on a TopMetal1 island above the cfeed units, and the 3 Ω damping rsil joins it to their top plates. The vss_rf pin is on the south edge east of the emit diodes, beside the vcc bypass (33 µm by 55 µm, top plate under the vcc ring) and its 5.7 Ω rsil, and a TopMetal2 strap takes vss_rf north to node B's plates, which are joined to each other and kept a wide-line space from the vss strip between the rows.
 
 Each switch carries its own substrate tie strip, and layout/rules.py finds no N+ area farther than 20 µm from a contacted tie. The emitter, collector and vcc paths are sized for 6.4 mA by the PDK's current-density limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut), which are stated for 105 C and so also hold at 85 C.
 
@@ -330,7 +330,7 @@ Input routes together                      0.673      1.2 Ω
 coll pin to Q1's collectors                0.635      1 Ω        12 µm Metal3 strip, wide bus, Metal4 patches
 Q1's collectors to Cout                    0.792      1 Ω        wide bus, Metal3 to Metal5 east of the sheet
 Cout through Mso to rfout                  0.300      1 Ω        TopMetal1 column, source strips, drain bus
-cfeed and node-B bypasses to vss           0.105      0.3 Ω      vss pin on the cfeed units' bottom plates
+cfeed bypass to vss                        0.105      0.3 Ω      vss pin on the cfeed units' bottom plates
 ========================================== ========== ========== ==============================================
 
 With the routes in the netlist, the redrawn core gives a noise figure of 3.21 dB and S21 of 13.76 dB at slow_hot, and 2.26 dB and 15.21 dB at tt (``signoff sim signoff/lna.toml noise`` and ``sparam``, extracted core with routes). The least high-gain μ is 1.029 at 10 GHz at fast_cold, where K is 1.29. The benches keep each coil at its design value, which stands for the coil and its on-die route together. The datasheet gives each coil's value at the core's pins, less the routes' estimated inductance.

@@ -152,7 +152,7 @@ The plan for the layout, the model and the logic was reviewed as in section 1, b
      - A fit of the whole gain_stage block counts Cbe, which the model adds again. At tt the fitted Cπ is about 2.1 pF plus 1.94 pF, the input resonance moves to about 1.76 GHz, and the model's S21 is about 3 dB low.
      - medium
      - The hybrid-π is fitted on Q1's four devices without Cbe. The model bench includes the schematic block files of Q1, the bias cell and the attenuator itself, because the extracted core names no devices, and says so.
-     - model bench at every corner (row model_agreement, S21 error 0.02 to 0.05 dB).
+     - model bench at every corner (row model_agreement, S21 error 0.07 to 0.12 dB).
    * - 21
      - The stock logic flow removes the delay cell as a buffer, and the PDK's Verilog gives it no delay, so no RTL test can see the order of the edges. At a change from high to low gain Msi and Mso turn off in about 7 ns while the Π turns on in about 2 ns with Q1 still biased.
      - medium
@@ -286,13 +286,13 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
    * - 41
      - The ground sweep has windows, not one limit. With 0.05 nH shared by vss and vss_rf, high-gain μ is 0.973 at 5.5 GHz for vss of 0.20 to 0.45 nH at fast_cold, which a 0.25 nH grid misses.
      - medium
-     - Open with the package work: a 0.05 nH sweep and a design change for μ of 1.02 or more.
-     - open
+     - ``make ground`` sweeps the vss bond in 0.05 nH steps at four shared inductances and every corner. Three attempts at μ of 1.02 or more are recorded in the design notes, section 12.2. The drawn design holds μ of 1.02 or more for vss bonds of 0.10 to 1.30 nH with nothing shared. With 0.05 nH shared a window remains from 0.20 to 0.40 nH (μ 0.989 at fast_cold), and above 1.30 nH the cfeed bypass resonates with the bond. The datasheet states the region with its windows.
+     - ground sweep of ``make ground``, datasheet/ground_sweep.txt
    * - 42
      - With the package the IP is not stable just above 10 GHz (K 0.976 at 12.5 GHz, μ 0.987 at 12.2 GHz at fast_cold).
      - medium
-     - Open with the package bench, which will print the least K and μ from 10 to 20 GHz. On an ideal ground the redrawn core has its least high-gain μ at the 10 GHz edge (1.029 at fast_cold).
-     - open
+     - The package bench found the IP unstable below 10 GHz as well, through the vcc bond and the ESD diodes, and node B's bypass on vss (design notes, section 1.12). With vcc and node B bypassed to vss_rf the package holds μ of 1.057 or more from 0.1 to 10 GHz and 1.015 or more from 10 to 20 GHz at every corner, printed as indicative.
+     - rows package_k_hg, package_mu_hg, package_k_lg and package_mu_lg; bench package at every corner
    * - 43
      - The own extraction copied the ESD lines from the schematic, so a netlist built without sign-off could hold a diode that is not drawn.
      - low
@@ -316,8 +316,8 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
    * - 47
      - The core's vss return was counted nowhere: about 3 Ω and 0.2 nH from the cfeed bypass to the vss pin.
      - medium
-     - The vss pin now sits on the cfeed units' bottom plates on the north edge, 0.105 Ω in the netlist. Its inductance is written for the ground sweep, and the damping resistor is left to the package work.
-     - row vss_return_route of signoff/lna_core.toml.
+     - The vss pin sits on the cfeed units' bottom plates on the north edge, 0.105 Ω in the netlist. Its inductance is added to every vss bond of the package bench and the ground sweep, and a 3 Ω rsil in series with the cfeed bypass damps its resonance with the bond.
+     - row vss_return_route of signoff/lna_core.toml; package bench; ground sweep
    * - 48
      - The route bookkeeping had holes: the base pin's strip was not counted, the pins are 82 µm from Q1 and not under 40 µm, the metal was counted at 27 C for a row judged at 85 C, and the collector has three ends.
      - low
@@ -327,4 +327,9 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
      - Once the decoder is extracted from a drawn macro, a fault planted in its RTL would no longer reach the simulated netlist.
      - low
      - Open with the macro, which is not drawn. Today the decoder's netlist is rebuilt from the RTL by the fault's build step.
+     - open
+   * - 50
+     - In the package the high-gain noise figure at slow_hot is 3.51 dB, above the 3.5 dB that the specification sets on 50 Ω ports.
+     - low
+     - About 0.14 dB is noise of the supply path that the vcc bypass carries onto vss_rf, found with the bypass removed (3.36 dB) in a run of the package noise deck. No row judges the packaged noise figure, and the datasheet states it. A quieter supply path is not built.
      - open

@@ -45,23 +45,23 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` (`make signoff`) in the work tree at commit 4c58622. Every row but IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml --only spec` in the work tree at commit c4a0827. Every row but IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
 
 | Row                                       | Limit          | Worst       | Corner     | Status                     |
 |-------------------------------------------|----------------|-------------|------------|----------------------------|
-| High-gain S21 at 2.14 GHz                 | 11 dB min      | 13.76 dB    | slow_hot   | met, extracted with routes |
-| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.21 dB     | slow_hot   | met, extracted with routes |
-| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -10.9 dB    | fast_cold  | met, extracted with routes |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 2.62 %      | fast_cold  | met, extracted with routes |
-| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.8 dBm    | slow_hot   | met, schematic             |
-| Supply power with Iref, 20 samples        | 10 mW max      | 8.43 mW     | tt         | met, extracted with routes |
+| High-gain S21 at 2.14 GHz                 | 11 dB min      | 13.20 dB    | slow_hot   | met, extracted with routes |
+| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.22 dB     | slow_hot   | met, extracted with routes |
+| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -11.2 dB    | fast_cold  | met, extracted with routes |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 2.59 %      | fast_cold  | met, extracted with routes |
+| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.7 dBm    | slow_hot   | met, schematic             |
+| Supply power with Iref, 20 samples        | 10 mW max      | 8.47 mW     | tt         | met, extracted with routes |
 | Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.29        | fast_cold  | met, extracted with routes |
 | Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.6 dB    | slow_hot   | met, extracted with routes |
 | Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, extracted with routes |
-| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.6 dB     | slow_hot   | met, extracted with routes |
-| IIP3, stretch                             | -5 dBm min     | -0.8 dBm    | slow_hot   | met, schematic             |
-| Gain step, stretch                        | 24 dB min      | 26.4 dB     | slow_hot   | met, extracted with routes |
-| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.050 dB    | slow_hot   | met, model and extracted with routes |
+| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.1 dB     | slow_hot   | met, extracted with routes |
+| IIP3, stretch                             | -5 dBm min     | -0.7 dBm    | slow_hot   | met, schematic             |
+| Gain step, stretch                        | 24 dB min      | 25.9 dB     | slow_hot   | met, extracted with routes |
+| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.119 dB    | fast_cold  | met, model and extracted with routes |
 | Logic bench failures                      | 0              | 0           | one run    | met, RTL in Icarus         |
 | Unknown outputs after reset               | 0              | 0           | one run    | met, RTL in Icarus         |
 | Setup slack, slow and fast, 5 % derate    | 0 ns min       | 3.00 ns     | one run    | met, stock flow            |
@@ -72,21 +72,25 @@ The project's own rows are listed below, from the same run.
 
 | Row                                             | Limit        | Worst       | Corner     | Status                     |
 |-------------------------------------------------|--------------|-------------|------------|----------------------------|
-| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -13.2 dB    | slow_hot   | met, extracted with routes |
-| Vce peak under the TX tone                      | 1.6 V max    | 1.32 V      | fast_cold  | met, extracted with routes |
-| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.029       | fast_cold  | met, extracted with routes |
-| Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.58        | slow_hot   | met, extracted with routes |
-| High-gain S21, 20 mismatch samples              | 11 dB min    | 15.0 dB     | tt         | met, extracted with routes |
+| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -14.9 dB    | slow_hot   | met, extracted with routes |
+| Vce peak under the TX tone                      | 1.6 V max    | 1.30 V      | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.030       | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.57        | slow_hot   | met, extracted with routes |
+| High-gain S21, 20 mismatch samples              | 11 dB min    | 14.7 dB     | tt         | met, extracted with routes |
 | Low-gain S21, 20 mismatch samples               | -15 to -9 dB | -12.5 dB    | tt         | met, extracted with routes |
 | K with both paths on, nine forced states        | 1 min        | 1.65        | slow_cold  | met, extracted with routes |
 | μ with both paths on, nine forced states        | 1 min        | 1.06        | slow_cold  | met, extracted with routes |
 | Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted with routes |
 | Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted with routes |
-| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.29 V      | fast_cold  | met, model                 |
+| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.27 V      | fast_cold  | met, model                 |
+| Rollett K, high gain, in the package            | 1 min        | 1.26        | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, high gain, in the package     | 1 min        | 1.057       | slow_hot   | met, extracted with routes |
+| Rollett K, low gain, in the package             | 1 min        | 8.0         | fast_cold  | met, extracted with routes |
+| Edwards-Sinsky μ, low gain, in the package      | 1 min        | 1.39        | slow_hot   | met, extracted with routes |
 
-The least high-gain K and μ now fall at the 10 GHz edge of the sweep (K 1.29 and μ 1.029 at fast_cold), where before the routes they fell near 0.1 GHz. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
+The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.29 and μ 1.030 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.2 dB and the noise figure 3.51 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.30 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
 
-`signoff run signoff/lna_core.toml` in the work tree at commit 791b1d9 gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
+`signoff run signoff/lna_core.toml` in the work tree at commit c4a0827 gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
 
 | Row                                                        | Limit      | Figure  |
 |------------------------------------------------------------|------------|---------|
@@ -95,7 +99,7 @@ The least high-gain K and μ now fall at the 10 GHz edge of the sweep (K 1.29 an
 | coll pin to Q1's collectors                                | 1 Ω max    | 0.635 Ω |
 | Q1's collectors to Cout                                    | 1 Ω max    | 0.792 Ω |
 | Cout through Mso to rfout                                  | 1 Ω max    | 0.300 Ω |
-| cfeed and node-B bypasses to the vss pin                   | 0.3 Ω max  | 0.105 Ω |
+| cfeed bypass to the vss pin                                | 0.3 Ω max  | 0.105 Ω |
 | N+ areas beyond 20 µm of a substrate tie (LU.b)            | 0          | 0       |
 | Metal1 wide-line spacing violations                        | 0          | 0       |
 | Metal2 to Metal5 wide-line spacing violations              | 0          | 0       |
@@ -113,7 +117,7 @@ The planted faults are listed below. In the run of signoff/lna.toml at commit 4c
 | clamp_on_hg_on_schematic  | the same slip in the schematic of lna_core alone                 | LVS of lna_core             |
 | cbe_base_vias             | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
 
-The model of gain, noise and IM3 reads the same route resistances as the netlist and agrees with the transistors within 0.05 dB on high-gain S21 at every corner. Its TX sweep (model/tx_sweep.txt) was made before the routes entered the netlist. It is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
+The model of gain, noise and IM3 reads the same route resistances as the netlist and agrees with the transistors within 0.12 dB on high-gain S21 at every corner. Its TX sweep (model/tx_sweep.txt) was made before the routes entered the netlist. It is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
 ## 4. Use
 

@@ -89,26 +89,27 @@ model_vce_peak of the project holds tx_vce_peak_v to the card's 1.6 V.
 
 ## 4. Results
 
-The table lists the figures of the model bench at each corner from `make signoff` in the
-work tree at commit 4c58622, on the extracted core with the drawn routes in the netlist and
-the same routes in the model.
+The table lists the figures of the model bench at each corner from `signoff sim
+signoff/lna.toml model` in the work tree at commit dc4d1e8, on the extracted core with the
+drawn routes in the netlist and the same routes in the model.
 
 | Figure                          | tt     | slow_cold | slow_hot | fast_cold |
 |---------------------------------|--------|-----------|----------|-----------|
-| S21 error (dB)                  | 0.001  | 0.010     | 0.050    | 0.040     |
-| Model S21 (dB)                  | 15.21  | 15.00     | 13.71    | 16.40     |
-| Transistor S21 (dB)             | 15.21  | 14.99     | 13.76    | 16.36     |
-| Model S11, worst (dB)           | -13.8  | -15.0     | -12.6    | -13.3     |
-| Transistor S11, worst (dB)      | -11.9  | -13.5     | -12.0    | -10.9     |
-| Model NF, worst (dB)            | 2.08   | 2.13      | 3.04     | 1.43      |
-| Transistor NF, worst (dB)       | 2.26   | 2.28      | 3.21     | 1.60      |
+| S21 error (dB)                  | 0.096  | 0.090     | 0.067    | 0.119     |
+| Model S21 (dB)                  | 14.85  | 14.67     | 13.27    | 16.12     |
+| Transistor S21 (dB)             | 14.76  | 14.59     | 13.20    | 16.00     |
+| Model S11, worst (dB)           | -14.3  | -15.5     | -13.1    | -13.8     |
+| Transistor S11, worst (dB)      | -12.2  | -13.8     | -12.3    | -11.2     |
+| Model NF, worst (dB)            | 2.09   | 2.14      | 3.05     | 1.44      |
+| Transistor NF, worst (dB)       | 2.27   | 2.29      | 3.22     | 1.60      |
 | Model IIP3 (dBm)                | 1.5    | 1.4       | 0.9      | 1.9       |
-| Model shift at -20 dBm (%)      | 1.28   | 0.72      | 0.30     | 3.67      |
-| Model Vce peak at -20 dBm (V)   | 1.13   | 1.03      | 0.99     | 1.29      |
+| Model shift at -20 dBm (%)      | 1.26   | 0.72      | 0.30     | 3.56      |
+| Model Vce peak at -20 dBm (V)   | 1.12   | 1.01      | 0.97     | 1.27      |
 
-The model's noise figure is 0.15 to 0.18 dB below the transistors', and its S11 reads 1.9 to
-2.4 dB better at tt and fast_cold. Its IIP3 is about 1.7 dB above the worst schematic figure
-of the ip3 bench (-0.8 dBm at slow_hot). The TX sweep table, model/tx_sweep.txt, was made
+The model's noise figure is 0.15 to 0.18 dB below the transistors', and its S11 reads 0.7 to
+2.6 dB better. Its IIP3 is about 1.6 dB above the worst schematic figure of the ip3 bench
+(-0.7 dBm at slow_hot). The S21 error was 0.05 dB at most before the cfeed bypass got its
+3 Ω damping resistor and the core its vss_rf pin. The cause of the rise was not traced. The TX sweep table, model/tx_sweep.txt, was made
 before the routes entered the netlist and the model and has not been run again.
 
 Before the routes were drawn into the netlist, a check was made on a copy of the extracted core with the first drawing's routes
