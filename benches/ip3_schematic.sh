@@ -28,15 +28,8 @@ sed -e '/lna_ctrl\.sp/d' -e "s#^\.include \(.*\.sp\)#.include $root/circuit/\1#"
       "$deck"
 } > "$run/ip3.cir"
 
-# one thread, and the kit's compact models
-cat > "$run/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+source "$root/benches/spiceinit.sh"
+spiceinit "$run"
 
 cd "$run"
 if ! ngspice -b ip3.cir > ngspice.log 2>&1; then

@@ -33,15 +33,9 @@ python3 -m model.routes "$routes" --temp "$SIGNOFF_TEMP" > "$run/routes.txt"
 # ngspice
 # -----------------------------------------------------------------------------
 
-cat > "$run/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+source "$benches/spiceinit.sh"
+spiceinit "$run"
+echo "set numdgt=10" >> "$run/.spiceinit"
 
 # A block line copied from the circuit must have its ground mapped to node 0,
 # since a bare vss in a deck is a floating node of its own.

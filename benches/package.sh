@@ -38,14 +38,8 @@ case $what in
   *)       fail "unknown run '$what' (package or sweep)" ;;
 esac
 
-cat > "$run/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+source "$root/benches/spiceinit.sh"
+spiceinit "$run"
 
 sed -e '/^\.include/d' "$root/circuit/lna.sp" > "$run/lna_top.sp"
 

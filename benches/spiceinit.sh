@@ -1,0 +1,16 @@
+# =============================================================================
+# spiceinit.sh  ngspice start-up file for the command benches
+# =============================================================================
+# Sourced by the command benches, which run ngspice themselves: one thread,
+# and the kit's compact models.
+
+spiceinit() {
+  cat > "$1/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+}

@@ -105,7 +105,7 @@ The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep
 | Metal2 to Metal5 wide-line spacing violations              | 0          | 0       |
 | TopMetal2 wide-line spacing violations                     | 0          | 0       |
 
-The planted faults are listed below. In the run of signoff/lna.toml at commit 4c58622, four of its five faults were caught, and clamp_on_hg_on failed at its build, because the first drawing of the slip crossed the redrawn collector bus on Metal4. The slip was redrawn past the bus. On a patched copy of commit 791b1d9, `make layout` passed and `signoff sim signoff/lna.toml sparam --corner tt` gave a high-gain S21 of -32.6 dB. The faults of signoff/lna_core.toml were both caught at commit 791b1d9.
+The planted faults are listed below. In `signoff run signoff/lna.toml --only faults` in the work tree at commit a640643, the run of each of the five faults of signoff/lna.toml failed its row (that run was stopped before its clean reference had finished), and in `signoff run signoff/lna_core.toml` at commit c4a0827 both of its faults were caught. The two clamp patches were brought to the bias block's new vss_rf port.
 
 | Fault                     | Slip                                                             | Caught by                   |
 |---------------------------|------------------------------------------------------------------|-----------------------------|
