@@ -77,26 +77,15 @@ def worst_in_band_db(network, port):
     return network.s_db[inside, port, port].max()
 
 
-def stability(network, mode):
-    k, k_frequency = least_k(network)
-    mu, mu_frequency = least_mu(network)
+def stability(network, mode, span=STABILITY_SPAN, suffix=""):
+    """Least K and mu over a span, named with the mode and a suffix for the span."""
+    k, k_frequency = least(network, rollett_k, span)
+    mu, mu_frequency = least(network, edwards_sinsky_mu, span)
     return {
-        f"k_{mode}_min":      k,
-        f"k_{mode}_min_ghz":  k_frequency / 1e9,
-        f"mu_{mode}_min":     mu,
-        f"mu_{mode}_min_ghz": mu_frequency / 1e9,
-    }
-
-
-def upper_stability(network, mode):
-    """Least K and mu over 10 to 20 GHz, named with the span."""
-    k, k_frequency = least(network, rollett_k, UPPER_SPAN)
-    mu, mu_frequency = least(network, edwards_sinsky_mu, UPPER_SPAN)
-    return {
-        f"k_{mode}_min_10_20":      k,
-        f"k_{mode}_min_10_20_ghz":  k_frequency / 1e9,
-        f"mu_{mode}_min_10_20":     mu,
-        f"mu_{mode}_min_10_20_ghz": mu_frequency / 1e9,
+        f"k_{mode}_min{suffix}":      k,
+        f"k_{mode}_min{suffix}_ghz":  k_frequency / 1e9,
+        f"mu_{mode}_min{suffix}":     mu,
+        f"mu_{mode}_min{suffix}_ghz": mu_frequency / 1e9,
     }
 
 
@@ -109,7 +98,7 @@ def figures(hg_path, lg_path=None, upper=False):
         **stability(hg, "hg"),
     }
     if upper:
-        result.update(upper_stability(hg, "hg"))
+        result.update(stability(hg, "hg", UPPER_SPAN, "_10_20"))
     if lg_path is not None:
         lg = load(lg_path)
         result["s21_lg_db"] = s21_db(lg)
@@ -117,7 +106,7 @@ def figures(hg_path, lg_path=None, upper=False):
         result["s22_lg_max_db"] = worst_in_band_db(lg, 1)
         result.update(stability(lg, "lg"))
         if upper:
-            result.update(upper_stability(lg, "lg"))
+            result.update(stability(lg, "lg", UPPER_SPAN, "_10_20"))
         result["gain_step_db"] = result["s21_hg_db"] - result["s21_lg_db"]
     return result
 
