@@ -554,8 +554,8 @@ def draw_bias(draw):
 
     # R1 and R2 side by side, all segments in one width and orientation
     columns = [RES_X + index * RES_PITCH for index in range(5)]
-    r1_ends = rppd(draw, 0.5, 15.5, columns[0], RES_Y)
-    r2_ends = [rppd(draw, 0.5, R2_SEGMENT_L, x, RES_Y) for x in columns[1:]]
+    r1_ends = resistor(draw, "rppd", 0.5, 15.5, columns[0], RES_Y)
+    r2_ends = [resistor(draw, "rppd", 0.5, R2_SEGMENT_L, x, RES_Y) for x in columns[1:]]
 
     def join(a, b):
         draw.box("Metal1", a.left, a.bottom, b.right, a.top)
@@ -708,7 +708,7 @@ def draw_mim_block(draw):
 # -----------------------------------------------------------------------------
 
 def draw_collector_feed(draw):
-    ends = rppd(draw, 10, 2.0, RC_X, RC_Y)
+    ends = resistor(draw, "rppd", 10, 2.0, RC_X, RC_Y)
     cfeed_end, vcc_end = ends["a"], ends["b"]
 
     # vcc end up to the north edge on Metal2
@@ -726,7 +726,7 @@ def draw_collector_feed(draw):
     cfeed = draw.box("TopMetal1", tab_x, island[0], tab_x + 4.0, REGION.top)
 
     # damping resistor from the tab down to the top plates
-    ends = rsil(draw, 10, 3.0, DAMP_X, DAMP_Y)
+    ends = resistor(draw, "rsil", 10, 3.0, DAMP_X, DAMP_Y)
     lower, upper = ends["a"], ends["b"]
     draw.box("Metal1", lower.left, plate_top + 0.7, lower.right, lower.top)
     draw.stack("Metal1", "TopMetal1", lower.left, plate_top + 0.7, lower.right, lower.bottom)
@@ -827,18 +827,17 @@ def comb(count):
     return sheet("Metal1", 0.8, 0.16) * (1.0 / count)
 
 
-def rppd(draw, width, length, x, y):
-    """Straight rppd; returns its bottom (a) and top (b) Metal1 terminals."""
-    draw.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
-    return {"a": db.DBox(x + 0.02, y - 0.43, x + width - 0.02, y - 0.13),
-            "b": db.DBox(x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)}
+# Metal1 terminal strips of the straight resistor PCells: outer and inner
+# edge, measured from the end of the body
+TERMINAL = {"rppd": (0.43, 0.13), "rsil": (0.33, 0.07)}
 
 
-def rsil(draw, width, length, x, y):
-    """Straight rsil; returns its bottom (a) and top (b) Metal1 terminals."""
-    draw.pcell("rsil", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
-    return {"a": db.DBox(x + 0.02, y - 0.33, x + width - 0.02, y - 0.07),
-            "b": db.DBox(x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.33)}
+def resistor(draw, model, width, length, x, y):
+    """Straight rppd or rsil; returns its bottom (a) and top (b) Metal1 terminals."""
+    draw.pcell(model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    outer, inner = TERMINAL[model]
+    return {"a": db.DBox(x + 0.02, y - outer, x + width - 0.02, y - inner),
+            "b": db.DBox(x + 0.02, y + length + inner, x + width - 0.02, y + length + outer)}
 
 
 def cmim(draw, side, x, y):
@@ -855,7 +854,7 @@ def moved(boxes, trans):
 
 def gate_resistor(draw, gate, riser):
     """10 kOhm gate resistor above a gate bar, fed from a control riser on Metal4."""
-    ends = rppd(draw, 0.5, 19, gate.right + 3, gate.top + 0.6)
+    ends = resistor(draw, "rppd", 0.5, 19, gate.right + 3, gate.top + 0.6)
     draw.box("Metal1", gate.right - 1, gate.bottom, ends["a"].right, ends["a"].top)
     pad = draw.box("Metal1", ends["b"].left, ends["b"].bottom, ends["b"].right, ends["b"].bottom + 0.9)
     draw.stack("Metal1", "Metal4", pad.left, pad.bottom, pad.right, pad.top)
@@ -995,8 +994,8 @@ def draw_side(layout):
     source_end = {"bar": source, "cuts": source_cuts, "comb": comb(80 // 2 + 1)}
 
     # shunt arm, two units and a switch to vss
-    first = rppd(draw, 8, 0.86, 18, 226)
-    second = rppd(draw, 8, 0.86, 18, 228)
+    first = resistor(draw, "rppd", 8, 0.86, 18, 226)
+    second = resistor(draw, "rppd", 8, 0.86, 18, 228)
     entry = first["a"]
     draw.box("Metal1", entry.left, entry.bottom - 1.2, entry.right, entry.top)
     draw.stack("Metal1", "Metal3", entry.left, entry.bottom - 1.2, entry.right, entry.bottom - 0.1)
@@ -1019,7 +1018,7 @@ def draw_side(layout):
     draw.box("Metal3", TRUNK[0], drain.bottom, drain.left + 1, drain.top)
     gate_resistor(draw, pins["g"], LG_RISER)
     ties.append(pins["tie"])
-    unit = rppd(draw, 8, 0.86, 34, 52)
+    unit = resistor(draw, "rppd", 8, 0.86, 34, 52)
     draw.box("Metal1", source.right - 1, source.bottom, unit["b"].left + 1, source.top)
     draw.box("Metal1", unit["b"].left, unit["b"].bottom, unit["b"].left + 1, source.top)
     end = unit["a"]
@@ -1114,11 +1113,11 @@ def draw_core(layout, points):
     ROUTES["coll_cout"] = ROUTES["coll_cout"] + sheet("Metal5", cout["bottom"].left - coll.right, coll.height())
 
     # rfin return and rfout shunt
-    ends = rppd(draw, 0.5, 19.6, 18, 100)
+    ends = resistor(draw, "rppd", 0.5, 19.6, 18, 100)
     draw.stack("Metal1", "Metal3", 8, ends["b"].bottom, 13, ends["b"].bottom + 1)
     draw.box("Metal1", 8, ends["b"].bottom, ends["b"].right, ends["b"].bottom + 1)
     draw.box("Metal1", 0, ends["a"].bottom - 0.4, ends["a"].right, ends["a"].top)
-    ends = rppd(draw, 1, 7.6, 421, 100)
+    ends = resistor(draw, "rppd", 1, 7.6, 421, 100)
     draw.stack("Metal1", "Metal3", 427, ends["b"].bottom, 432, ends["b"].bottom + 1)
     draw.box("Metal1", ends["b"].left, ends["b"].bottom, 432, ends["b"].bottom + 1)
     draw.box("Metal1", ends["a"].left, ends["a"].bottom - 0.4, CORE.right, ends["a"].top)
@@ -1131,7 +1130,7 @@ def draw_core(layout, points):
     draw.box("Metal2", drain.left, drain.bottom, drain.left + 2, MID[1])
     draw.box("Metal1", tee["tie"].left, 0, tee["tie"].left + 1, tee["tie"].top)
     gate = tee["g"]
-    ends = rppd(draw, 0.5, 19, gate.right + 3, gate.top + 0.6)
+    ends = resistor(draw, "rppd", 0.5, 19, gate.right + 3, gate.top + 0.6)
     draw.box("Metal1", gate.right - 1, gate.bottom, ends["a"].right, ends["a"].top)
     pad = ends["b"]
     draw.box("Metal1", pad.left, pad.bottom, pad.right, pad.bottom + 0.9)
@@ -1194,7 +1193,7 @@ def draw_vss_rf(draw):
     draw.cuts("TopVia2", top.left + inset, top.bottom + inset, top.right - inset, VCC_RING - inset)
 
     # resistor: a end to the pin, b end to the bottom plate
-    ends = rsil(draw, 8, 5.2, VSS_RF_PIN[0], DEC_R_Y)
+    ends = resistor(draw, "rsil", 8, 5.2, VSS_RF_PIN[0], DEC_R_Y)
     lower, upper = ends["a"], ends["b"]
     draw.box("Metal1", lower.left, 17.5, lower.right, lower.top)
     draw.stack("Metal1", "TopMetal1", lower.left, 17.5, lower.right, 20.5)
