@@ -15,16 +15,12 @@ LNA ground sweep in the package
 
 .param lreturn = 0
 .param lvss    = 0.5n
-.param lvss_rf = 0.3n
 .param lshared = 0
-.param le_total = 0.6n
 
 v1    rfin   0   dc 0 ac 1 portnum 1 z0 50
 v2    rfout  0   dc 0 ac 0 portnum 2 z0 50
 
-xpkg rfin rfout vcc 0 rfin_die rfout_die vcc_die vss vss_rf package
-+ lvss={lvss+lreturn} lvss_rf={lvss_rf} lshared={lshared}
-xdut rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le_total-lvss_rf}
+xdut rfin rfout hg en iref vcc 0 lna_packaged lvss={lvss+lreturn} lshared={lshared}
 
 .option method=gear reltol=1e-4
 

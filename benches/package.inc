@@ -10,8 +10,9 @@
 * inductance that they share (lshared, no resistance, so that nothing damps
 * it). The vss resistance stays 0.05 Ω at every lvss of a sweep, the
 * smaller damping for the larger bonds. vcc has a 1 nH, 0.1 Ω bond to the
-* supply. The lna instance takes vss_rf's bond out of Le, so that the
-* inductance from emit to the ground plane stays Le.
+* supply. lna_packaged is the IP in that package; its core's coil is Le
+* less vss_rf's bond, so that the inductance from emit to the ground plane
+* stays Le.
 
 .subckt package rfin rfout vcc board rfin_die rfout_die vcc_die vss vss_rf
 + lvss=0.5n lvss_rf=0.3n lshared=0
@@ -36,3 +37,10 @@ lbrf   brf     common   {lvss_rf}
 lshare common  board    {lshared}
 
 .ends package
+
+.subckt lna_packaged rfin rfout hg en iref vcc board
++ lvss=0.5n lvss_rf=0.3n lshared=0 le=0.6n
+xpkg rfin rfout vcc board rfin_die rfout_die vcc_die vss vss_rf package
++ lvss={lvss} lvss_rf={lvss_rf} lshared={lshared}
+xlna rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le-lvss_rf}
+.ends lna_packaged

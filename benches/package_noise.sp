@@ -13,17 +13,13 @@ LNA noise figure bench in the package
 
 .param lreturn = 0
 .param lvss    = 0.5n
-.param lvss_rf = 0.3n
 .param lshared = 0
-.param le_total = 0.6n
 
 vs    src    0      dc 0 ac 1
 rs    src    rfin   50 noisy=0
 rl    rfout  0      50 noisy=0
 
-xpkg rfin rfout vcc 0 rfin_die rfout_die vcc_die vss vss_rf package
-+ lvss={lvss+lreturn} lvss_rf={lvss_rf} lshared={lshared}
-xdut rfin_die rfout_die hg en iref vcc_die vss vss_rf lna le={le_total-lvss_rf}
+xdut rfin rfout hg en iref vcc 0 lna_packaged lvss={lvss+lreturn} lshared={lshared}
 
 .control
 noise v(rfout) vs lin 61 2.11g 2.17g
