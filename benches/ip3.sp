@@ -7,7 +7,7 @@ LNA two-tone IIP3 bench
 *
 * The specification judges IIP3 on the schematic transistors, so this deck
 * is run by ip3_schematic.sh on the schematic core, not on the extracted one,
-* and carries the core's estimated wire loads itself.
+* with the core's estimated wire loads.
 
 .include ../circuit/lna.sp
 .include supply.inc
@@ -21,23 +21,7 @@ rl    rfout  0      50
 
 xdut rfin rfout hg en iref vcc 0 0 lna
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads of the schematic core
-* ----------------------------------------------------------------------------
-* From planned routes: about 0.1 fF/um for Metal3 to Metal5 over substrate
-* and about 1 fF for every via stack.
-cw_rfin   rfin                 0      40f
-cw_rfout  rfout                0      40f
-cw_base   xdut.base            0      30f
-cw_emit   xdut.emit            0      25f
-cw_coll   xdut.coll            0      30f
-cw_nodeb  iref                 0      10f
-cw_lbin   xdut.lb_in           0      40f
-cw_chk    xdut.chk             0      40f
-cw_cfeed  xdut.cfeed           0      40f
-cw_lnain  xdut.xcore.lna_in    0      20f
-cw_lnaout xdut.xcore.lna_out   0      20f
-cw_pins   rfin                 rfout  2f
+.include wire_loads.inc
 
 .option method=gear reltol=1e-5
 

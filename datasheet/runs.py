@@ -68,7 +68,7 @@ class Run:
 
 def core_netlist(folder):
     """Which lna_core a run simulated: the extracted core or the schematic."""
-    # ip3_schematic.sh writes its own top level with the schematic core
+    # benches/schematic.sh writes its own top level with the schematic core
     if (folder / "lna_schematic.sp").is_file():
         return "schematic core"
     path = folder / "cells.spice"
