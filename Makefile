@@ -29,7 +29,14 @@ GROUND         = build/ground
 GROUND_CORNERS = tt slow_cold slow_hot fast_cold
 GROUND_SHARED  = 0,0.05,0.1,0.2
 
-.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone txsweep ground pending clean
+# blocker sweep of the design beside a plain mirror, outside CI
+BLOCKER         = build/blocker
+BLOCKER_CORNERS = tt,slow_cold,slow_hot,fast_cold
+BLOCKER_GHZ     = 1.92,1.95,1.98
+BLOCKER_DBM     = -35,-30,-25,-20,-15
+BLOCKER_AT_ONCE = 4
+
+.PHONY: all layout logic netlist plot typical benches test signoff crossings curves touchstone txsweep ground blocker pending clean
 
 all: test signoff
 
@@ -131,6 +138,17 @@ ground: layout
 	python3 datasheet/ground.py --runs $(GROUND) --corners $(GROUND_CORNERS) --shared $(GROUND_SHARED) \
 		--out datasheet/ground_sweep.txt --plot doc/ground_sweep.png $(if $(PARTIAL),--partial) || status=1; \
 	exit $$status
+
+# The blocker and ip3 benches on the schematic core, for the design and for
+# a copy with R1 and R2 shorted (benches/plain_mirror.patch) whose Iref is
+# searched at tt for the design's quiescent current. Failed runs stay in the
+# table, and make fails after writing it unless PARTIAL=1. REUSE=1 reads the
+# run folders in $(BLOCKER) again and simulates nothing.
+blocker:
+	python3 datasheet/blocker.py --runs $(BLOCKER) --corners $(BLOCKER_CORNERS) \
+		--tx-ghz $(BLOCKER_GHZ) --tx-dbm=$(BLOCKER_DBM) --at-once $(BLOCKER_AT_ONCE) \
+		--out datasheet/blocker_sweep.txt --plot doc/blocker_sweep.png \
+		$(if $(REUSE),--reuse) $(if $(PARTIAL),--partial)
 
 pending:
 	@cat signoff/pending
