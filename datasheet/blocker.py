@@ -443,7 +443,9 @@ def table(results, search, search_failure, command):
         "# plain_mirror is the design with R1 and R2 shorted (benches/plain_mirror.patch).",
         *mirror,
         "# ic_shift_pct is signed, 100 (ic_tone - ic_quiet) / ic_quiet of the mean",
-        "# supply current. The failure column runs to the end of the line.",
+        "# supply current. The quiet window precedes the in-band tones as well as the",
+        "# TX tone, so the shift holds the in-band tones' share too.",
+        "# The failure column runs to the end of the line.",
     ]
     rows = [row(result) for result in sorted(results.values(), key=lambda result: order(result.point))]
     widths = [max(len(item) for item in column) for column in zip(HEADER, *rows)]
@@ -474,18 +476,18 @@ def read_table(path):
 # Plot
 # -----------------------------------------------------------------------------
 
-PANELS = (("iip3_dbm", "IIP3 (dBm)"), ("gain_db", "Gain at 2.14 GHz (dB)"),
-          ("ic_shift_pct", "Supply current shift (%)"))
-STYLES = {"design": "-", "plain_mirror": "--"}
+PANELS  = (("iip3_dbm", "IIP3 (dBm)"), ("gain_db", "Gain at 2.14 GHz (dB)"),
+           ("ic_shift_pct", "Supply current shift (%)"))
+STYLES  = {"design": "-", "plain_mirror": "--"}
 MARKERS = {"design": {"marker": "o"}, "plain_mirror": {"marker": "s", "markerfacecolor": "none"}}
-LABELS = {"design": "design", "plain_mirror": "plain mirror"}
-SPREAD = "tt"
+LABELS  = {"design": "design", "plain_mirror": "plain mirror"}
+SPREAD  = "tt"
 
 
 def plot(rows, path, caption):
-    blocker = [row for row in rows if row["tx_dbm"] is not None]
-    frequencies = sorted({row["tx_ghz"] for row in blocker})
-    powers = sorted({row["tx_dbm"] for row in blocker})
+    tx_rows = [row for row in rows if row["tx_dbm"] is not None]
+    frequencies = sorted({row["tx_ghz"] for row in tx_rows})
+    powers = sorted({row["tx_dbm"] for row in tx_rows})
     if not powers:
         raise MeasureError("no TX point in the table to plot")
     shown_ghz, left = frequencies[0], powers[0] - 5
