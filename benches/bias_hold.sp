@@ -4,15 +4,17 @@ LNA bias hold bench
 * ============================================================================
 * Quiet until 300 ns, then the tone. Each window starts at least five restart
 * time constants (R1 with the base capacitance, about 60 ns) after a change.
-* Both windows hold whole cycles of the tone.
 
 .include ../circuit/lna.sp
 .include supply.inc
 .include mode_hg.inc
 
-* -20 dBm available from 50 Ω is 63.2 mV peak EMF; make txsweep sets others
+* -20 dBm available from 50 Ω is 63.2 mV peak EMF; rows of the project's own
+* and make txsweep set others. Both windows hold whole cycles from 1.92 to
+* 1.98 GHz in 10 MHz steps.
 .param tone_emf = 63.2m
-vs    src    0      dc 0 sin(0 {tone_emf} 1.95g 300n 0 0)
+.param tone_freq = 1.95g
+vs    src    0      dc 0 sin(0 {tone_emf} {tone_freq} 300n 0 0)
 rs    src    rfin   50
 rl    rfout  0      50
 

@@ -20,6 +20,13 @@ xr2c r2bc r2cd vss rppd w=0.5u l=49.34u
 xr2d r2cd nb2 vss rppd w=0.5u l=49.34u
 xr1 iref chk vss rppd w=0.5u l=15.5u
 
+* R1's bypass, 6.8 pF. Above a few MHz the base sees node B through it, so
+* the 10 MHz beat of two in-band tones no longer swings Vbe across R1 (IIP3
+* at tt +0.4 to +1.1 dBm); the hold below a megahertz is still R1's. At RF
+* it grounds Lchk's cold end, whose shunt at the base improves S11 by about
+* 5 dB and NF by 0.2 dB at slow_hot. 100 by 45 um fits beside the channel.
+xcx iref chk cap_cmim w=100u l=45u
+
 * node B decoupling, 20 pF keeps the Q2 and R2 loop above 60 degrees;
 * three units because one MIM may not exceed 5625 um2 (MIM.g). It returns
 * to vss_rf, Le's ground, because through vss's bond the collector's

@@ -212,6 +212,7 @@ RES_X         = 265.0            # R1, then R2a to R2d at RES_PITCH
 RES_PITCH     = 2.0
 RES_Y         = 120.0
 R2_SEGMENT_L  = 49.34
+R1_BYPASS     = (150.0, 140.0, 100.0, 45.0)   # MIM x, y, w, l, west of the channel
 
 CLAMP_X       = 300.0
 CLAMP_Y       = 92.0
@@ -584,6 +585,15 @@ def draw_bias(draw):
     draw.stack("Metal1", "Metal2", chk_end.left - 0.2, chk_y, chk_end.right + 0.2, chk_y + 1.0)
     draw.box("Metal2", CHANNEL_CHK[0], chk_y, chk_end.right + 0.2, chk_y + 1.0)
     draw.box("Metal2", CHANNEL_CHK[0], chk_y, CHANNEL_CHK[1], REGION.top)
+
+    # R1's bypass: top plate to the node B plates on TopMetal1, bottom plate
+    # on Metal5 across the iref channel to chk
+    x, y, width, length = R1_BYPASS
+    draw.pcell("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+    draw.box("TopMetal1", x + width - 50.0, y + length - 2.0, x + width - 10.0, MIM_ROWS[0] + 2.0)
+    tab_y = y + length / 2
+    draw.box("Metal5", x + width, tab_y - 2.0, CHANNEL_CHK[1], tab_y + 2.0)
+    draw.stack("Metal2", "Metal5", CHANNEL_CHK[0], tab_y - 2.0, CHANNEL_CHK[1], tab_y + 2.0)
 
     # iref up the channel on Metal4
     draw.stack("Metal2", "Metal4", CHANNEL_IREF[0], hub_y, CHANNEL_IREF[1], hub_y + 1.5)
