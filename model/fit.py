@@ -149,8 +149,9 @@ def fit_bias(run):
         error = (model(logs) - impedance) / abs(impedance)
         return np.concatenate([error.real, error.imag])
 
-    middle = np.interp(np.log(3e8), np.log(frequency), impedance.real)
-    start = np.log([middle, 1e-15, max(impedance[0].real - middle, 1.0), 20e-12])
+    # R1 from the lowest frequency and the bypass across it near 1 pF, so
+    # that the fit does not trade R1's pole for node B's
+    start = np.log([impedance[0].real, 1e-12, 200.0, 20e-12])
     r_series, c_series, r_node, c_node = np.exp(least_squares(residual, start, method="lm").x)
     return {"r_series": r_series, "c_series": c_series, "r_node": r_node, "c_node": c_node}
 
