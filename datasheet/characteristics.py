@@ -22,6 +22,8 @@ ONE_RUN = {"logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack"
 SOURCES = {
     "iip3_hg":           "schematic",
     "iip3_hg_stretch":   "schematic",
+    "blocker_iip3":      "schematic",
+    "blocker_iip3_stretch": "schematic",
     "model_agreement":   "model and extracted core",
     "model_vce_peak":    "model",
     "logic_bench":       "RTL, Icarus",
@@ -104,7 +106,7 @@ def table(rows, values, root):
         if not typical:
             typical = figures
         about = row.get("about", row["name"]).replace("|", "\\|")
-        if row.get("stretch"):
+        if row.get("stretch") and not about.endswith("stretch"):
             about += " (stretch)"
         if row.get("samples"):
             about += f" ({row['samples']} mismatch samples at tt)"
