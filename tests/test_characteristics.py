@@ -80,3 +80,28 @@ def test_garbled_value_fails(tmp_path, bad):
     result = run(tmp_path, values=VALUES.replace("15.5", f'"{bad}"'))
     assert result.returncode != 0
     assert "unreadable value" in result.stderr
+
+
+def test_stretch_marked_once(tmp_path):
+    config = CONFIG + """
+[[spec]]
+name    = "gain_stretch"
+figure  = "ac.gain_db"
+min     = 15
+unit    = "dB"
+about   = "Gain, stretch"
+stretch = true
+
+[[spec]]
+name    = "gain_goal"
+figure  = "ac.gain_db"
+min     = 16
+unit    = "dB"
+about   = "Gain goal"
+stretch = true
+"""
+    values = VALUES + "".join(f"{name},tt,15.5,dB,schematic\n" for name in ("gain_stretch", "gain_goal"))
+    result = run(tmp_path, config, values)
+    assert result.returncode == 0, result.stderr
+    assert "   * - Gain, stretch" in result.stdout.splitlines()
+    assert "   * - Gain goal (stretch)" in result.stdout.splitlines()
