@@ -251,8 +251,8 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
    * - 34
      - Under a -15 dBm TX tone at 1.92 GHz the bias holds the DC current (3.2 % against 11.8 % for a plain mirror at equal current), but the in-band IIP3 falls to -10.7 dBm, where the plain mirror keeps -1.3 dBm.
      - high for the technique, beyond the specification's rows
-     - Open: a blocker bench, a recorded sweep against a plain mirror, and a change of the design.
-     - open
+     - R1 left the base at about 3 kΩ at the tones' 10 MHz beat, against about 55 Ω from node B in the plain mirror, which cost about 2 dB of IIP3 at every TX level. A 6.8 pF capacitor across R1 now gives the base node B's impedance above a few megahertz and leaves the DC hold to R1. At -15 dBm Q1's collector saturates at every TX trough, and with the current held the clipping sets the IIP3 (about -10.5 dBm). Three attempts on it are recorded in the design notes, section 13, and the -15 dBm figures stay open in signoff/pending with their best values.
+     - rows blocker_iip3 (-20 dBm, met) and blocker_iip3_stretch (-15 dBm) of the blocker bench at every corner; stretch rows bias_hold_tx15_stretch and vce_peak_tx15_stretch of the bias_hold bench at 1.92 and 1.98 GHz; ``make blocker`` (datasheet/blocker_sweep.txt and the datasheet's section 10, design beside the plain mirror).
    * - 35
      - vss_rf reaches only Le and Q1's emitter, so a discharge between vss_rf and vss passes through Q1's junctions (about 1.3 A at 2 kV HBM).
      - high
@@ -331,5 +331,5 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
    * - 50
      - In the package the high-gain noise figure at slow_hot is 3.51 dB, above the 3.5 dB that the specification sets on 50 Ω ports.
      - low
-     - About 0.14 dB is noise of the supply path that the vcc bypass carries onto vss_rf, found with the bypass removed (3.36 dB) in a run of the package noise deck. No row judges the packaged noise figure, and the datasheet states it. A quieter supply path is not built.
-     - open
+     - About 0.14 dB is noise of the supply path that the vcc bypass carries onto vss_rf, found with the bypass removed (3.36 dB) in a run of the package noise deck. The capacitor across R1 (finding 34) moved the input match, and the packaged noise figure at slow_hot is now 3.19 dB. No row judges it, and the datasheet states it.
+     - package bench at every corner (nf_max_db, printed)
