@@ -111,7 +111,7 @@ $(CURVES)/noise_wide/sim.txt: $(GDS) $(CURVES_CONFIG) benches/noise_wide.sp $(CI
 	$(call simulate,$(CURVES_CONFIG),noise_wide,$(CURVE_CORNERS))
 
 # IIP3 is judged on the schematic core, so this sweep needs no layout
-$(CURVES)/ip3_sweep/sim.txt: $(CURVES_CONFIG) benches/ip3.sp benches/ip3_schematic.sh benches/ip3_sweep.sh $(CIRCUIT)
+$(CURVES)/ip3_sweep/sim.txt: $(CURVES_CONFIG) benches/ip3.sp benches/wire_loads.inc benches/schematic.sh benches/ip3_schematic.sh benches/ip3_sweep.sh $(CIRCUIT)
 	$(call simulate,$(CURVES_CONFIG),ip3_sweep,tt,--at pin=$(IP3_POWERS))
 
 curves: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt $(CURVES)/ip3_sweep/sim.txt
