@@ -11,12 +11,12 @@ The drawn core (lna_core) is 440 µm by 340 µm. Its four coils are placed off t
 
 Features:
 
-- high-gain S21 of 13.2 dB or more and noise figure of 3.22 dB or less over every corner, coil losses and the drawn routes included
-- IIP3 of -0.8 dBm or better in high gain (schematic transistors)
-- collector current within 2.6 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
-- low-gain S21 of -12.5 to -12.6 dB, a gain step of 25.8 dB or more
+- high-gain S21 of 13.4 dB or more and noise figure of 2.99 dB or less over every corner, coil losses and the drawn routes included
+- IIP3 of -0.1 dBm or better in high gain, and -1.9 dBm or better beside a -20 dBm TX tone at 1.92 GHz (schematic transistors)
+- collector current within 2.8 % of its quiet value under a -20 dBm TX tone at 1.95 GHz
+- low-gain S21 of -12.5 to -12.6 dB, a gain step of 26.0 dB or more
 - unconditionally stable from 0.1 to 10 GHz in both modes and while the mode changes, on 50 Ω ports and in the package of section 9
-- 8.5 mW or less at typical over mismatch, Iref included, and power-down with the pins isolated
+- 8.7 mW or less at typical over mismatch, Iref included, and power-down with the pins isolated
 - -20 to 85 C
 
 .. figure:: lna_core.png
@@ -72,11 +72,11 @@ slow_hot    ss       wcs    wcs       1.14 V           85 C
 fast_cold   ff       bcs    bcs       1.26 V           -20 C
 =========== ======== ====== ========= ================ ======
 
-The figures below come from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
+The figures below come from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit 1f11f5f, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3, the blocker's IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3, also beside the TX tone, is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
 
 .. include:: characteristics_lna.rst
 
-The drawn core's own rows are computed from the drawing, not simulated, in a run of ``signoff run signoff/lna_core.toml`` in the work tree at commit c4a0827, which also gave zero DRC errors and an LVS match.
+The drawn core's own rows are computed from the drawing, not simulated, in a run of ``signoff run signoff/lna_core.toml`` in the work tree at commit 797325b, which also gave zero DRC errors and an LVS match.
 
 .. include:: characteristics_core.rst
 
@@ -116,7 +116,7 @@ Coil    Between            Design value At the pins  Purpose
 Lb      lb_in and base     3.0 nH       2.90 nH      input resonance with Cin and Cbe
 Le      emit and vss_rf    0.6 nH       0.58 nH      50 Ω real part of the input, the whole inductance from the pin to the ground plane
 Lc      cfeed and coll     5.5 nH       5.46 nH      output match with Cout, at most 6 nH for the collector swing
-Lchk    chk and base       15 nH        14.95 nH     isolates R1 and node B from the base at RF
+Lchk    chk and base       15 nH        14.95 nH     feeds the base from R1; its cold end is bypassed to node B, and its shunt is part of the input match
 ======= ================== ============ ============ ====================================================
 
 Iref is a DC current of 0.5 mA into the iref pin, set by the transceiver. The pin sits at about 0.88 V at tt and 0.93 V at slow_cold. Iref must be switched off in power-down, because the bias clamp then holds node B at about 30 mV and sinks whatever Iref supplies. With Iref present from the start of a 1 µs vcc ramp, Q1's current settles within 2 % in 0.64 µs at the slowest corner.
@@ -140,23 +140,23 @@ The model computes the high-gain S-parameters, noise figure and IIP3 from the eq
 
 Its parameters come from block simulations at the same corner in the model bench of signoff/lna.toml (benches/model.sh). Q1's four npn13G2 instances are fitted without Cbe, so the model does not count Cbe twice, and Q1, the bias cell and the attenuator are simulated from their schematic block files, because the extracted core names no devices. The same bench runs the whole circuit on the extracted core at that corner and prints the model's figures beside the transistors'. The model package carries its own description of the equations and the parameter file.
 
-The table lists the model against the transistors from ``signoff sim signoff/lna.toml model`` at each corner in the work tree at commit dc4d1e8 (extracted core for the transistors), and IIP3 from the ip3 bench of the run of section 3 (schematic). Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
+The table lists the model against the transistors from ``signoff sim signoff/lna.toml model`` at each corner in the work tree at commit 42a5f76 (extracted core for the transistors), and IIP3 from the ip3 bench of the run of section 3 (schematic). Row model_agreement holds the S21 difference to 1 dB at every corner. The noise figure and IIP3 are printed beside the transistors' figures and judged by no row.
 
 =========================== ======== ========= ======== =========
 Figure                      tt       slow_cold slow_hot fast_cold
 =========================== ======== ========= ======== =========
-S21 error (dB)              0.10     0.09      0.07     0.12
-S21, model (dB)             14.85    14.67     13.27    16.12
-S21, transistors (dB)       14.76    14.59     13.20    16.00
-S11 worst, model (dB)       -14.3    -15.5     -13.1    -13.8
-S11 worst, transistors (dB) -12.2    -13.8     -12.3    -11.2
-NF worst, model (dB)        2.09     2.14      3.05     1.44
-NF worst, transistors (dB)  2.27     2.29      3.22     1.60
-IIP3, model (dBm)           1.5      1.4       0.9      1.9
-IIP3, transistors (dBm)     0.4      0.5       -0.7     0.9
+S21 error (dB)              0.06     0.06      0.05     0.05
+S21, model (dB)             15.03    14.82     13.50    16.25
+S21, transistors (dB)       14.97    14.76     13.45    16.20
+S11 worst, model (dB)       -21.6    -24.6     -18.1    -18.2
+S11 worst, transistors (dB) -16.1    -19.1     -16.3    -14.1
+NF worst, model (dB)        1.96     1.98      2.83     1.37
+NF worst, transistors (dB)  2.11     2.11      2.99     1.51
+IIP3, model (dBm)           2.8      2.5       2.0      2.8
+IIP3, transistors (dBm)     1.1      0.7       -0.1     1.6
 =========================== ======== ========= ======== =========
 
-The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.15 to 0.18 dB below the transistors', and its IIP3 is 0.9 to 1.6 dB above. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
+The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.13 to 0.16 dB below the transistors', and its IIP3 is 1.2 to 2.1 dB above. Its S11 nulls are 1.8 to 5.6 dB deeper than the transistors', where |S11| is below 0.2 and small differences in the input network move the null. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
 
 Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
 
@@ -221,34 +221,34 @@ vss_rf       0.3 nH, 0.03 Ω bond of its own to the ground plane
 vcc          1 nH, 0.1 Ω bond to the supply
 ============ ================================================================
 
-The table lists the figures in that package from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827 (extracted core with routes, bench package). S21 is at 2.14 GHz, S11, S22 and NF are the worst over 2.11 to 2.17 GHz, and K and μ are the least in high gain over the span named. The figures from 10 to 20 GHz are indicative only, because the coil models have no self-resonance and their Q rises with frequency.
+The table lists the figures in that package from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit 1f11f5f (extracted core with routes, bench package). S21 is at 2.14 GHz, S11, S22 and NF are the worst over 2.11 to 2.17 GHz, and K and μ are the least in high gain over the span named. The figures from 10 to 20 GHz are indicative only, because the coil models have no self-resonance and their Q rises with frequency.
 
 =========== ========= ========== ========== ========= ============ ============ ============ ============
 Corner      S21 (dB)  S11 (dB)   S22 (dB)   NF (dB)   K 0.1-10     μ 0.1-10     K 10-20      μ 10-20
 =========== ========= ========== ========== ========= ============ ============ ============ ============
-tt          13.49     -10.96     -20.35     2.51      1.44         1.062        1.048        1.016
-slow_cold   13.32     -11.59     -17.26     2.59      1.49         1.058        1.051        1.016
-slow_hot    12.16     -10.27     -15.70     3.51      1.62         1.057        1.048        1.016
-fast_cold   14.57     -11.19     -30.40     1.83      1.26         1.058        1.051        1.015
+tt          13.82     -13.05     -18.16     2.30      1.36         1.062        1.049        1.016
+slow_cold   13.61     -13.93     -15.77     2.35      1.42         1.058        1.052        1.016
+slow_hot    12.54     -12.21     -14.75     3.19      1.57         1.057        1.048        1.016
+fast_cold   14.87     -13.17     -23.85     1.70      1.17         1.064        1.052        1.015
 =========== ========= ========== ========== ========= ============ ============ ============ ============
 
-In low gain K is 8.0 and μ 1.39 or more from 0.1 to 10 GHz, and K 1.39 and μ 1.046 or more from 10 to 20 GHz. Note that in the package the noise figure at slow_hot is 3.51 dB, above the specification's 3.5 dB, which is judged on 50 Ω ports at the pins. About 0.14 dB of the rise is noise of the supply path that the vcc bypass carries onto vss_rf.
+In low gain K is 8.0 and μ 1.36 or more from 0.1 to 10 GHz, and K 1.39 and μ 1.046 or more from 10 to 20 GHz. In the package the noise figure at slow_hot is 3.19 dB, against 2.99 dB on 50 Ω ports at the pins, where the specification judges it. About 0.14 dB of the rise is noise of the supply path that the vcc bypass carries onto vss_rf.
 
 9.3 Ground rule
 ---------------
 
-The table gives the vss bond, the integrator's inductance from the vss pad to the ground plane, for which high-gain μ stays at 1 or more from 0.1 to 10 GHz at every corner, for each inductance that vss and vss_rf share before the plane. It comes from ``make ground`` (datasheet/ground_sweep.txt, extracted core with routes in the package, 0.05 nH steps, in the work tree at commit c4e54fc). Low gain keeps μ of 1.25 or more at every point.
+The table gives the vss bond, the integrator's inductance from the vss pad to the ground plane, for which high-gain μ stays at 1 or more from 0.1 to 10 GHz at every corner, for each inductance that vss and vss_rf share before the plane. It comes from ``make ground`` (datasheet/ground_sweep.txt, extracted core with routes in the package, 0.05 nH steps, in the work tree at commit 1f11f5f). Low gain keeps μ of 1.25 or more at every point.
 
 ============== ============================================= ==============================================
 Shared (nH)    vss bond with μ ≥ 1                           vss bond with μ ≥ 1.02
 ============== ============================================= ==============================================
-0              0 to 1.30 nH                                  0.10 to 1.30 nH
-0.05           0.05 to 0.15 nH and 0.45 to 1.30 nH           0.10 nH and 0.55 to 1.30 nH
-0.10           0.70 to 1.25 nH                               0.75 to 1.25 nH
-0.20           0.95 to 1.20 nH                               1.00 to 1.20 nH
+0              0 to 1.25 nH                                  0.10 to 1.25 nH
+0.05           0 to 0.05 nH and 0.60 to 1.25 nH              0.65 to 1.25 nH
+0.10           0.80 to 1.25 nH                               0.85 to 1.25 nH
+0.20           1.00 to 1.30 nH                               1.05 to 1.25 nH
 ============== ============================================= ==============================================
 
-The rule for the integrator is therefore a vss bond of 0.10 to 1.30 nH with no inductance shared with vss_rf. Every edge of the table is set at fast_cold. Above 1.30 nH the cfeed bypass resonates with the vss bond near 0.8 GHz. With shared inductance a window opens near 4 to 5 GHz for short vss bonds, where the shared part carries the collector's bypass current into Le's return.
+The rule for the integrator is therefore a vss bond of 0.10 to 1.25 nH with no inductance shared with vss_rf. Every edge of the table is set at fast_cold. Above 1.25 nH the cfeed bypass resonates with the vss bond near 1.1 GHz. With shared inductance a window opens near 4 to 5 GHz for short vss bonds, where the shared part carries the collector's bypass current into Le's return.
 
 .. figure:: ground_sweep.png
 

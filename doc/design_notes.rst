@@ -91,6 +91,11 @@ Runs of the package deck on that netlist with single device lines edited, at tt 
 
 The fix gives the core a vss_rf pin, Le's ground, and returns two things to it: node B's 20 pF bypass, and a new vcc bypass of 2.7 pF in series with a 5.7 Ω rsil resistor, which damps the bond's resonance near 3 GHz. A 20 pF vcc bypass held the nominal package too, but its resonance with the bond near 1.1 GHz took μ to 0.54 with a vss bond of 0.8 nH and more, so the small one was kept. The emit diodes stay. With the drawn fix, the package bench gives K 1.25 and μ 1.055 at fast_cold, and μ 1.015 or more from 10 to 20 GHz (``signoff sim signoff/lna.toml package --corner fast_cold``, extracted core). Section 12 gives the attempts on the ground sweep that followed.
 
+1.13 In-band IIP3 lost under the TX blocker
+--------------------------------------------
+
+The bias held Q1's current under the TX tone, but the in-band IIP3 fell further than that of a plain mirror at equal current. With two -30 dBm tones at 2.135 and 2.145 GHz beside a -15 dBm TX tone at 1.92 GHz, the IIP3 at tt was -10.8 dBm against -5.1 dBm for the mirror with R1 and R2 shorted, and even without TX it was +0.4 against +2.5 dBm (blocker bench, schematic). Two causes were found, one at every TX level and one at -15 dBm, and section 13 gives the runs. R1 left the base at about 3 kΩ at the tones' 10 MHz beat, where node B offers the plain mirror about 55 Ω, so the rectified beat swung Vbe across R1. A 6.8 pF MIM across R1 now bypasses it above a few megahertz. At -15 dBm Q1's collector saturates at every TX trough, and this stays open (section 13.3).
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -410,18 +415,18 @@ The first PNG files were about 96 kB each. datasheet/curves.py now stores them w
 12.1 Package bench
 ------------------
 
-benches/package.inc holds the integration conditions of the datasheet's section 9. Each RF pin has a 60 fF pad to the die's vss and a 1 nH, 0.1 Ω bond wire. vss has its own bond of 0.5 nH and 0.05 Ω, and vss_rf its own of 0.3 nH and 0.03 Ω, which Le's coil gives up, so that the inductance from emit to the ground plane stays 0.6 nH. The two meet the board through an inductance that they share, which is zero in the bench. vcc has a 1 nH, 0.1 Ω bond to the supply. The drawn vss return's estimated inductance (0.010 nH) is added to the vss bond. benches/package.sh runs the S-parameters of both modes from 0.1 to 20 GHz and the high-gain noise figure on the extracted core with its routes. The rows package_k_hg, package_mu_hg, package_k_lg and package_mu_lg hold K and μ at 1 or more from 0.1 to 10 GHz, and the least K and μ from 10 to 20 GHz are printed with no row, because the lumped coils have no self-resonance and a Q that rises with frequency. The table lists the figures of ``signoff run signoff/lna.toml --only spec`` in the work tree at commit c4a0827 (extracted core with routes, in the package).
+benches/package.inc holds the integration conditions of the datasheet's section 9. Each RF pin has a 60 fF pad to the die's vss and a 1 nH, 0.1 Ω bond wire. vss has its own bond of 0.5 nH and 0.05 Ω, and vss_rf its own of 0.3 nH and 0.03 Ω, which Le's coil gives up, so that the inductance from emit to the ground plane stays 0.6 nH. The two meet the board through an inductance that they share, which is zero in the bench. vcc has a 1 nH, 0.1 Ω bond to the supply. The drawn vss return's estimated inductance (0.010 nH) is added to the vss bond. benches/package.sh runs the S-parameters of both modes from 0.1 to 20 GHz and the high-gain noise figure on the extracted core with its routes. The rows package_k_hg, package_mu_hg, package_k_lg and package_mu_lg hold K and μ at 1 or more from 0.1 to 10 GHz, and the least K and μ from 10 to 20 GHz are printed with no row, because the lumped coils have no self-resonance and a Q that rises with frequency. The table lists the figures of ``signoff run signoff/lna.toml --only spec`` in the work tree at commit 1f11f5f (extracted core with routes, in the package).
 
 =========== ========= ========== ========== ========= ============ ============ ============ ============
 Corner      S21 (dB)  S11 (dB)   S22 (dB)   NF (dB)   K 0.1-10     μ 0.1-10     K 10-20      μ 10-20
 =========== ========= ========== ========== ========= ============ ============ ============ ============
-tt          13.49     -10.96     -20.35     2.51      1.44         1.062        1.048        1.016
-slow_cold   13.32     -11.59     -17.26     2.59      1.49         1.058        1.051        1.016
-slow_hot    12.16     -10.27     -15.70     3.51      1.62         1.057        1.048        1.016
-fast_cold   14.57     -11.19     -30.40     1.83      1.26         1.058        1.051        1.015
+tt          13.82     -13.05     -18.16     2.30      1.36         1.062        1.049        1.016
+slow_cold   13.61     -13.93     -15.77     2.35      1.42         1.058        1.052        1.016
+slow_hot    12.54     -12.21     -14.75     3.19      1.57         1.057        1.048        1.016
+fast_cold   14.87     -13.17     -23.85     1.70      1.17         1.064        1.052        1.015
 =========== ========= ========== ========== ========= ============ ============ ============ ============
 
-S21 and S11 are the high-gain figures at 2.14 GHz and worst over the band. Low gain gives K of 8.0 and μ of 1.39 or more below 10 GHz, and K of 1.39 and μ of 1.046 or more from 10 to 20 GHz. In the package the noise figure at slow_hot is 3.51 dB against 3.22 dB on 50 Ω ports. Runs of the package noise deck at slow_hot with single lines of that netlist changed gave 3.36 dB without the vcc bypass, and 3.49 dB with its resistor noiseless, so about 0.14 dB is noise of the supply path (Rc and the vcc bond) that the vcc bypass carries onto vss_rf. Lb of 2 to 2.5 nH in place of 3 nH did not lower it (3.50 to 3.55 dB). The specification's noise row is judged on 50 Ω ports and is met.
+S21 and S11 are the high-gain figures at 2.14 GHz and worst over the band. Low gain gives K of 8.0 and μ of 1.36 or more below 10 GHz, and K of 1.39 and μ of 1.046 or more from 10 to 20 GHz. Before R1's bypass (section 13.3) the noise figure in the package at slow_hot was 3.51 dB against 3.22 dB on 50 Ω ports. Runs of the package noise deck at slow_hot with single lines of that netlist changed gave 3.36 dB without the vcc bypass, and 3.49 dB with its resistor noiseless, so about 0.14 dB is noise of the supply path (Rc and the vcc bond) that the vcc bypass carries onto vss_rf. Lb of 2 to 2.5 nH in place of 3 nH did not lower it (3.50 to 3.55 dB). With the bypass the input match moved, and the packaged figure is 3.19 dB against 2.99 dB on 50 Ω ports. The specification's noise row is judged on 50 Ω ports.
 
 12.2 Ground sweep
 -----------------
@@ -445,7 +450,67 @@ Shared (nH)    vss bond with μ ≥ 1 at every corner           vss bond with μ
 
 The aim is therefore met only from 0.10 to 1.30 nH with nothing shared. Three regions stay short, all at fast_cold in high gain. Above 1.30 nH the cfeed bypass resonates with the vss bond near 0.8 GHz (μ 0.966 at 1.35 nH, 0.039 at 1.5 nH). With no vss bond μ is 1.010 at 9.6 GHz, near the top of the sweep. With 0.05 nH shared, μ falls to 0.989 near 4.3 GHz for bonds of 0.20 to 0.40 nH, and to 0.993 at 8.4 GHz with no bond, because the shared inductance carries the collector's bypass current into Le's return. Low gain keeps μ of 1.25 or more everywhere. The least high-gain μ of most steps lies at 9.5 to 10 GHz, the top of the sweep, so the sweep stops where the rows stop and the package bench covers 10 to 20 GHz at the nominal bonds only.
 
+R1's bypass (section 13.3) grounds Lchk's cold end at RF, so Lchk's current from the base returns through node B's bypass to vss_rf, and the windows moved. ``make ground`` in the work tree at commit 1f11f5f gives the rule below, again set at fast_cold at every edge, with no failed step.
+
+============== ============================================= ==============================================
+Shared (nH)    vss bond with μ ≥ 1 at every corner           vss bond with μ ≥ 1.02 at every corner
+============== ============================================= ==============================================
+0              0 to 1.25 nH                                  0.10 to 1.25 nH
+0.05           0 to 0.05 nH and 0.60 to 1.25 nH              0.65 to 1.25 nH
+0.10           0.80 to 1.25 nH                               0.85 to 1.25 nH
+0.20           1.00 to 1.30 nH                               1.05 to 1.25 nH
+============== ============================================= ==============================================
+
+With nothing shared the region ends 0.05 nH lower, where the cfeed bypass resonates with the bond near 1.1 GHz (μ 0.945 at 1.30 nH). With 0.05 nH shared the window near 4 to 5 GHz widened to 0.10 to 0.55 nH (μ 0.962 at 0.30 nH, 4.3 GHz). The nominal package (0.5 nH on vss, nothing shared) keeps μ of 1.057 or more.
+
 12.3 Routes of Le's ground
 --------------------------
 
-vss_rf leaves the core on the south edge east of the emit diodes, on TopMetal1 beside the vcc bypass, and a 5 µm TopMetal2 strap over the collector bus takes it north to node B's plates. The strap's resistance (about 0.4 Ω) and inductance (about 0.15 nH) are not in the netlist. They sit in series with node B's 20 pF, behind Lchk's 15 nH at 2.14 GHz, and were left out for that reason.
+vss_rf leaves the core on the south edge east of the emit diodes, on TopMetal1 beside the vcc bypass, and a 5 µm TopMetal2 strap over the collector bus takes it north to node B's plates. The strap's resistance (about 0.4 Ω) and inductance (about 0.15 nH) are not in the netlist. They sit in series with node B's 20 pF, which since R1's bypass (section 13.3) also returns Lchk's RF current from the base. Against Lchk's 15 nH, about 200 Ω at 2.14 GHz, they are about 1 %, and they were left out for that reason.
+
+13. The technique under the TX blocker
+======================================
+
+13.1 Blocker bench
+------------------
+
+The blocker bench adds a TX tone to the ip3 bench's two -30 dBm tones at 2.135 and 2.145 GHz, on the schematic core with the estimated wire loads, as the IIP3 row asks (benches/blocker.sp, run by benches/blocker.sh). The TX tone lies at 1.92, 1.95 or 1.98 GHz, and its power and frequency come from a row's at. All three tones start at 100 ns, and the mean supply current before them is the quiet reference. The last 200 ns start 400 ns after the tones and hold whole cycles of every tone. The bench prints the in-band IIP3, the mean transducer gain of the two tones (the small-signal gain at 2.14 GHz under the blocker), the current before and under the tones, and the collector-emitter peak. The current shift therefore includes the in-band tones' own share, about 0.2 % at tt.
+
+Row blocker_iip3 holds the IIP3 beside a -20 dBm TX tone at 1.92 GHz at -5 dBm or more at every corner, and blocker_iip3_stretch the same at -15 dBm. The hold and the collector peak at -15 dBm at 1.92 and 1.98 GHz are stretch rows on the bias_hold bench, whose tone frequency is now a parameter.
+
+13.2 Mechanism
+--------------
+
+The table lists short runs of the blocker bench at tt with one part of the schematic changed. The TX tone is -15 dBm at 1.92 GHz, and "no TX" is the same deck without it. Runs with a capacitor added at R1 ran 1.2 µs in place of 700 ns, so that R1's slower hold settles before the window. The ideal parts are ngspice elements, not kit devices. The plain mirror has R1 and R2 shorted and Iref set for the design's quiet current.
+
+=============================================== ============ ============ ========== ============ ==========
+Change                                          IIP3, no TX  IIP3         Gain       Shift        Vce peak
+=============================================== ============ ============ ========== ============ ==========
+none (design)                                   +0.38 dBm    -10.83 dBm   13.81 dB   +0.19 %      1.529 V
+plain mirror, Iref 0.472 mA                     +2.54 dBm    -5.05 dBm    13.60 dB   +11.3 %      1.522 V
+plain mirror, Iref 0.426 mA                                  -8.89 dBm    13.77 dB   +15.2 %      1.538 V
+Iref 0.555 mA                                                -9.68 dBm    13.73 dB   -4.3 %       1.515 V
+Iref 0.45 mA                                                 -10.71 dBm   13.83 dB   +4.2 %       1.543 V
+collector feed 0.3 V above vcc                               -0.81 dBm    14.80 dB   +10.5 %      1.852 V
+ideal 20 pF across R1 behind 1 µH                +2.35 dBm    -10.73 dBm   13.82 dB   +0.04 %      1.527 V
+ideal 20 pF from chk to vss_rf                  +1.82 dBm    -10.61 dBm   13.88 dB   -0.8 %       1.552 V
+ideal 100 nH and 6.3 pF from chk to vss_rf                   -10.86 dBm   13.82 dB   +0.3 %       1.535 V
+ideal 10 pF across R1                           +1.33 dBm    -10.61 dBm   13.89 dB   -0.7 %       1.552 V
+=============================================== ============ ============ ========== ============ ==========
+
+Two mechanisms follow from it.
+
+Without TX the plain mirror's IIP3 is 2.2 dB above the design's, and an ideal 20 pF across R1 behind a choke, which lowers the base's impedance only at the tones' 10 MHz beat, brings the design to within 0.2 dB of it. At that beat the base sees R1 in parallel with Cin's path, about 3 kΩ, where node B gives the plain mirror about 55 Ω. The beat rectifies at the junction, its base current swings Vbe across that impedance, and the swing mixes with the tones into IM3. At -15 dBm the 10 MHz ripple of Vbe is 0.93 mV in the design against 0.064 mV in the plain mirror. The DC hold needs R1 only below the beat, so a bypass across R1 keeps the hold and removes this share.
+
+At -15 dBm Q1's collector swings from 0.08 to 1.53 V at tt and saturates at every TX trough. The forward base-collector current adds to the rectified base current, chk falls by 6 mV through R1, and the mean current under the tone stays near 6.3 mA whatever the quiet current (Iref 10 % up or down gives -4.3 % and +4.2 %). IM3 then comes from the clipping and grows as the current under the tone falls. The plain mirror's current rises by 11 % and its IIP3 is -5.1 dBm, and set for the design's current under the tone it gives -8.9 dBm. The base's termination does not set this part: a bypass across R1 or from chk to vss_rf moves the IIP3 by 0.2 dB, and a trap at the 215 to 225 MHz difference of the TX tone and the tones moves it by nothing. Headroom does: with the collector fed 0.3 V higher the IIP3 is -0.8 dBm, but the peak reaches 1.85 V, where weak avalanche through R1 raises the current by 10.5 %. Between saturation near 0.3 V and the 1.6 V peak of the avalanche limit there are about 1.3 V, and the TX tone swings the collector by 1.45 V peak to peak at tt and by more at fast_cold.
+
+13.3 Design change
+------------------
+
+The aim was a design whose IIP3 under the blocker is at least the plain mirror's at every corner and TX power of the sweep, with a current shift of at most 5 % and a collector peak of at most 1.6 V at -15 dBm at 1.92 and 1.98 GHz. Three attempts were made on the schematic at tt.
+
+1. A bypass across R1 (kept). A 6.8 pF MIM, 100 by 45 µm, lies between node B and chk, west of the bias channel, with its top plate on node B's plates. Its impedance at 10 MHz is about 2.3 kΩ, so the base's impedance at the beat falls from about 3 to 1.3 kΩ. It also grounds Lchk's cold end at RF, and Lchk's shunt at the base moves the input match. On the schematic S11 at slow_hot went from -12.9 to -17.7 dB, NF at slow_hot from 2.96 to 2.75 dB and S21 up by 0.2 dB, with K and μ unchanged. The IIP3 without TX rose from +0.38 to +0.94 dBm with 5 pF, and at -15 dBm from -10.83 to -10.62 dBm. The bias hold at -20 dBm at fast_cold went from 3.66 to 3.87 % (bias_hold, schematic). Larger bypasses do not fit beside the channel.
+2. More collector headroom. Rc of 45 and 30 Ω in place of 60 Ω gave -10.4 and -7.5 dBm at -15 dBm, with collector peaks of 1.62 and 1.72 V and shifts of +3.9 and +6.8 %. Both pass the 1.6 V peak at tt already, and section 1.1 gives the hold's rise at fast_cold with less feed (5.4 % with 40 Ω at -20 dBm). Not kept.
+3. More quiescent current. Iref of 0.555 mA (+11 %) gave -9.7 dBm, because saturation pulls the current under the tone back to 6.66 mA, for 11 % more power. Not kept.
+
+Narrowing the collector's TX swing by a third would need 3 to 4 dB of selectivity between 1.92 and 2.14 GHz, which Q = 10 coils at 10 % spacing cannot give, or a lower collector load, which costs about as much S21, while S21 at slow_hot is 2.4 dB over its row. The -15 dBm figures therefore stay open with the best values below.

@@ -286,7 +286,7 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
    * - 41
      - The ground sweep has windows, not one limit. With 0.05 nH shared by vss and vss_rf, high-gain μ is 0.973 at 5.5 GHz for vss of 0.20 to 0.45 nH at fast_cold, which a 0.25 nH grid misses.
      - medium
-     - ``make ground`` sweeps the vss bond in 0.05 nH steps at four shared inductances and every corner. Three attempts at μ of 1.02 or more are recorded in the design notes, section 12.2. The drawn design holds μ of 1.02 or more for vss bonds of 0.10 to 1.30 nH with nothing shared. With 0.05 nH shared a window remains from 0.20 to 0.40 nH (μ 0.989 at fast_cold), and above 1.30 nH the cfeed bypass resonates with the bond. The datasheet states the region with its windows.
+     - ``make ground`` sweeps the vss bond in 0.05 nH steps at four shared inductances and every corner. Three attempts at μ of 1.02 or more are recorded in the design notes, section 12.2. With R1's bypass (finding 34) the drawn design holds μ of 1.02 or more for vss bonds of 0.10 to 1.25 nH with nothing shared. With 0.05 nH shared a window remains from 0.10 to 0.55 nH (μ 0.962 at fast_cold), and above 1.25 nH the cfeed bypass resonates with the bond. The datasheet states the region with its windows.
      - ground sweep of ``make ground``, datasheet/ground_sweep.txt
    * - 42
      - With the package the IP is not stable just above 10 GHz (K 0.976 at 12.5 GHz, μ 0.987 at 12.2 GHz at fast_cold).

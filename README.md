@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-This is hard IP for the receive low-noise amplifier of a WCDMA band I transceiver on IHP SG13G2. A single common-emitter npn13G2 stage with inductive emitter degeneration covers 2.11 to 2.17 GHz in high gain, and a MOS switched Π attenuator gives a low-gain mode near -12 dB. The stage is biased by a resistor-and-inductor predistortion network. Q2 with N2 emitters and base resistor R2 feeds Q1 with N1 emitters through R1 and an RF choke, with the asymmetric ballast R1·N1 = α·R2·N2 (α = 1.27). The drop across R1 rises with the rectified base current, so the operating point holds while transmitter leakage arrives through the duplexer.
+This is hard IP for the receive low-noise amplifier of a WCDMA band I transceiver on IHP SG13G2. A single common-emitter npn13G2 stage with inductive emitter degeneration covers 2.11 to 2.17 GHz in high gain, and a MOS switched Π attenuator gives a low-gain mode near -12 dB. The stage is biased by a resistor-and-inductor predistortion network. Q2 with N2 emitters and base resistor R2 feeds Q1 with N1 emitters through R1 and an RF choke, with the asymmetric ballast R1·N1 = α·R2·N2 (α = 1.27). The drop across R1 rises with the rectified base current, so the operating point holds while transmitter leakage arrives through the duplexer. A 6.8 pF capacitor across R1 leaves the hold to R1 below a megahertz and gives the base node B's low impedance at the beat of in-band signals, where R1 would cost IIP3.
 
 Cbe (2 pF) sits across the base and emitter of Q1, and a 60 Ω collector feed Rc, bypassed at cfeed through 3 Ω, keeps the collector peak low under the TX tone. The supply is 1.14 to 1.26 V and the temperature range is -20 to 85 C. Iref is a DC current from the transceiver. The four coils are lumped models with a Q of 10 and sit outside the core.
 
@@ -23,7 +23,7 @@ The core (lna_core: gain stage, bias, attenuator, Cin, Cout, the collector feed 
         |                      |              |                               |
        10k                   Lchk           emit -- Le -- vss_rf              2k
         |                      |                                              |
-       vss    iref -- bias -- R1                                             vss
+       vss    iref -- bias -- R1 || Cx                                       vss
         |          (Q2, N2, R2)                                               |
         +------------------------ Π attenuator (lg_on) -----------------------+
 ```
@@ -45,23 +45,23 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml --only spec` in the work tree at commit c4a0827. Every row but IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml --only spec` in the work tree at commit 1f11f5f. Every row but IIP3, the blocker's IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
 
 | Row                                       | Limit          | Worst       | Corner     | Status                     |
 |-------------------------------------------|----------------|-------------|------------|----------------------------|
-| High-gain S21 at 2.14 GHz                 | 11 dB min      | 13.20 dB    | slow_hot   | met, extracted with routes |
-| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 3.22 dB     | slow_hot   | met, extracted with routes |
-| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -11.2 dB    | fast_cold  | met, extracted with routes |
-| Collector current shift, -20 dBm TX tone  | 5 % max        | 2.59 %      | fast_cold  | met, extracted with routes |
-| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.7 dBm    | slow_hot   | met, schematic             |
-| Supply power with Iref, 20 samples        | 10 mW max      | 8.47 mW     | tt         | met, extracted with routes |
-| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.29        | fast_cold  | met, extracted with routes |
+| High-gain S21 at 2.14 GHz                 | 11 dB min      | 13.45 dB    | slow_hot   | met, extracted with routes |
+| High-gain NF, 2.11 to 2.17 GHz            | 3.5 dB max     | 2.99 dB     | slow_hot   | met, extracted with routes |
+| High-gain S11, 2.11 to 2.17 GHz           | -8 dB max      | -14.1 dB    | fast_cold  | met, extracted with routes |
+| Collector current shift, -20 dBm TX tone  | 5 % max        | 2.73 %      | fast_cold  | met, extracted with routes |
+| IIP3, 2.135 and 2.145 GHz                 | -10 dBm min    | -0.1 dBm    | slow_hot   | met, schematic             |
+| Supply power with Iref, 20 samples        | 10 mW max      | 8.61 mW     | tt         | met, extracted with routes |
+| Rollett K, high gain, 0.1 to 10 GHz       | 1 min          | 1.28        | fast_cold  | met, extracted with routes |
 | Low-gain S21 at 2.14 GHz                  | -15 to -9 dB   | -12.6 dB    | slow_hot   | met, extracted with routes |
 | Rollett K, low gain, 0.1 to 10 GHz        | 1 min          | 8.2         | fast_cold  | met, extracted with routes |
-| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.1 dB     | slow_hot   | met, extracted with routes |
-| IIP3, stretch                             | -5 dBm min     | -0.7 dBm    | slow_hot   | met, schematic             |
-| Gain step, stretch                        | 24 dB min      | 25.9 dB     | slow_hot   | met, extracted with routes |
-| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.119 dB    | fast_cold  | met, model and extracted with routes |
+| Whole-circuit tone gain after mode cycle  | 11 dB min      | 13.3 dB     | slow_hot   | met, extracted with routes |
+| IIP3, stretch                             | -5 dBm min     | -0.1 dBm    | slow_hot   | met, schematic             |
+| Gain step, stretch                        | 24 dB min      | 26.1 dB     | slow_hot   | met, extracted with routes |
+| Model against transistors, S21 at 2.14 GHz | 1 dB max      | 0.057 dB    | slow_cold  | met, model and extracted with routes |
 | Logic bench failures                      | 0              | 0           | one run    | met, RTL in Icarus         |
 | Unknown outputs after reset               | 0              | 0           | one run    | met, RTL in Icarus         |
 | Setup slack, slow and fast, 5 % derate    | 0 ns min       | 3.00 ns     | one run    | met, stock flow            |
@@ -72,25 +72,29 @@ The project's own rows are listed below, from the same run.
 
 | Row                                             | Limit        | Worst       | Corner     | Status                     |
 |-------------------------------------------------|--------------|-------------|------------|----------------------------|
-| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -14.9 dB    | slow_hot   | met, extracted with routes |
-| Vce peak under the TX tone                      | 1.6 V max    | 1.30 V      | fast_cold  | met, extracted with routes |
-| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.030       | fast_cold  | met, extracted with routes |
+| High-gain S22, 2.11 to 2.17 GHz                 | -8 dB max    | -13.6 dB    | slow_hot   | met, extracted with routes |
+| Vce peak under the TX tone                      | 1.6 V max    | 1.31 V      | fast_cold  | met, extracted with routes |
+| IIP3 beside a -20 dBm TX tone at 1.92 GHz       | -5 dBm min   | -1.8 dBm    | slow_cold  | met, schematic             |
+| IIP3 beside a -15 dBm TX tone, stretch          | -5 dBm min   | -10.6 dBm   | tt         | missed, schematic          |
+| Current shift, -15 dBm at 1.92 and 1.98 GHz, stretch | 5 % max | 6.77 %      | fast_cold  | missed, extracted with routes |
+| Vce peak, -15 dBm at 1.92 and 1.98 GHz, stretch | 1.6 V max    | 1.63 V      | fast_cold  | missed, extracted with routes |
+| Edwards-Sinsky μ, high gain, 0.1 to 10 GHz      | 1 min        | 1.033       | fast_cold  | met, extracted with routes |
 | Edwards-Sinsky μ, low gain, 0.1 to 10 GHz       | 1 min        | 1.57        | slow_hot   | met, extracted with routes |
-| High-gain S21, 20 mismatch samples              | 11 dB min    | 14.7 dB     | tt         | met, extracted with routes |
+| High-gain S21, 20 mismatch samples              | 11 dB min    | 14.8 dB     | tt         | met, extracted with routes |
 | Low-gain S21, 20 mismatch samples               | -15 to -9 dB | -12.5 dB    | tt         | met, extracted with routes |
-| K with both paths on, nine forced states        | 1 min        | 1.65        | slow_cold  | met, extracted with routes |
-| μ with both paths on, nine forced states        | 1 min        | 1.06        | slow_cold  | met, extracted with routes |
+| K with both paths on, nine forced states        | 1 min        | 1.61        | slow_cold  | met, extracted with routes |
+| μ with both paths on, nine forced states        | 1 min        | 1.07        | slow_cold  | met, extracted with routes |
 | Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted with routes |
-| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.64 µs     | slow_cold  | met, extracted with routes |
-| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.27 V      | fast_cold  | met, model                 |
-| Rollett K, high gain, in the package            | 1 min        | 1.26        | fast_cold  | met, extracted with routes |
+| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.67 µs     | slow_cold  | met, extracted with routes |
+| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.28 V      | fast_cold  | met, model                 |
+| Rollett K, high gain, in the package            | 1 min        | 1.17        | fast_cold  | met, extracted with routes |
 | Edwards-Sinsky μ, high gain, in the package     | 1 min        | 1.057       | slow_hot   | met, extracted with routes |
 | Rollett K, low gain, in the package             | 1 min        | 8.0         | fast_cold  | met, extracted with routes |
-| Edwards-Sinsky μ, low gain, in the package      | 1 min        | 1.39        | slow_hot   | met, extracted with routes |
+| Edwards-Sinsky μ, low gain, in the package      | 1 min        | 1.36        | slow_hot   | met, extracted with routes |
 
-The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.29 and μ 1.030 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.2 dB and the noise figure 3.51 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.30 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
+The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.28 and μ 1.033 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.5 dB and the noise figure 3.19 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.25 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
 
-`signoff run signoff/lna_core.toml` in the work tree at commit c4a0827 gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
+`signoff run signoff/lna_core.toml` in the work tree at commit 797325b gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
 
 | Row                                                        | Limit      | Figure  |
 |------------------------------------------------------------|------------|---------|
@@ -138,6 +142,7 @@ The sign-off tool `signoff` must be installed on the machine, with ngspice 45, K
 | `make curves`            | runs the benches of the datasheet's curves and writes the PNG files in doc/, outside CI |
 | `make touchstone`        | writes Touchstone files of both modes at every corner into build/touchstone, outside CI |
 | `make ground`            | sweeps the vss bond at four shared inductances and every corner in the package, outside CI, and writes datasheet/ground_sweep.txt and doc/ground_sweep.png |
+| `make blocker`           | runs the blocker and ip3 benches of the design beside a plain mirror (R1 and R2 shorted in a copy, Iref searched for equal current) at every corner, three TX frequencies and -35 to -15 dBm, outside CI, and writes datasheet/blocker_sweep.txt and doc/blocker_sweep.png |
 
 ## 5. Files
 
@@ -149,7 +154,7 @@ The project is laid out as follows.
 | layout/    | the core's drawing script with its route count, the ESD trace and the extraction script, the LU.b and wide-metal rule script, the plot |
 | rtl/       | the mode decoder in SystemVerilog                                        |
 | flow/      | the stock OpenROAD flow's configuration, SDC, hook and script, and the netlist writer |
-| benches/   | ngspice benches, the decoder's Icarus testbench, the model bench, the curves configuration |
+| benches/   | ngspice benches, the decoder's Icarus testbench, the model bench, the curves configuration, the plain-mirror patch of the blocker sweep |
 | measure/   | post steps of the benches (numpy, scipy, scikit-rf)                      |
 | model/     | the model of gain, noise, IM3 and the TX hold, with its own description and the TX sweep table |
 | datasheet/ | the scripts of the datasheet's curves, its table of characteristics and the Touchstone files |
