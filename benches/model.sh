@@ -25,8 +25,17 @@ fail() {
 # -----------------------------------------------------------------------------
 # The netlist carries the drawn routes' resistance, so the model must read
 # the same file. Check it before any simulation; a route left out would
-# otherwise pass as zero resistance.
+# otherwise pass as zero resistance. A run on the schematic core
+# (--schematic --at schematic=1) has no routes, so the model takes every
+# route at 0.1 mOhm, and it adds the wire loads that the schematic benches
+# carry.
 
+loads=()
+if awk -v schematic="${SIGNOFF_SCHEMATIC:-0}" 'BEGIN { exit !(schematic == 1) }'; then
+  routes=$run/no_routes.toml
+  python3 -m model.routes --none > "$routes"
+  loads=(--loads "$benches/wire_loads.inc")
+fi
 python3 -m model.routes "$routes" --temp "$SIGNOFF_TEMP" > "$run/routes.txt"
 
 # -----------------------------------------------------------------------------
@@ -143,6 +152,10 @@ read -r vport1 vport2 vstep < <(python3 -c "print($vbe_q1 + 50 * $ib1, $vce_q1 +
 } > "$run/q1.sp"
 [ "$(grep -c npn13G2 "$run/q1.sp")" -eq 4 ] || fail "gain_stage.sp does not hold four npn13G2 lines"
 
+# The kit's npn13G2 holds the VBIC instance Qnpn13G2 and its temperature
+# node t. The first of Q1's devices gives the inner junction voltages.
+first=$(awk '$1 ~ /^xq1/ { print tolower($1); exit }' "$run/q1.sp")
+
 cat > "$run/q1.cir" <<DECK
 LNA model bench, Q1 without Cbe
 .include $SIGNOFF_HEADER
@@ -161,7 +174,11 @@ let ic = -i(v2)
 let ib = -i(v1)
 let vbe = v(base)
 let vce = v(coll)
-print ic ib vbe vce > q1_op.txt
+let vbei = @q.xq1.$first.qnpn13g2[vbe]
+let vbci = @q.xq1.$first.qnpn13g2[vbc]
+let vci = v(q.xq1.$first.qnpn13g2#collci)
+let rise = v(xq1.$first.t)
+print ic ib vbe vce vbei vbci vci rise > q1_op.txt
 sp dec 10 200meg 10g
 wrdata q1.txt s_1_1 s_2_1 s_1_2 s_2_2
 
@@ -317,6 +334,6 @@ simulate attenuator
 # Parameters and model
 # -----------------------------------------------------------------------------
 
-python3 -m model.fit "$run" --temp "$SIGNOFF_TEMP" --routes "$routes" \
+python3 -m model.fit "$run" --temp "$SIGNOFF_TEMP" --routes "$routes" "${loads[@]}" \
   --out "$run/params.toml"
 python3 -m model "$run/params.toml" --sparam "$run/hg.txt" --noise "$run/noise.txt"

@@ -41,10 +41,10 @@ ROUTE_NODES = {
 Branch = namedtuple("Branch", "name a b y")
 
 
-def bias_impedance(bias, omega):
+def bias_impedance(bias, omega, node_load=0.0):
     """R1 with its own capacitance, in series with node B's decoupled resistance."""
     r1 = bias["r_series"] / (1 + 1j * omega * bias["r_series"] * bias["c_series"])
-    node = bias["r_node"] / (1 + 1j * omega * bias["r_node"] * bias["c_node"])
+    node = bias["r_node"] / (1 + 1j * omega * bias["r_node"] * (bias["c_node"] + node_load))
     return r1 + node
 
 
@@ -61,7 +61,8 @@ def passive_branches(values, omega):
 
         # base and emitter
         Branch("Lchk",           "base",        "chk",         1 / series_rl(omega, coils["r_lchk"], coils["lchk"])),
-        Branch("bias",           "chk",         "0",           1 / bias_impedance(values["bias"], omega)),
+        Branch("bias",           "chk",         "0",           1 / bias_impedance(values["bias"], omega,
+                                                                                     values.get("loads", {}).get("iref", 0.0))),
         Branch("Cbe",            "cbe_top",     "cbe_bottom",  1 / series_rc(omega, caps["r_cbe"], caps["cbe"])),
         Branch("Le",             "emit",        "0",           1 / series_rl(omega, coils["r_le"], coils["le"])),
 
@@ -73,7 +74,17 @@ def passive_branches(values, omega):
         Branch("lna_out shunt",  "lna_out",     "0",           shunt_gc(omega, switches["g_lna_out"], switches["c_lna_out"])),
         Branch("Mso",            "mso_source",  "mso_drain",   1 / series_rl(omega, switches["r_so"], switches["l_so"])),
         Branch("rfout shunt",    "rfout",       "0",           shunt_gc(omega, switches["g_rfout"], switches["c_rfout"])),
-    ] + route_branches(values)
+    ] + route_branches(values) + load_branches(values, omega)
+
+
+def load_branches(values, omega):
+    """Wire loads of the schematic benches; node B's goes with the bias cell's decoupling."""
+    branches = []
+    for key, farad in values.get("loads", {}).items():
+        a, _, b = key.partition(":")
+        if a != "iref":
+            branches.append(Branch(f"load {key}", a, b or "0", 1j * omega * farad))
+    return branches
 
 
 def route_branches(values):

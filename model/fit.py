@@ -17,7 +17,7 @@ from scipy.optimize import least_squares
 from measure import noise as measured_noise
 from measure import sweep
 from measure.wrdata import MeasureError, read
-from model import hybrid_pi, noise, params, routes
+from model import hybrid_pi, noise, params, routes, vbic
 from model.network import BOLTZMANN, CHARGE, s_to_y
 from model.spice import read_printed
 
@@ -26,6 +26,17 @@ CARD = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 AVALANCHE = ("avc1", "avc2", "pc", "mc", "tavc", "tnom", "eaic", "nf")
 JUNCTION  = ("nei", "xis", "xii", "ea", "eaie")
 SCALED    = ("ikf", "rth")
+
+# further card values of the large-signal junctions: currents add over Q1's
+# devices, rci divides, the rest hold for each device
+CURRENTS  = ("ikr", "iben", "ibci", "ibcn", "ibeip", "ibenp", "isp")
+DIVIDED   = ("rci",)
+PLAIN     = ("nr", "nen", "nci", "ncn", "nfp", "vo", "gamm", "hrcf", "tr", "pe", "me", "fc", "ver",
+             "tnf", "xin", "xvo", "eane", "eanc", "eap")
+
+# The card leaves eap, the gap of the substrate transport current, at
+# ngspice's VBIC default.
+CARD_DEFAULTS = {"eap": "1.12"}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
              ast.Div: operator.truediv, ast.Pow: operator.pow}
 
@@ -77,19 +88,20 @@ def card_parameters(pdk_root):
     model = text.find(".model npn13G2_NX_vbic", start)
     if start < 0 or model < 0:
         raise MeasureError(f"{path}: no VBIC card of npn13G2")
-    values = {}
+    values = dict(CARD_DEFAULTS)
     for line in text[model:].splitlines()[1:]:
         if not line.startswith("+"):
             break
         match = re.match(r"\+\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match[1].lower() in SCALED:
+        if match and match[1].lower() in SCALED + CURRENTS + DIVIDED + PLAIN:
             values[match[1].lower()] = match[2]
         elif match and match[1].lower() in AVALANCHE + JUNCTION:
             try:
                 values[match[1].lower()] = float(match[2])
             except ValueError:
                 raise MeasureError(f"{path}: {match[1]} = {match[2]} is not a plain number")
-    missing = [name for name in AVALANCHE + JUNCTION + SCALED if name not in values]
+    missing = [name for name in AVALANCHE + JUNCTION + SCALED + CURRENTS + DIVIDED + PLAIN
+               if name not in values]
     if missing:
         raise MeasureError(f"{path}: the npn13G2 card gives no {', '.join(missing)}")
     return values
@@ -221,7 +233,66 @@ def junction(card, run):
             "ikf": ikf * count, "rth": rth / count}
 
 
-def parameters(run, temp_c, pdk_root, routes_path):
+def large_signal(card, run):
+    """Card values of the large-signal junctions for Q1's devices together."""
+    nx, count = q1_instances(run)
+    names = {"Nx": nx, "selft": 1}
+    result = {}
+    for group, scale in ((CURRENTS, count), (DIVIDED, 1 / count), (PLAIN, 1)):
+        for name in group:
+            try:
+                result[name] = card_expression(card[name], names) * scale
+            except (SyntaxError, ValueError, ZeroDivisionError) as error:
+                raise MeasureError(f"the npn13G2 card's {name} is not a plain expression ({error})")
+    return result
+
+
+def intrinsic(run, card, junction_values, temp_c, tnom_c):
+    """Q1's inner junction voltages, temperature rise and rcx from Q1's own operating point.
+
+    The first device's inner node ci and its rise stand for all four. The
+    drop from the collector to ci is rcx·Ic plus the drop across rci.
+    """
+    op = read_printed(run / "q1_op.txt")
+    missing = [name for name in ("ic", "vce", "vbei", "vbci", "vci", "rise") if name not in op]
+    if missing:
+        raise MeasureError(f"{run / 'q1_op.txt'}: no value for {', '.join(missing)}")
+    vrci = vbic.rci_voltage(card, junction_values, temp_c + op["rise"], tnom_c, op["ic"], op["vbci"])
+    return {"vbei": op["vbei"], "vbci": op["vbci"], "vrci": vrci, "rise_k": op["rise"],
+            "r_cx": (op["vce"] - op["vci"] - vrci) / op["ic"]}
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def wire_loads(path):
+    """Capacitors of a schematic bench's wire-load file, keyed by the model's nodes (a or a:b)."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    loads = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0].lower().startswith("c") or len(words) != 4:
+            raise MeasureError(f"{path}: '{line.strip()}' is not a capacitor between two nodes")
+        a, b = (re.sub(r"^xdut\.(xcore\.)?", "", word) for word in words[1:3])
+        key = a if b == "0" else f"{a}:{b}"
+        loads[key] = loads.get(key, 0.0) + spice_number(words[3])
+    return params.check_loads(loads, str(path))
+
+
+def parameters(run, temp_c, pdk_root, routes_path, loads_path=None):
     run = Path(run)
     card = card_parameters(pdk_root)
     drawn = routes.load(routes_path)
@@ -241,8 +312,12 @@ def parameters(run, temp_c, pdk_root, routes_path):
         "switches":   switches(run),
         "avalanche":  {name: card[name] for name in params.SCHEMA["avalanche"]},
         "junction":   junction(card, run),
+        "card":       large_signal(card, run),
         "routes":     drawn,
     }
+    values["intrinsic"] = intrinsic(run, values["card"], values["junction"], temp_c, card["tnom"])
+    if loads_path:
+        values["loads"] = wire_loads(loads_path)
     return values, rms
 
 
@@ -252,13 +327,14 @@ def main(argv=None):
     parser.add_argument("run")
     parser.add_argument("--temp", type=float, required=True, help="corner temperature in C")
     parser.add_argument("--routes", required=True, help="routes file of the drawn core")
+    parser.add_argument("--loads", help="wire loads of the schematic benches, for a run on the schematic core")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     try:
         if not pdk_root:
             raise MeasureError("PDK_ROOT is not set")
-        values, rms = parameters(args.run, args.temp, pdk_root, args.routes)
+        values, rms = parameters(args.run, args.temp, pdk_root, args.routes, args.loads)
         if rms > 0.05:
             raise MeasureError(f"hybrid-pi fit of Q1 leaves {rms:.3f} rms of the Y-parameters")
         params.dump(values, args.out)

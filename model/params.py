@@ -36,10 +36,21 @@ SCHEMA = {
                    "tavc": "any", "tnom": "any", "eaic": "positive"},
     "junction":   {"nf": "positive", "nei": "positive", "ikf": "positive", "rth": "any",
                    "xis": "any", "xii": "any", "ea": "positive", "eaie": "positive"},
+    "card":       {**{name: "positive" for name in (
+                       "nr", "ikr", "iben", "nen", "ibci", "nci", "ibcn", "ncn", "ibeip", "ibenp",
+                       "isp", "nfp", "rci", "vo", "gamm", "hrcf", "tr", "pe", "me", "fc", "ver",
+                       "eane", "eanc", "eap")},
+                   "tnf": "any", "xin": "any", "xvo": "any"},
+    "intrinsic":  {"vbei": "positive", "vbci": "any", "vrci": "any", "rise_k": "any",
+                   "r_cx": "positive"},
 }
 
 # tau_f may come out zero or slightly negative where Cpi barely moves with Ic
 SIGNED_Q1 = {"tau_f"}
+
+# Nodes of the model that may carry a wire load, and node B of the bias cell,
+# whose load adds to its decoupling
+LOAD_NODES = ("rfin", "lna_in", "lb_in", "base", "chk", "emit", "coll", "cfeed", "lna_out", "rfout", "iref")
 
 # Every route of the drawn core, as layout/lna_core.py names it
 ROUTES = ("rfin", "lna_in", "lb_in",
@@ -95,7 +106,23 @@ def check(values, source="parameters"):
     if "routes" not in values:
         raise ModelError(f"{source}: no [routes] section")
     values["routes"] = check_routes(values["routes"], f"{source}: routes")
+    values["loads"] = check_loads(values.get("loads", {}), f"{source}: loads")
     return values
+
+
+def check_loads(table, source="loads"):
+    """{"node" or "node:node": farad} of wire loads, to ground or between two nodes."""
+    if not isinstance(table, dict):
+        raise ModelError(f"{source}: not a table")
+    loads = {}
+    for key, value in table.items():
+        for node in key.split(":"):
+            if node not in LOAD_NODES:
+                raise ModelError(f"{source}: {node} is not a node of the model")
+        loads[key] = number(value, f"{source}: {key}")
+        if loads[key] < 0:
+            raise ModelError(f"{source}: {key} = {value} must not be negative")
+    return loads
 
 
 def read_toml(path, kind):
@@ -132,6 +159,12 @@ def dump(values, path):
         entry = ", ".join(f"{key} = {values['routes'][name][key]!r}" for key in ROUTE_KEYS)
         lines.append(f"{name:<{width}} = {{ {entry} }}")
     lines.append("")
+    if values.get("loads"):
+        lines.append("[loads]")
+        width = max(len(key) + 2 for key in values["loads"])
+        for key, farad in values["loads"].items():
+            lines.append(f"{chr(34) + key + chr(34):<{width}} = {farad!r}")
+        lines.append("")
     Path(path).write_text("\n".join(lines))
 
 

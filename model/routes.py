@@ -6,10 +6,13 @@ import argparse
 import sys
 
 from measure.wrdata import MeasureError
-from model.params import ModelError, check_routes, read_toml
+from model.params import ROUTES, ModelError, check_routes, read_toml
 from model.spice import read_printed
 
 REFERENCE_C = 27.0
+
+# stands in for every route of the schematic core, which has none
+NO_ROUTE_OHM = 1e-4
 
 # routes that carry Q1's DC currents between the core's pins and Q1
 BASE_SIDE      = ("base", "base_q1")
@@ -42,6 +45,14 @@ def side(ohms, names):
     return sum(ohms[name] for name in names)
 
 
+def no_routes_text():
+    """A routes file with every route at NO_ROUTE_OHM and no temperature coefficient."""
+    lines = ["# Routes of the schematic core, which has none"]
+    for name in ROUTES:
+        lines += ["", f"[{name}]", f"ohm = {NO_ROUTE_OHM!r}", "tc1 = 0.0"]
+    return "\n".join(lines) + "\n"
+
+
 def q1_bias(vbe, vce, ib, ic, ie, ohms):
     """Q1's own Vbe and Vce from those between the core's base, emit and coll pins."""
     emitter = ie * side(ohms, EMITTER_SIDE)
@@ -57,11 +68,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="model.routes",
         description="Check a routes file and print each route at a temperature, or with --op "
-                    "Q1's own Vbe and Vce from the whole circuit's operating point.")
-    parser.add_argument("routes")
-    parser.add_argument("--temp", type=float, required=True, help="corner temperature in C")
+                    "Q1's own Vbe and Vce from the whole circuit's operating point. --none "
+                    "prints a routes file for the schematic core.")
+    parser.add_argument("routes", nargs="?")
+    parser.add_argument("--temp", type=float, help="corner temperature in C")
     parser.add_argument("--op", help="operating point printed by the model bench (vbe vce ib1 ic1 ie1)")
+    parser.add_argument("--none", action="store_true", help="print a routes file of the schematic core")
     args = parser.parse_args(argv)
+    if args.none:
+        print(no_routes_text(), end="")
+        return 0
+    if args.routes is None or args.temp is None:
+        parser.error("a routes file and --temp are needed")
 
     try:
         ohms = at_temperature(load(args.routes), args.temp)

@@ -86,6 +86,42 @@ xii  = 3.3
 ea   = 1.056
 eaie = 1.056
 
+[card]
+nr    = 1.01
+ikr   = 0.08
+iben  = 3.2e-15
+nen   = 2.0
+ibci  = 1.2e-19
+nci   = 1.103
+ibcn  = 8e-15
+ncn   = 1.96
+ibeip = 3.2e-18
+ibenp = 1.6e-13
+isp   = 3.2e-19
+nfp   = 1.04
+rci   = 1.6125
+vo    = 0.8
+gamm  = 2.25e-14
+hrcf  = 1000.0
+tr    = 3.5e-13
+pe    = 0.92
+me    = 0.12
+fc    = 0.8
+ver   = 5.3
+eane  = 1.12
+eanc  = 1.12
+eap   = 1.12
+tnf   = 0.00015
+xin   = 3.3
+xvo   = 1.5
+
+[intrinsic]
+vbei   = 0.80509718324
+vbci   = 0.053207684195
+vrci   = 0.010138854928212341
+rise_k = 2.1387618143
+r_cx   = 1.6278292962971679
+
 [routes]
 rfin       = { ohm = 1.0, tc1 = 0.0035 }
 lna_in     = { ohm = 1.09, tc1 = 0.0035 }
