@@ -1,253 +1,287 @@
 # =============================================================================
-# hold.py  Collector current and gain under a TX leakage tone
+# hold.py  Collector current, gain and IIP3 under a TX tone
 # =============================================================================
 
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
-from scipy.special import i0e
 
-from model import amplifier, distortion
-from model import params as parameters
-from model import routes
-from model.network import BOLTZMANN, CHARGE, Z0, Circuit
+from model import harmonic, routes, vbic
+from model.network import Z0
 
-TONE      = 1.95e9
-SPOT      = 2.14e9
-VCE_LIMIT = 1.6
-PHASES    = 256
-
-
-def log_i0(x):
-    """ln I0(x), without overflow for large x."""
-    return np.log(i0e(x)) + abs(x)
-
-
-def hold_shift(x, k, extra=0.0):
-    """δ that solves ln(1 + δ) + k·δ = ln I0(x) + extra."""
-    target = log_i0(x) + extra
-
-    def balance(delta):
-        return np.log1p(delta) + k * delta - target
-
-    high = max(np.expm1(target), 0.0) + 1.0
-    return brentq(balance, -1 + 1e-12, high, xtol=1e-14)
+TONE          = 1.95e9
+INBAND        = (2.135e9, 2.145e9)
+INBAND_DBM    = -30.0
+VCE_LIMIT     = 1.6
+TX_HARMONICS  = 5
+MAX_RATIO     = 24
+CARRIER_SLIP  = 10e6
+ENVELOPE      = 8
+DC_STEPS      = 40
+DC_STEP_V     = 0.02
+DC_TOLERANCE  = 1e-8
+HEAT_TOLERANCE = 1e-4
 
 
-# -----------------------------------------------------------------------------
-# VBIC weak avalanche
-# -----------------------------------------------------------------------------
-
-def junction_potential(p, temp_c, tnom_c, gap):
-    """VBIC temperature mapping of a built-in potential p (pc, with eaic)."""
-    t, tnom = temp_c + 273.15, tnom_c + 273.15
-    ratio = t / tnom
-    vt = BOLTZMANN * t / CHARGE
-    vt_nom = BOLTZMANN * tnom / CHARGE
-    psi_io = 2 * vt_nom * np.log(np.exp(0.5 * p / vt_nom) - np.exp(-0.5 * p / vt_nom))
-    psi_in = psi_io * ratio - 3 * vt * np.log(ratio) - gap * (ratio - 1)
-    return psi_in + 2 * vt * np.log(0.5 * (1 + np.sqrt(1 + 4 * np.exp(-psi_in / vt))))
+def emf(power_dbm):
+    """Peak EMF of a 50 Ohm source with this available power."""
+    return np.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def avalanche_factor(vbc, card, temp_c):
-    """Iavl/Igc of the card: avc1·vl·exp(-avc2·vl^(mc - 1)), vl the smoothed pc - vbc."""
-    pc = junction_potential(card["pc"], temp_c, card["tnom"], card["eaic"])
-    avc2 = card["avc2"] * (1 + card["tavc"] * (temp_c - card["tnom"]))
-    vl = 0.5 * (np.sqrt((pc - vbc) ** 2 + 0.01) + (pc - vbc))
-    return card["avc1"] * vl * np.exp(-avc2 * vl ** (card["mc"] - 1))
+def dbm(peak_emf):
+    return 10 * np.log10(peak_emf ** 2 / (8 * Z0) / 1e-3)
+
+
+def commensurate(tone, carrier, slip=CARRIER_SLIP, largest=MAX_RATIO):
+    """Smallest p, with q, such that q·tone/p lies within slip of carrier."""
+    for p in range(1, largest + 1):
+        q = round(carrier * p / tone)
+        if abs(q * tone / p - carrier) <= slip:
+            return p, q
+    raise ValueError(f"no harmonic of {tone / p / 1e6:.4g} MHz within {slip / 1e6:g} MHz of "
+                     f"{carrier / 1e9:.4g} GHz for p up to {largest}")
+
+
+def grid_for(p):
+    harmonics = TX_HARMONICS * p
+    samples = 2 ** int(np.ceil(np.log2(4 * harmonics + 1)))
+    return harmonics, max(samples, 64)
 
 
 # -----------------------------------------------------------------------------
-# Card terms of the junction
+# Envelope of the two in-band tones
 # -----------------------------------------------------------------------------
+# The tones A·cos((ws - d)t) + A·cos((ws + d)t) are a carrier at ws whose
+# complex amplitude A·cos(phi) runs through phi = d·t. The carrier is solved
+# at ENVELOPE midpoints of phi in [0, pi/2]; the others follow by symmetry,
+# since the response depends on |A·cos(phi)| alone.
 
-def knee(forward, ikf):
-    """Collector transport current If/qb of VBIC, qb = (1 + sqrt(1 + 4·If/ikf))/2."""
-    return 2 * forward / (1 + np.sqrt(1 + 4 * forward / ikf))
+def envelope_phases(count=ENVELOPE):
+    return (np.arange(count) + 0.5) * (np.pi / 2) / count
 
 
-def card_amplitude(x, w):
-    """Junction amplitude of the card for the fitted amplitude x, at w = Ic/ikf.
+def envelope_output(gains, slopes, moves, phases):
+    """The carrier's output over a whole envelope period from its quarter.
 
-    The fit holds gm at Ic/vt. Below the knee the card's Ic = If/qb with
-    If = Ic·(1 + Ic/ikf), so its dIc/dvbe is Ic/vt·(1 + w)/(1 + 2w), and the
-    same collector swing needs an amplitude larger by (1 + 2w)/(1 + w).
+    gains are the outputs per unit of A·cos(phi) at the phases of the
+    quarter, slopes their derivatives by the DC node voltages, and moves the
+    DC node voltages' parts {m: V_m}, which swing by 2·Re{V_m·exp(j·m·phi)}.
     """
-    return x * (1 + 2 * w) / (1 + w)
+    full = np.concatenate([phases, np.pi - phases[::-1], np.pi + phases, 2 * np.pi - phases[::-1]])
+    gain = np.concatenate([gains, gains[::-1], gains, gains[::-1]])
+    output = gain
+    if moves:
+        slope = np.concatenate([slopes, slopes[::-1], slopes, slopes[::-1]])
+        swing = sum(2 * np.real(np.outer(np.exp(1j * order * full), move)) for order, move in moves.items())
+        output = gain + np.sum(slope * swing, axis=1)
+    return full, output * np.cos(full)
 
 
-def temperature_slope(vbe, vt, gap, exponent, ideality, kelvin):
-    """d ln I/dT at fixed vbe of a VBIC saturation current (is with xis and ea, ibei with xii and eaie)."""
-    return (exponent * vt + gap - vbe) / (ideality * vt * kelvin)
-
-
-def absorbed_power(device, omega, voltages):
-    """Mean power that Q1 takes from the network at one frequency, from its peak node voltages."""
-    alone = Circuit(["base", "emit", "coll", "bi", "ei"])
-    device.stamp(alone, omega, "base", "emit", "coll", "bi", "ei")
-    currents = alone.port_admittance(["base", "emit", "coll"]) @ voltages
-    return 0.5 * float(np.real(np.sum(voltages * np.conj(currents))))
+def tone_components(full, output, orders=(1, -1, 3, -3)):
+    """Parts of the output at exp(j·order·phi): the tones at ±1, the IM3 at ±3."""
+    return {order: np.mean(output * np.exp(-1j * order * full)) for order in orders}
 
 
 # -----------------------------------------------------------------------------
-# Operating point under the tone
+# Operating point under the tones
 # -----------------------------------------------------------------------------
 
 @dataclass
 class TonePoint:
+    tx_ghz:        float
     power_dbm:     float
-    junction_mv:   float   # junction amplitude of the fitted hybrid-pi
-    delta:         float   # rise of the forward transport current
-    ic_ma:         float   # mean collector current
+    inband_dbm:    float    # power of each in-band tone, or nan with the TX tone alone
+    ic_ma:         float    # mean collector current
     ic_shift_pct:  float
-    ib_shift_pct:  float
-    avalanche_na:  float   # mean avalanche current into the base
-    heating_k:     float   # change of Q1's temperature
     vce_peak_v:    float
     vce_trough_v:  float
-    s21_db:        float   # small-signal gain at 2.14 GHz at the shifted current
+    heating_k:     float    # change of Q1's temperature
+    saturation_na: float    # mean forward base-collector current, substrate current included
+    avalanche_na:  float
+    s21_db:        float    # in-band tone gain, nan with the TX tone alone
+    iip3_dbm:      float
+    im3_low_dbc:   float
+    im3_high_dbc:  float
+
+
+class Hold:
+    """Model of Q1 and its network for the tone points of one parameter file."""
+
+    def __init__(self, values):
+        self.values = values
+        self.quiet = vbic.quiet_voltages(values)
+        self.q1 = values["q1"]
+        self.operating = values["operating"]
+        self.rth = values["junction"]["rth"]
+        device = vbic.junctions(values)
+        self.linear = harmonic.linear_parts(values, device)
+        self.network = harmonic.Network(values, self.linear)
+        self.started = {}
+
+    def device(self, heating):
+        return vbic.junctions(self.values, heating)
+
+    # terminal quantities of one state
+
+    def terminals(self, state):
+        """Waveforms of Q1's Vbe, Vce (at Q1 and at the pins), Ib and Ic over the period."""
+        grid = state.grid
+        outputs = state.outputs(0.0, state.voltages, state.drive)
+        change = state.voltages[:, grid.centre] - self.quiet
+        outputs[:, grid.centre] = state.network.at(0.0).transfer @ change
+        voltages = state.voltages.copy()
+        voltages[:, grid.centre] = change
+        out = np.real(grid.to_time(outputs))
+        inner = np.real(grid.to_time(voltages))
+        vbe = self.operating["vbe"] + out[harmonic.Q1_BASE] - out[harmonic.Q1_EMIT]
+        vce = self.operating["vce"] + out[harmonic.Q1_COLL] - out[harmonic.Q1_EMIT]
+        ib = self.q1["ib"] + (out[harmonic.Q1_BASE] - inner[vbic.BI]) / self.linear.r_b
+        ic = self.q1["ic"] + (out[harmonic.Q1_COLL] - inner[vbic.CX]) / self.linear.r_cx
+        pins = vce + out[harmonic.COLL] - out[harmonic.Q1_COLL] - out[harmonic.EMIT] + out[harmonic.Q1_EMIT]
+        pins += self.pin_offset()
+        return vbe, vce, pins, ib, ic
+
+    def pin_offset(self):
+        """Quiet Vce at the pins less Q1's own, from the DC drops across the routes."""
+        ohms = routes.resistances(self.values)
+        return (self.q1["ic"] * routes.side(ohms, routes.COLLECTOR_SIDE)
+                + self.operating["ie"] * routes.side(ohms, routes.EMITTER_SIDE))
+
+    def schur(self, state, frequency):
+        """Response of the device's DC-centred currents to its DC node voltages, through the other sidebands."""
+        matrix = state.conversion(frequency)
+        centre = np.arange(4) + 4 * state.grid.centre
+        rest = np.setdiff1d(np.arange(matrix.shape[0]), centre)
+        coupling = np.linalg.solve(matrix[np.ix_(rest, rest)], matrix[np.ix_(rest, centre)])
+        return matrix[np.ix_(centre, centre)] - matrix[np.ix_(centre, rest)] @ coupling, coupling, rest
+
+    # one TX level
+
+    def point(self, tx_hz, power_dbm, inband_dbm=INBAND_DBM):
+        """Mean collector current, peaks, gain and IM3 under the TX tone and the in-band pair.
+
+        The DC node voltages are held over the envelope of the in-band pair,
+        because the bias network at the base filters its 10 MHz beat, and
+        set so that the currents averaged over the envelope meet the DC
+        network. The heating follows the mean power.
+        """
+        with_tones = inband_dbm is not None and np.isfinite(inband_dbm)
+        carrier = 0.5 * (INBAND[0] + INBAND[1])
+        if with_tones:
+            p, q = commensurate(tx_hz, carrier) if tx_hz else (None, 1)
+            phases = envelope_phases()
+            amplitude = emf(inband_dbm)
+            carriers = 2 * amplitude * np.cos(phases)
+        else:
+            p, q, phases, carriers = 1, None, np.array([0.0]), np.array([0.0])
+        harmonics, samples = grid_for(p or 1)
+        grid = harmonic.Grid(tx_hz / p if tx_hz else carrier, harmonics, samples)
+        key = (tx_hz, with_tones)
+
+        def tones(index):
+            result = {p: emf(power_dbm)} if tx_hz else {}
+            if with_tones:
+                result[q] = carriers[index]
+            return result
+
+        dc, heating, starts = self.started.get(key, (self.quiet.copy(), 0.0, [None] * len(carriers)))
+        device = self.device(heating)
+        quiet_currents = self.device(0.0).nodes(self.quiet[:, None])[0][:, 0]
+        dc_network = self.network.at(0.0)
+        for _ in range(DC_STEPS):
+            states = []
+            for index in range(len(carriers)):
+                state = harmonic.balance(self.network, device, grid, tones(index), starts[index], dc)
+                states.append(state)
+            starts = [state.voltages for state in states]
+            currents = np.mean([grid.to_spectrum(device.nodes(state.waveform)[0])[:, grid.centre]
+                                for state in states], axis=0).real
+            error = dc_network.y.real @ (dc - self.quiet) + currents - quiet_currents
+            slope = np.mean([self.schur(state, 0.0)[0] for state in states], axis=0).real
+            change = np.linalg.solve(slope, -error)
+            largest = np.max(abs(change))
+            if largest > DC_STEP_V:
+                change *= DC_STEP_V / largest
+            dc = dc + change
+
+            power = np.mean([np.mean(vbe * ib + vce * ic) for vbe, vce, _, ib, ic in map(self.terminals, states)])
+            quiet_power = self.operating["vbe"] * self.q1["ib"] + self.operating["vce"] * self.q1["ic"]
+            updated = self.rth * (power - quiet_power)
+            settled = largest < DC_TOLERANCE and abs(updated - heating) < HEAT_TOLERANCE
+            if abs(updated - heating) >= HEAT_TOLERANCE:
+                heating = updated
+                device = self.device(heating)
+            if settled:
+                break
+        else:
+            raise ArithmeticError(f"the DC point did not settle with the TX tone at {tx_hz} Hz, {power_dbm} dBm")
+        self.started[key] = (dc, heating, starts)
+
+        # mean and peak figures
+        waves = [self.terminals(state) for state in states]
+        ic = np.mean([np.mean(wave[4]) for wave in waves])
+        pins = np.array([wave[2] for wave in waves])
+        branches = [device.branches(state.waveform) for state in states]
+        saturation = np.mean([np.mean(b["ibcj"] + b["ibep"] + b["iccp"]) for b in branches])
+        avalanche = np.mean([np.mean(b["igc"]) for b in branches])
+
+        s21, iip3, low, high = (np.nan,) * 4
+        if with_tones:
+            s21, iip3, low, high = self.intermodulation(states, grid, q, carriers, phases, amplitude,
+                                                        device)
+        return TonePoint(
+            tx_ghz=tx_hz / 1e9 if tx_hz else np.nan, power_dbm=power_dbm if tx_hz else np.nan,
+            inband_dbm=inband_dbm if with_tones else np.nan,
+            ic_ma=1e3 * ic, ic_shift_pct=100 * (ic - self.q1["ic"]) / self.q1["ic"],
+            vce_peak_v=float(pins.max()), vce_trough_v=float(pins.min()), heating_k=heating,
+            saturation_na=1e9 * saturation, avalanche_na=1e9 * avalanche,
+            s21_db=s21, iip3_dbm=iip3, im3_low_dbc=low, im3_high_dbc=high)
+
+    def intermodulation(self, states, grid, q, carriers, phases, amplitude, device):
+        """Tone gain and IM3 of the in-band pair from the carrier's response over the envelope.
+
+        At each envelope phase the carrier's output follows at once, and the
+        DC node voltages move with the 10 and 20 MHz parts of the rectified
+        currents through the network and the device at those frequencies.
+        The output's parts at phi and 3·phi are the tones and the IM3.
+        """
+        beat = INBAND[1] - INBAND[0]
+        index = grid.centre + q
+        outputs, sensitivities, rectified, slopes = [], [], [], {2: [], 4: []}
+        for state, carrier in zip(states, carriers):
+            network = state.network.at(q * grid.fundamental)
+            out = network.transfer[harmonic.RFOUT] @ state.voltages[:, index] \
+                + network.through[harmonic.RFOUT] * carrier / 2
+            outputs.append(out / (carrier / 2) * amplitude)
+            _, coupling, rest = self.schur(state, 0.0)
+            moved = np.zeros((4 * (2 * grid.harmonics + 1), 4), dtype=complex)
+            moved[rest] = -coupling
+            moved = moved.reshape(2 * grid.harmonics + 1, 4, 4)
+            sensitivities.append(network.transfer[harmonic.RFOUT] @ moved[index] / (carrier / 2) * amplitude)
+            rectified.append(grid.to_spectrum(device.nodes(state.waveform)[0])[:, grid.centre].real)
+            for order in slopes:
+                slopes[order].append(self.schur(state, order / 2 * beat)[0])
+        outputs = np.array(outputs)
+        sensitivities = np.array(sensitivities)
+        rectified = np.array(rectified)
+
+        # envelope of the DC node voltages: 2·Re{V_m exp(j·m·phi)}
+        moves = {}
+        for order in slopes:
+            current = (2 / np.pi) * np.mean(rectified * np.cos(order * phases)[:, None], axis=0) * (np.pi / 2)
+            moves[order] = -np.linalg.solve(np.mean(slopes[order], axis=0), current)
+
+        full, output = envelope_output(outputs, sensitivities, moves, phases)
+        component = {order: value for order, value in tone_components(full, output).items()}
+        upper, lower = component[1], component[-1]
+        s21 = 20 * np.log10(4 * 0.5 * (abs(upper) + abs(lower)) / amplitude)
+        im3_high = 20 * np.log10(abs(component[3]) / abs(upper))
+        im3_low = 20 * np.log10(abs(component[-3]) / abs(lower))
+        pin = dbm(amplitude)
+        iip3 = min(pin - im3_low / 2, pin - im3_high / 2)
+        return s21, iip3, im3_low, im3_high
 
 
 def tone_point(values, power_dbm, tone=TONE):
-    """Collector current and gain under a tone of available power power_dbm.
-
-    Under a pure voltage drive the junction current averages I0(x) times its
-    quiet value, x the junction amplitude over the slope voltage. The rise
-    lowers the DC junction voltage by s·vt through the source resistance R_s
-    at the base pin and the base routes R_rb, and through re, the emitter
-    routes R_re and Le:
-
-        s·vt = -(Ib - Ib0)·(R_s + R_rb) - (Ie - Ie0)·(re + R_re + R_Le).
-
-    With Ib and Ic rising alike by δ this is the hold equation
-    ln(1 + δ) + k·δ = ln I0(x), k = [Ib0·(R_s + R_rb) + Ie0·(re + R_re + R_Le)]/vt.
-    The card parts the two currents in three ways.
-
-    Knee. Ic = If/qb with If = Is·exp(vbe/vt), so the fitted amplitude x is
-    raised to the card's x_j (card_amplitude) and the collector's mean is
-    taken over the cycle through the knee, If0 = Ic0·(1 + Ic0/ikf):
-
-        Ic = <If/qb(If)>,  If(t) = If0·exp(s + θf·ΔT + x_j·cos ωt).
-
-    The fit puts the knee's loss of gm into re, so re here is the fitted
-    value less vt/Ic0·w/(1 + w).
-
-    Base ideality. The base current follows exp(vbe/(nei·VT)) while vt is
-    nf·VT, so it rectifies with x_j·nf/nei and moves with s·nf/nei:
-
-        Ib = Ib0·I0(x_j·nf/nei)·exp(s·nf/nei + θb·ΔT).
-
-    Near the knee Ib rises more than Ic, so R_s holds the collector harder
-    than the plain hold equation says.
-
-    Self-heating. Q1's temperature moves by ΔT = Rth·ΔP, with ΔP the change
-    of its DC power plus the power P_rf that it takes from the network at the
-    tone (negative, since it delivers power to the load). θf and θb are the
-    card's d ln I/dT at fixed voltage (temperature_slope). The DC of Vce
-    falls by ΔIc·(R_dc + R_rc + R_re + R_Le), R_dc the whole circuit's DC
-    resistance from the supply to the coll pin and R_rc the collector routes,
-    which enters ΔP and the swing.
-    Because Ib warms with Ic, R_s cancels most of the cooling.
-
-    Weak avalanche at the collector-base junction adds a current Iavl into
-    the base from inside the device, which the bias network no longer has to
-    supply, Iavl(t) = Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) of the kit's card:
-    the base terminal carries Ib - <Iavl> and the collector Ic + <Iavl>.
-    Where Vce nears zero the reverse transport current takes the share
-    exp(-Vce/VT) of the forward current, as in Ebers and Moll. The swing is
-    that of the linear network at the quiet bias, so the model does not clip
-    the collector once Q1 saturates.
-    """
-    device = parameters.device(values)
-    card = values["avalanche"]
-    junction = values["junction"]
-    temp_c = values["corner"]["temp_c"]
-    kelvin = temp_c + 273.15
-    vt = device.vt
-    thermal_vt = vt / junction["nf"]
-    ic0, ib0 = device.ic, device.ib
-    ie0 = values["operating"]["ie"]
-    vce0 = values["operating"]["vce"]
-    vbe0 = values["operating"]["vbe"]
-    ohms = routes.resistances(values)
-    r_base = values["bias"]["r_source"] + routes.side(ohms, routes.BASE_SIDE)
-    r_emitter = values["coils"]["r_le"] + routes.side(ohms, routes.EMITTER_SIDE)
-    r_collector = values["feed"]["r_dc"] + routes.side(ohms, routes.COLLECTOR_SIDE) + r_emitter
-
-    # card's junction below the knee
-    ikf = junction["ikf"]
-    w = ic0 / ikf
-    r_e = device.r_e - vt / ic0 * w / (1 + w)
-    base_ratio = junction["nf"] / junction["nei"]
-    vbe_inner = vbe0 - ie0 * r_e - ib0 * device.r_b
-    slope_forward = temperature_slope(vbe_inner, thermal_vt, junction["ea"], junction["xis"],
-                                      junction["nf"], kelvin)
-    slope_base = temperature_slope(vbe_inner, thermal_vt, junction["eaie"], junction["xii"],
-                                   junction["nei"], kelvin)
-
-    # swings per volt of EMF at the tone
-    circuit, _ = amplifier.build(values, tone, device, terminated=True)
-    solution = circuit.solve(circuit.injection("rfin", "0", 1 / Z0))
-    junction_swing = circuit.voltage(solution, "bi", "ei")
-    collector = circuit.voltage(solution, amplifier.Q1_COLL, amplifier.Q1_EMIT)
-    base = circuit.voltage(solution, amplifier.Q1_BASE, amplifier.Q1_EMIT)
-
-    emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
-    x = abs(junction_swing) * emf / vt
-    x_j = card_amplitude(x, w)
-    terminals = (amplifier.Q1_BASE, amplifier.Q1_EMIT, amplifier.Q1_COLL)
-    nodes = np.array([circuit.voltage(solution, node) for node in terminals])
-    p_rf = absorbed_power(device, 2 * np.pi * tone, emf * nodes)
-
-    phase = np.linspace(0, 2 * np.pi, PHASES, endpoint=False)
-    rotation = np.exp(1j * (phase - np.angle(junction_swing)))
-    swing = emf * np.real(collector * rotation)
-    vbc = vbe0 + emf * np.real(base * rotation) - vce0 - swing
-    forward0 = ic0 * (1 + w)
-    shape = np.exp(x_j * np.cos(phase))
-
-    def currents(s, heating, drop):
-        vce = vce0 - drop + swing
-        transport = knee(forward0 * np.exp(s + slope_forward * heating) * shape, ikf)
-        avalanche = np.mean(transport * avalanche_factor(vbc + drop, card, temp_c))
-        ic = np.mean(transport * (1 - np.exp(-np.maximum(vce, 0) / thermal_vt))) + avalanche
-        ib = ib0 * np.exp(log_i0(x_j * base_ratio) + s * base_ratio + slope_base * heating) - avalanche
-        return ic, ib, avalanche
-
-    def balance(s, heating, drop):
-        ic, ib, _ = currents(s, heating, drop)
-        return s * vt + (ib - ib0) * r_base + (ic + ib - ic0 - ib0) * (r_e + r_emitter)
-
-    s, heating, drop = 0.0, 0.0, 0.0
-    for _ in range(50):
-        s = brentq(balance, -x_j - 20, 5.0, args=(heating, drop), xtol=1e-14)
-        ic, ib, avalanche = currents(s, heating, drop)
-        updated_drop = (ic - ic0) * r_collector
-        power = (vce0 - updated_drop) * ic - vce0 * ic0 + p_rf
-        updated = junction["rth"] * power
-        settled = abs(updated - heating) < 1e-7 and abs(updated_drop - drop) < 1e-9
-        heating, drop = updated, updated_drop
-        if settled:
-            break
-
-    ic, ib, avalanche = currents(s, heating, drop)
-    vce = vce0 - drop + swing
-    gain = amplifier.s_params(values, SPOT, device.at_current(ic))
-    return TonePoint(
-        power_dbm=power_dbm,
-        junction_mv=1e3 * abs(junction_swing) * emf,
-        delta=float(np.exp(log_i0(x_j) + s + slope_forward * heating) - 1),
-        ic_ma=1e3 * ic,
-        ic_shift_pct=100 * (ic - ic0) / ic0,
-        ib_shift_pct=100 * (ib - ib0) / ib0,
-        avalanche_na=1e9 * avalanche,
-        heating_k=heating,
-        vce_peak_v=float(vce.max()),
-        vce_trough_v=float(vce.min()),
-        s21_db=float(amplifier.db(gain[0, 1, 0])),
-    )
-
-
-def sweep(values, powers_dbm):
-    return [tone_point(values, power) for power in powers_dbm]
+    """The TX tone alone, for the model bench."""
+    return Hold(values).point(tone, power_dbm, inband_dbm=None)
