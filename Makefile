@@ -120,12 +120,12 @@ curves: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt $(CURVES)/ip3_swee
 touchstone: $(CURVES)/sparam/sim.txt $(CURVES)/noise_wide/sim.txt
 	python3 datasheet/touchstone.py --sparam $(CURVES)/sparam --noise $(CURVES)/noise_wide --out $(TOUCHSTONE)
 
-# TX leakage sweep at every corner, outside CI: bias_hold at -25, -20 and
-# -15 dBm beside the model's curve. Failed runs stay in the table.
-# REUSE=1 keeps the bias_hold points in build/txsweep and reruns only
-# the model bench.
-txsweep: layout
-	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --out model/tx_sweep.txt $(if $(REUSE),--reuse)
+# The model under the TX tone beside the design's rows of the blocker sweep,
+# outside CI. The model bench runs once a corner on the schematic core, and
+# REUSE=1 reads those runs from build/txsweep again.
+txsweep:
+	python3 -m model.txsweep --config $(CONFIG) --runs build/txsweep --table datasheet/blocker_sweep.txt \
+		--out model/tx_sweep.txt $(if $(REUSE),--reuse)
 
 # vss bond sweep at every corner and shared inductance, outside CI. A failed
 # corner does not stop the others, and the collector then names the gap

@@ -1,30 +1,59 @@
 # =============================================================================
-# txsweep.py  TX leakage sweep, transistors beside the model
+# txsweep.py  TX hold of the model beside the blocker sweep
 # =============================================================================
 
 import argparse
+import glob
+import math
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from measure.wrdata import MeasureError
 from model import hold, params
-from model.network import Z0
-from model.spice import read_printed
 
 CORNERS        = ("tt", "slow_cold", "slow_hot", "fast_cold")
-BENCH_POWERS   = (-25.0, -20.0, -15.0)
-MODEL_POWERS   = (-35.0, -30.0, -25.0, -20.0, -15.0)
+TX_GHZ         = (1.92, 1.95, 1.98)
+TX_DBM         = (-35.0, -30.0, -25.0, -20.0, -15.0)
+SWEEP_HEADER   = ("circuit", "corner", "tx_ghz", "tx_dbm", "ic_quiet_ma", "ic_shift_pct",
+                  "gain_db", "iip3_dbm", "vce_peak_v", "failure")
+SHIFT_REL      = 0.20
+SHIFT_POINTS   = 0.5
 COMMAND        = "make txsweep"
-RUNS_AT_ONCE   = 3
+RUNS_AT_ONCE   = 2
+MOST_RUNS      = 12
 
 
-def emf(power_dbm):
-    """Peak EMF of a 50 Ohm source with this available power."""
-    return np.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+# -----------------------------------------------------------------------------
+# Transistor points
+# -----------------------------------------------------------------------------
+
+def read_sweep(path):
+    """Rows of the design in the blocker sweep's table, keyed (corner, tx_ghz, tx_dbm), None for none."""
+    points = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split(maxsplit=len(SWEEP_HEADER) - 1)
+        if tuple(words) == SWEEP_HEADER:
+            continue
+        if len(words) != len(SWEEP_HEADER):
+            raise MeasureError(f"{path}: cannot parse '{line}'")
+        fields = dict(zip(SWEEP_HEADER, words))
+        if fields["circuit"] != "design":
+            continue
+        figures = {}
+        for name in SWEEP_HEADER[2:-1]:
+            text = fields[name]
+            if text not in ("-", "none"):
+                try:
+                    figures[name] = float(text)
+                except ValueError:
+                    raise MeasureError(f"{path}: {name} '{text}' is not a number")
+        if fields["failure"] != "-":
+            figures["failure"] = fields["failure"]
+        points[(fields["corner"], figures.pop("tx_ghz", None), figures.pop("tx_dbm", None))] = figures
+    return points
 
 
 def signoff(config, bench, corner, out, *extra):
@@ -35,111 +64,178 @@ def signoff(config, bench, corner, out, *extra):
     return process.returncode
 
 
-def model_values(runs, config, corner):
-    out = runs / corner / "model"
-    signoff(config, "model", corner, out)
-    path = out / "spec" / "model" / corner / "params.toml"
-    return params.load(path)
-
-
-def bench_run(runs, config, corner, power, reuse=False):
-    out = runs / corner / f"bias_hold_{power:.0f}dbm"
+def bench_run(runs, config, corner, ghz, dbm, reuse=False):
+    """The blocker bench at one point, read back from its log."""
+    out = runs / corner / f"blocker_{ghz:.2f}ghz_{dbm:.0f}dbm"
     if not reuse:
-        signoff(config, "bias_hold", corner, out, "--at", f"tone_emf={emf(power):.6g}")
-    folder = out / "spec" / "bias_hold" / f"{corner}_tone_emf_{emf(power):.6g}"
+        signoff(config, "blocker", corner, out, "--at", f"tx_dbm={dbm:g},tx_ghz={ghz:g}")
+    logs = glob.glob(str(out / "spec" / "blocker" / f"{corner}*" / "command.log"))
     try:
-        figures = read_printed(folder / "post.log")
+        if not logs:
+            raise MeasureError(f"no blocker run in {out}")
+        figures = {}
+        for line in Path(logs[0]).read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name.strip()] = float(value)
         quiet, tone = figures["ic_quiet_ma"], figures["ic_tone_ma"]
-        return {"ic_shift_pct": 100 * (tone - quiet) / quiet, "vce_peak_v": figures["vce_peak_v"]}
-    except (MeasureError, KeyError) as error:
+        return {"ic_shift_pct": 100 * (tone - quiet) / quiet,
+                **{name: figures[name] for name in ("gain_db", "iip3_dbm", "vce_peak_v")}}
+    except (MeasureError, KeyError, ValueError) as error:
         return {"failure": f"no bench figures ({error})"}
 
 
-def bench_points(runs, config, corners, reuse=False):
-    """bias_hold at each corner and bench power, at most RUNS_AT_ONCE at a time, loudest first."""
-    jobs = [(corner, power) for power in sorted(BENCH_POWERS, reverse=True) for corner in corners]
-    if reuse:
-        return {job: bench_run(runs, config, *job, reuse=True) for job in jobs}
+def bench_points(runs, config, wanted, reuse=False):
+    """Blocker bench runs of the project's own, at most MOST_RUNS, RUNS_AT_ONCE at a time."""
+    if len(wanted) > MOST_RUNS:
+        raise ValueError(f"{len(wanted)} blocker runs asked for, at most {MOST_RUNS}")
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
-        futures = {job: pool.submit(bench_run, runs, config, *job) for job in jobs}
-    return {job: future.result() for job, future in futures.items()}
+        futures = {point: pool.submit(bench_run, runs, config, *point, reuse) for point in wanted}
+    return {point: future.result() for point, future in futures.items()}
+
+
+# -----------------------------------------------------------------------------
+# Model points
+# -----------------------------------------------------------------------------
+
+def model_values(runs, config, corner, reuse=False):
+    """Parameters of the model bench on the schematic core, with its wire loads and no routes."""
+    out = runs / corner / "model"
+    if not reuse:
+        signoff(config, "model", corner, out, "--schematic", "--at", "schematic=1")
+    found = glob.glob(str(out / "spec" / "model" / f"{corner}*" / "params.toml"))
+    if not found:
+        raise params.ModelError(f"no parameter file under {out}, see {out.with_suffix('.log')}")
+    return params.load(found[0])
+
+
+def model_points(values, frequencies, powers):
+    """The model at every TX frequency and power, each frequency from the lowest power up, and without TX."""
+    model = hold.Hold(values)
+    points = {(None, None): model.point(None, None)}
+    for ghz in frequencies:
+        for dbm in sorted(powers):
+            points[(ghz, dbm)] = model.point(ghz * 1e9, dbm)
+    return points
 
 
 # -----------------------------------------------------------------------------
 # Table
 # -----------------------------------------------------------------------------
 
-HEADER = ("corner", "power_dbm", "bench_ic_shift_pct", "bench_vce_peak_v",
-          "model_ic_shift_pct", "model_vce_peak_v", "model_vce_trough_v",
-          "model_avalanche_na", "model_s21_db", "flag")
+HEADER = ("corner", "tx_ghz", "tx_dbm", "bench_shift_pct", "model_shift_pct", "bench_vce_peak_v",
+          "model_vce_peak_v", "bench_gain_db", "model_gain_db", "bench_iip3_dbm", "model_iip3_dbm", "flag")
 
 
-def row(corner, power, bench, model):
-    def number(value, digits):
-        return "-" if value is None else f"{value:.{digits}f}"
+def agrees(bench, model):
+    """The 20 % or 0.5 percentage point rule on the signed current shift."""
+    error = abs(model - bench)
+    return error <= SHIFT_POINTS or error <= SHIFT_REL * abs(bench)
 
+
+def number(value, digits, sign=""):
+    return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:{sign}.{digits}f}"
+
+
+def row(corner, ghz, dbm, bench, model):
     bench = bench or {}
     flags = []
-    peaks = [bench.get("vce_peak_v"), model.vce_peak_v if model else None]
-    if any(peak is not None and peak > hold.VCE_LIMIT for peak in peaks):
-        flags.append("vce_above_1.6V")
-    if "failure" in bench:
-        flags.append("bench_failed")
+    shift = None if model is None or ghz is None else model.ic_shift_pct
     if model is None:
         flags.append("model_failed")
-    return (corner, f"{power:.0f}", number(bench.get("ic_shift_pct"), 2),
-            number(bench.get("vce_peak_v"), 3),
-            number(model and model.ic_shift_pct, 2), number(model and model.vce_peak_v, 3),
-            number(model and model.vce_trough_v, 3), number(model and model.avalanche_na, 1),
-            number(model and model.s21_db, 2), ",".join(flags) or "-")
+    if "failure" in bench:
+        flags.append("bench_failed")
+    elif not bench:
+        flags.append("no_bench")
+    elif shift is not None and "ic_shift_pct" in bench and not agrees(bench["ic_shift_pct"], shift):
+        flags.append("shift_off")
+    peaks = [bench.get("vce_peak_v"), None if model is None or ghz is None else model.vce_peak_v]
+    if any(peak is not None and peak > hold.VCE_LIMIT for peak in peaks):
+        flags.append("vce_above_1.6V")
+    return (corner, "none" if ghz is None else f"{ghz:.2f}", "none" if dbm is None else f"{dbm:.0f}",
+            number(bench.get("ic_shift_pct"), 3, "+"), number(shift, 3, "+"),
+            number(bench.get("vce_peak_v"), 3), number(peaks[1], 3),
+            number(bench.get("gain_db"), 2), number(model and model.s21_db, 2),
+            number(bench.get("iip3_dbm"), 2), number(model and model.iip3_dbm, 2),
+            ",".join(flags) or "-")
 
 
-def write(path, rows, notes, command=COMMAND):
+def write(path, rows, notes, source, command=COMMAND):
     widths = [max(len(str(item)) for item in column) for column in zip(HEADER, *rows)]
-    lines = [f"# Made by `{command}` (python3 -m model.txsweep), bias_hold on the extracted core",
-             "# and the model from the same corner's model bench. Tone at 1.95 GHz, power available",
-             "# from 50 Ohm; shifts are signed, the bench's of the mean supply current and the",
-             "# model's of Q1's mean collector current.",
+    lines = [f"# Made by `{command}` (python3 -m model.txsweep).",
+             f"# Bench: {source}. Model: the model bench on the schematic core",
+             "# with its wire loads and no routes (signoff sim --schematic --at schematic=1).",
+             "# TX tone beside the two -30 dBm in-band tones at 2.135 and 2.145 GHz, power",
+             "# available from 50 Ohm. Shifts are signed, of the mean collector current",
+             "# against the quiet one. Gain and IIP3 are those of the in-band tones, and",
+             "# tx none is the in-band tones alone.",
+             f"# shift_off marks a shift outside {SHIFT_REL:.0%} or {SHIFT_POINTS} percentage points of the bench's.",
              *[f"# {note}" for note in notes],
              "  ".join(f"{name:<{width}}" for name, width in zip(HEADER, widths))]
     lines += ["  ".join(f"{item:<{width}}" for item, width in zip(line, widths)) for line in rows]
     Path(path).write_text("\n".join(line.rstrip() for line in lines) + "\n")
 
 
+def parse_point(text):
+    """CORNER:GHZ:DBM of a blocker run to make here."""
+    try:
+        corner, ghz, dbm = text.split(":")
+        return corner, float(ghz), float(dbm)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER:GHZ:DBM")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.txsweep",
-                                     description="bias_hold at -25, -20 and -15 dBm and the model's "
-                                                 "curve from -35 to -15 dBm at every corner.")
+                                     description="The model's collector current shift, Vce peak, gain and IIP3 "
+                                                 "under the TX tone beside the blocker sweep of the design.")
     parser.add_argument("--config", default="signoff/lna.toml")
     parser.add_argument("--runs", default="build/txsweep")
+    parser.add_argument("--table", default="datasheet/blocker_sweep.txt",
+                        help="the blocker sweep's table; its design rows are the bench")
+    parser.add_argument("--bench", action="append", type=parse_point, default=[], metavar="CORNER:GHZ:DBM",
+                        help=f"run the blocker bench here instead, at most {MOST_RUNS} points")
     parser.add_argument("--out", default="model/tx_sweep.txt")
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--reuse", action="store_true",
-                        help="read the bias_hold points already in RUNS and rerun only the model bench")
+                        help="read the model bench and blocker runs already in RUNS")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
-
     corners = args.corner or CORNERS
-    curves, notes, failed = {}, [], False
-    for corner in corners:
-        try:
-            values = model_values(runs, args.config, corner)
-            curves[corner] = {point.power_dbm: point for point in hold.sweep(values, MODEL_POWERS)}
-        except (params.ModelError, ValueError) as error:
-            notes.append(f"{corner}: model failed ({error})")
-            curves[corner], failed = {}, True
-    bench = bench_points(runs, args.config, corners, args.reuse)
+
+    notes, failed = [], False
+    if args.bench:
+        bench = {(corner, ghz, dbm): figures for (corner, ghz, dbm), figures
+                 in bench_points(runs, args.config, args.bench, args.reuse).items()}
+        source = "the blocker bench run here"
+    elif Path(args.table).exists():
+        bench = read_sweep(args.table)
+        source = f"the design in {args.table}"
+    else:
+        bench, source = {}, "missing"
+        notes.append(f"{args.table} does not exist and no blocker run was asked for")
+    frequencies = sorted(set(TX_GHZ) | {ghz for (_, ghz, _) in bench if ghz is not None})
+    powers = sorted(set(TX_DBM) | {dbm for (_, _, dbm) in bench if dbm is not None})
 
     rows = []
     for corner in corners:
-        for power in MODEL_POWERS:
-            point = bench.get((corner, power))
+        try:
+            values = model_values(runs, args.config, corner, args.reuse)
+            curve = model_points(values, frequencies, powers)
+        except (params.ModelError, MeasureError, ValueError, ArithmeticError) as error:
+            notes.append(f"{corner}: model failed ({error})")
+            curve, failed = {}, True
+        keys = [(None, None)] + [(ghz, dbm) for ghz in frequencies for dbm in powers]
+        for ghz, dbm in keys:
+            point = bench.get((corner, ghz, dbm))
             if point and "failure" in point:
-                notes.append(f"{corner} {power:.0f} dBm: {point['failure']}")
-                failed = True
-            rows.append(row(corner, power, point, curves[corner].get(power)))
+                notes.append(f"{corner} {ghz} GHz {dbm} dBm: bench failed ({point['failure']})")
+            rows.append(row(corner, ghz, dbm, point, curve.get((ghz, dbm))))
 
-    write(args.out, rows, notes, f"{COMMAND} REUSE=1" if args.reuse else COMMAND)
+    missed = sum("shift_off" in line[-1] for line in rows)
+    compared = sum(line[3] != "-" and line[4] != "-" for line in rows)
+    notes.append(f"{compared} points compared, {missed} outside the rule")
+    write(args.out, rows, notes, source, f"{COMMAND} REUSE=1" if args.reuse else COMMAND)
     return 1 if failed else 0
 
 

@@ -4,15 +4,13 @@
 
 import copy
 import os
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
-from scipy.special import i0
 
-from model import amplifier, distortion, fit, hold, hybrid_pi, noise, params, routes
+from model import amplifier, distortion, fit, harmonic, hold, hybrid_pi, noise, params, routes, txsweep, vbic
 from model.network import BOLTZMANN, CHARGE, T0, Z0, Circuit, y_to_s
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,69 +19,108 @@ ROUTES = os.path.join(ROOT, "tests", "cases", "lna_core_routes.toml")
 
 
 # -----------------------------------------------------------------------------
-# Hold equation
+# Card terms of the junctions
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("x", [0.05, 0.5, 1.0, 3.0])
-def test_hold_without_feedback_is_the_bare_rectification(x):
-    assert hold.hold_shift(x, 0.0) == pytest.approx(i0(x) - 1, rel=1e-9)
+SATURATION = os.path.join(ROOT, "tests", "cases", "q1_saturation.txt")
+VT = BOLTZMANN * 300.0 / CHARGE
 
 
-def test_hold_factor_shrinks_the_shift():
-    bare = hold.hold_shift(1.0, 0.0)
-    held = hold.hold_shift(1.0, 3.0)
-    # ln(1 + δ) + 3δ = ln I0(1), small-δ estimate δ ≈ ln I0(1) / 4
-    assert held == pytest.approx(np.log(i0(1.0)) / 4, rel=0.05)
-    assert held < bare / 3
+def test_saturation_ratio_is_one_at_tnom():
+    assert vbic.saturation_ratio(300.15, 300.15, 3.3, 1.12, 1.103) == pytest.approx(1.0, abs=1e-15)
 
 
-def test_avalanche_current_raises_the_shift():
-    assert hold.hold_shift(0.5, 2.0, extra=0.01) > hold.hold_shift(0.5, 2.0)
+def test_saturation_ratio_by_hand():
+    # ibci from 27 to 85 C: ((358.15/300.15)^3.3·exp(-1.12·(1 - 358.15/300.15)/VT(358.15)))^(1/1.103)
+    ratio = 358.15 / 300.15
+    vt = BOLTZMANN * 358.15 / CHARGE
+    hand = (ratio ** 3.3 * np.exp(1.12 * (ratio - 1) / vt)) ** (1 / 1.103)
+    assert vbic.saturation_ratio(358.15, 300.15, 3.3, 1.12, 1.103) == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(979, rel=0.01)
 
 
-# -----------------------------------------------------------------------------
-# Card terms of the junction
-# -----------------------------------------------------------------------------
-
-def test_knee_at_twice_ikf():
-    # If = 2·ikf: qb = (1 + sqrt(9))/2 = 2, so Ic = ikf
-    assert hold.knee(0.036, 0.018) == pytest.approx(0.018, rel=1e-12)
-
-
-def test_knee_inverts_the_forward_current():
-    ic, ikf = 6.3e-3, 0.072
-    assert hold.knee(ic * (1 + ic / ikf), ikf) == pytest.approx(ic, rel=1e-12)
-
-
-def test_card_amplitude_by_hand():
-    # x = 0.5 at w = 0.1: 0.5·1.2/1.1
-    assert hold.card_amplitude(0.5, 0.1) == pytest.approx(0.545454545, rel=1e-8)
-    assert hold.card_amplitude(0.5, 0.0) == 0.5
+def test_collector_current_follows_temperature_at_fixed_voltage():
+    # d ln If/dT at fixed Vbe is (xis·VT + ea - vbe)/(nf·VT·T) less vbe·tnf/(nf·VT)
+    # for nf's own slope, and the knee passes (1 + w)/(1 + 2w) of it to Ic,
+    # w = Ic/(ikf·q1); about 3 %/K
+    values = params.load(CASE)
+    quiet = vbic.quiet_voltages(values)[:, None]
+    collector = [vbic.junctions(values, heat).terminal_currents(quiet)[1][0] for heat in (-0.05, 0.05)]
+    kelvin = 27.0 + values["intrinsic"]["rise_k"] + 273.15
+    vt, nf, vbe = BOLTZMANN * kelvin / CHARGE, values["junction"]["nf"], values["intrinsic"]["vbei"]
+    forward = (2.3 * vt + 1.056 - vbe) / (nf * vt * kelvin) - vbe * 1.5e-4 / (nf * vt)
+    q1 = 1 + vbic.depletion_charge(vbe, 0.92, 0.12, 0.8) / 5.3
+    w = values["q1"]["ic"] / (values["junction"]["ikf"] * q1)
+    hand = forward * (1 + w) / (1 + 2 * w)
+    assert np.log(collector[1] / collector[0]) / 0.1 == pytest.approx(hand, rel=0.03)
+    assert hand == pytest.approx(0.032, rel=0.05)
 
 
-def test_temperature_slope_by_hand():
-    # (2.3·0.025 + 1.056 - 0.8)/(1.018·0.025·300) = 0.3135/7.635
-    slope = hold.temperature_slope(0.8, 0.025, 1.056, 2.3, 1.018, 300.0)
-    assert slope == pytest.approx(0.041061, rel=1e-4)
+def test_limited_exponential_is_continuous_and_straight_above_its_limit():
+    assert vbic.limited_exp(3.0) == pytest.approx(np.exp(3.0), rel=1e-15)
+    edge = vbic.limited_exp(np.array([vbic.LIMIT - 1e-9, vbic.LIMIT + 1e-9]))
+    assert edge[1] == pytest.approx(edge[0], rel=1e-8)
+    above = vbic.limited_exp(np.array([vbic.LIMIT + 1.0, vbic.LIMIT + 2.0]))
+    assert above[1] - above[0] == pytest.approx(np.exp(vbic.LIMIT), rel=1e-12)
 
 
-def test_temperature_slope_against_the_card_mapping():
-    # is(T) = is·((T/Tnom)^xis·exp(-ea·(1 - T/Tnom)/VT))^(1/nf) times exp(V/(nf·VT))
-    def current(kelvin):
-        vt = BOLTZMANN * kelvin / CHARGE
-        return np.exp((2.3 * np.log(kelvin / 300) - 1.056 * (1 - kelvin / 300) / vt + 0.8 / vt) / 1.018)
-    numeric = (np.log(current(300.01)) - np.log(current(299.99))) / 0.02
-    vt = BOLTZMANN * 300 / CHARGE
-    assert hold.temperature_slope(0.8, vt, 1.056, 2.3, 1.018, 300.0) == pytest.approx(numeric, rel=1e-4)
+def test_depletion_charge_by_hand_and_smooth_at_its_edge():
+    p, m, fc = 0.92, 0.12, 0.8
+    assert vbic.depletion_charge(0.3, p, m, fc) == pytest.approx(p * (1 - (1 - 0.3 / p) ** (1 - m)) / (1 - m))
+    edge = fc * p
+    below, above = (vbic.depletion_charge(edge + step, p, m, fc) for step in (-1e-7, 1e-7))
+    assert above - below == pytest.approx(2e-7 * (1 - fc) ** -m, rel=1e-5)
 
 
-def test_absorbed_power_of_a_resistor():
-    # r_pi alone between base and emitter, 10 mV peak: 0.5·0.01²/1000 = 50 nW
-    device = hybrid_pi.HybridPi(gm=0.0, r_pi=1000.0, c_pi=0.0, c_mu=0.0, r_b=1e-3, r_b_noise=1e-3,
-                                r_e=1e-3, r_o=1e15, c_cs=1e-30, r_sub=1.0, tau_f=0.0, ic=1e-3,
-                                ib=1e-6)
-    voltages = np.array([0.01, 0.0, 0.0])
-    assert hold.absorbed_power(device, 2 * np.pi * 1.95e9, voltages) == pytest.approx(5e-8, rel=1e-5)
+def test_kull_is_ohmic_without_the_epi_terms():
+    # no conductivity modulation and no velocity limit: rci alone
+    current = vbic.kull(0.02, 0.7, 0.68, VT, 1.6125, 1e9, 0.0, 1000.0)
+    assert current == pytest.approx(0.02 / 1.6125, rel=1e-9)
+
+
+def test_kull_velocity_limit_by_hand():
+    # gamm = 0: I = (V/rci)/sqrt(1 + (V/vo/(1 + 0.5·sqrt(V² + 0.01)/(vo·hrcf)))²)
+    v, vo, hrcf = 0.4, 0.8, 1000.0
+    limited = v / vo / (1 + 0.5 * np.sqrt(v * v + 0.01) / (vo * hrcf))
+    hand = v / 1.6125 / np.sqrt(1 + limited ** 2)
+    assert vbic.kull(v, 0.0, -0.4, VT, 1.6125, vo, 0.0, hrcf) == pytest.approx(hand, rel=1e-12)
+    assert hand < 0.9 * v / 1.6125
+
+
+def test_rci_voltage_inverts_kull():
+    values = params.load(CASE)
+    card, junction = values["card"], values["junction"]
+    vrci = vbic.rci_voltage(card, junction, 29.0, 27.0, 6.3e-3, 0.75)
+    terms = vbic.epitaxy(card, junction, 29.0, 27.0)
+    assert vbic.kull(vrci, 0.75, 0.75 - vrci, *terms) == pytest.approx(6.3e-3, rel=1e-10)
+    # forward biased, the epi conducts better than rci alone
+    assert vrci < 6.3e-3 * card["rci"]
+
+
+def test_junctions_carry_the_quiet_currents():
+    values = params.load(CASE)
+    base, collector = vbic.junctions(values).terminal_currents(vbic.quiet_voltages(values)[:, None])
+    assert collector[0] == pytest.approx(values["q1"]["ic"], rel=1e-9)
+    assert base[0] == pytest.approx(values["q1"]["ib"], rel=1e-9)
+
+
+def test_junctions_meet_ngspice_in_saturation():
+    """Q1's ngspice operating points at Vbe 0.83 V from Vce 0.8 V down to 0.03 V.
+
+    The branches at ngspice's inner voltages and temperature rise give its
+    terminal currents. The base current more than doubles below Vce 0.1 V,
+    mostly through the extrinsic base-collector junction.
+    """
+    values = params.load(CASE)
+    rows = np.loadtxt(SATURATION)
+    for vce, ib, ic, vbei, vbci, vci, rise in rows:
+        device = vbic.junctions(values, rise - values["intrinsic"]["rise_k"])
+        bi = vci + vbci
+        nodes = np.array([bi, bi - vbei, vci, vce - ic * values["intrinsic"]["r_cx"]])[:, None]
+        base, collector = device.terminal_currents(nodes)
+        assert base[0] == pytest.approx(ib, rel=2e-3), vce
+        assert collector[0] == pytest.approx(ic, rel=5e-3), vce
+    assert rows[-1, 1] > 2 * rows[0, 1] * 0.9
 
 
 def test_card_expression_by_hand():
@@ -95,33 +132,93 @@ def test_card_expression_by_hand():
         fit.card_expression("'__import__(\"os\")'", names)
 
 
-def ideal_case():
-    """The tt case with the card's terms switched off: no knee, nei = nf, no heating."""
+# -----------------------------------------------------------------------------
+# Harmonic balance
+# -----------------------------------------------------------------------------
+
+def test_spectrum_round_trip():
+    grid = harmonic.Grid(1e9, 4, 32)
+    spectrum = np.zeros((1, 9), dtype=complex)
+    spectrum[0, grid.centre] = 0.5
+    spectrum[0, grid.centre + 3] = 0.1 - 0.2j
+    spectrum[0, grid.centre - 3] = 0.1 + 0.2j
+    waveform = grid.to_time(spectrum)
+    assert np.max(abs(waveform.imag)) < 1e-15
+    assert grid.to_spectrum(waveform) == pytest.approx(spectrum, abs=1e-15)
+
+
+def test_balance_without_a_tone_stays_quiet():
     values = params.load(CASE)
-    values["junction"].update(ikf=1e12, nei=values["junction"]["nf"], rth=0.0)
-    values["avalanche"]["avc1"] = 1e-30
-    return values
+    model = hold.Hold(values)
+    point = model.point(1.95e9, -120.0, inband_dbm=None)
+    assert point.ic_shift_pct == pytest.approx(0.0, abs=1e-6)
+    assert point.vce_peak_v == pytest.approx(values["operating"]["vce"] + model.pin_offset(), abs=1e-4)
 
 
-def test_ideal_card_gives_the_plain_hold_equation():
-    values = ideal_case()
-    device = params.device(values)
-    point = hold.tone_point(values, -25.0)
-    x = point.junction_mv * 1e-3 / device.vt
-    # base routes base and base_q1, emitter routes emit and emit_q1, all at 27 C
-    r_base = values["bias"]["r_source"] + 0.38 + 0.05
-    r_emitter = device.r_e + values["coils"]["r_le"] + 1.5 + 0.05
-    k = (device.ib * r_base + values["operating"]["ie"] * r_emitter) / device.vt
-    # the Ie0 of the file differs from Ic0 + Ib0 by under 1e-6
-    assert point.ib_shift_pct == pytest.approx(100 * hold.hold_shift(x, k), rel=1e-3)
+def test_pumped_network_keeps_the_linear_gain():
+    # the device nodes' linear network with the junctions at the quiet point
+    # gives the model's own S21 to within the collector resistance it adds
+    values = params.load(CASE)
+    model = hold.Hold(values)
+    state = harmonic.State(model.network, vbic.junctions(values), harmonic.Grid(1.95e9, 2, 16),
+                           np.tile(model.quiet[:, None], 5).astype(complex) * np.array([0, 0, 1, 0, 0]))
+    source = np.zeros((4, 5), dtype=complex)
+    source[:, 2] = model.network.at(2.14e9).source
+    voltages = np.linalg.solve(state.conversion(2.14e9), source.T.reshape(-1)).reshape(5, 4).T
+    embedding = model.network.at(2.14e9)
+    out = embedding.transfer[harmonic.RFOUT] @ voltages[:, 2] + embedding.through[harmonic.RFOUT]
+    linear = amplifier.s_params(values, 2.14e9)[0, 1, 0]
+    assert amplifier.db(2 * out) == pytest.approx(amplifier.db(linear), abs=0.15)
 
 
-def test_card_terms_lower_the_shift():
-    plain = hold.tone_point(ideal_case(), -20.0)
-    card = hold.tone_point(params.load(CASE), -20.0)
-    assert 0 < card.ic_shift_pct < plain.ic_shift_pct
-    assert card.ib_shift_pct > card.ic_shift_pct
-    assert card.heating_k < 0
+def test_small_tone_rectifies_as_the_square_of_its_level():
+    values = params.load(CASE)
+    model = hold.Hold(values)
+    low, high = (model.point(1.95e9, level, inband_dbm=None).ic_shift_pct for level in (-45.0, -40.0))
+    assert high / low == pytest.approx(10 ** 0.5, rel=0.05)
+
+
+def test_commensurate_tones():
+    assert hold.commensurate(1.92e9, 2.14e9) == (9, 10)
+    assert hold.commensurate(1.95e9, 2.14e9) == (10, 11)
+    assert hold.commensurate(1.98e9, 2.14e9) == (12, 13)
+    with pytest.raises(ValueError):
+        hold.commensurate(1.9e9, 2.14e9, slip=1.0, largest=3)
+
+
+# -----------------------------------------------------------------------------
+# Envelope of the in-band pair
+# -----------------------------------------------------------------------------
+
+def test_constant_gain_gives_two_tones_and_no_im3():
+    phases = hold.envelope_phases()
+    parts = hold.tone_components(*hold.envelope_output(np.full(len(phases), 3.0 + 1.0j), None, {}, phases))
+    assert parts[1] == pytest.approx((3.0 + 1.0j) / 2, abs=1e-12)
+    assert parts[-1] == pytest.approx((3.0 + 1.0j) / 2, abs=1e-12)
+    assert abs(parts[3]) < 1e-12 and abs(parts[-3]) < 1e-12
+
+
+def test_cubic_gain_by_hand():
+    # output g·(c + a·c³) for c = cos(phi): cos³ = (3·cos + cos 3phi)/4,
+    # so the tones carry g·(1/2 + 3a/8) and the IM3 g·a/8
+    phases = hold.envelope_phases()
+    g, a = 2.0, 0.3
+    parts = hold.tone_components(*hold.envelope_output(g * (1 + a * np.cos(phases) ** 2), None, {}, phases))
+    assert parts[1].real == pytest.approx(g * (0.5 + 3 * a / 8), rel=1e-12)
+    assert parts[3].real == pytest.approx(g * a / 8, rel=1e-12)
+
+
+def test_moving_bias_makes_unequal_im3_sides():
+    # DC nodes swinging as 2·Re{V·exp(2j·phi)} give the IM3 sides slope·V/2
+    # and slope·conj(V)/2; with two nodes in quadrature one side cancels
+    phases = hold.envelope_phases()
+    slope = np.array([1.0, 1.0j, 0.0, 0.0])
+    move = np.array([0.01, 0.01j, 0.0, 0.0])
+    parts = hold.tone_components(*hold.envelope_output(np.ones(len(phases), dtype=complex),
+                                                       np.tile(slope, (len(phases), 1)), {2: move}, phases))
+    assert parts[3] == pytest.approx(slope @ move / 2, abs=1e-12)
+    assert parts[-3] == pytest.approx(slope @ np.conj(move) / 2, rel=1e-9)
+    assert abs(parts[3]) < 1e-12 and abs(parts[-3]) == pytest.approx(0.01, rel=1e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -173,8 +270,6 @@ def test_fit_recovers_a_known_device():
 # -----------------------------------------------------------------------------
 # IM3 of a bare exponential junction
 # -----------------------------------------------------------------------------
-
-VT = BOLTZMANN * 300.0 / CHARGE
 
 
 def test_undegenerated_junction_meets_its_closed_form():
@@ -290,28 +385,24 @@ def test_command_prints_its_figures():
 # Weak avalanche of the card
 # -----------------------------------------------------------------------------
 
-CARD = {"avc1": 2.4, "avc2": 10.81, "pc": 0.558, "mc": 0.12, "tavc": -0.00188, "tnom": 27.0,
-        "eaic": 1.12}
-
-
 def test_junction_potential_is_the_card_value_at_tnom():
-    assert hold.junction_potential(0.558, 27.0, 27.0, 1.12) == pytest.approx(0.558, abs=1e-9)
+    assert vbic.junction_potential(0.558, 27.0, 27.0, 1.12) == pytest.approx(0.558, abs=1e-9)
 
 
 def test_junction_potential_rises_when_cold():
-    assert hold.junction_potential(0.558, -20.0, 27.0, 1.12) > 0.558
+    assert vbic.junction_potential(0.558, -20.0, 27.0, 1.12) > 0.558
 
 
-def test_avalanche_factor_by_hand_at_tnom():
-    # vcb = 1 V: vl = pc + 1 (the smoothing adds under 1e-3 V), avc2 at tnom
+def test_avalanche_factor_by_hand():
+    # vcb = 1 V: vl = pc + 1 (the smoothing adds under 1e-3 V)
     vl = 0.5 * (np.sqrt(1.558 ** 2 + 0.01) + 1.558)
     hand = 2.4 * vl * np.exp(-10.81 * vl ** (0.12 - 1))
-    assert hold.avalanche_factor(-1.0, CARD, 27.0) == pytest.approx(hand, rel=1e-9)
+    assert vbic.avalanche_factor(-1.0, 2.4, 10.81, 0.558, 0.12) == pytest.approx(hand, rel=1e-9)
     assert hand == pytest.approx(2.5e-3, rel=0.01)
 
 
 def test_avalanche_grows_with_the_collector_voltage():
-    low, high = hold.avalanche_factor(np.array([-0.5, -1.0]), CARD, 27.0)
+    low, high = vbic.avalanche_factor(np.array([-0.5, -1.0]), 2.4, 10.81, 0.558, 0.12)
     assert high > 10 * low
 
 
@@ -479,3 +570,60 @@ def test_model_bench_stops_without_its_routes_file(tmp_path):
     assert len(process.stderr.strip().splitlines()) == 1, process.stderr
     assert "lna_core_routes.toml: cannot read" in process.stderr
     assert not any(tmp_path.glob("*.cir"))
+
+
+# -----------------------------------------------------------------------------
+# Schematic core and the blocker sweep
+# -----------------------------------------------------------------------------
+
+def test_wire_loads_by_node(tmp_path):
+    path = tmp_path / "wire_loads.inc"
+    path.write_text("* loads\ncw_coll  xdut.coll  0  30f\ncw_lnain xdut.xcore.lna_in 0 20f\n"
+                    "cw_pins  rfin  rfout  2f\ncw_more  xdut.coll  0  1.5p\n")
+    loads = fit.wire_loads(path)
+    assert loads == pytest.approx({"coll": 1.53e-12, "lna_in": 2e-14, "rfin:rfout": 2e-15})
+
+
+def test_wire_load_on_an_unknown_node_is_refused(tmp_path):
+    path = tmp_path / "wire_loads.inc"
+    path.write_text("cw_x  xdut.nowhere  0  30f\n")
+    with pytest.raises(params.ModelError, match="nowhere is not a node"):
+        fit.wire_loads(path)
+
+
+def test_collector_load_lowers_the_output_resonance():
+    values = params.load(CASE)
+    loaded = copy.deepcopy(values)
+    loaded["loads"] = {"coll": 30e-15}
+    assert s21_db(loaded) != pytest.approx(s21_db(values), abs=1e-3)
+    loaded["loads"] = {"iref": 1e-12}
+    assert s21_db(loaded) == pytest.approx(s21_db(values), abs=1e-3)
+
+
+def test_no_routes_file_loads_at_every_temperature(tmp_path):
+    path = tmp_path / "no_routes.toml"
+    path.write_text(routes.no_routes_text())
+    ohms = routes.at_temperature(routes.load(path), -20.0)
+    assert set(ohms) == set(params.ROUTES)
+    assert all(ohm == routes.NO_ROUTE_OHM for ohm in ohms.values())
+
+
+@pytest.mark.parametrize("bench, model, met", [(1.0, 1.45, True), (5.0, 5.95, True), (5.0, 6.1, False),
+                                               (-1.2, -0.6, False), (-1.2, -0.75, True), (0.19, 2.27, False)])
+def test_shift_rule(bench, model, met):
+    assert txsweep.agrees(bench, model) is met
+
+
+def test_blocker_table_is_read_for_the_design(tmp_path):
+    path = tmp_path / "blocker_sweep.txt"
+    path.write_text("# comment\n"
+                    "circuit       corner  tx_ghz  tx_dbm  ic_quiet_ma  ic_shift_pct  gain_db  iip3_dbm  vce_peak_v  failure\n"
+                    "design        tt      none    none    -            -             15.11    0.38      -           -\n"
+                    "design        tt      1.92    -15     6.2874       +0.194        13.81    -10.83    1.529       -\n"
+                    "plain_mirror  tt      1.92    -15     6.2871       +11.174       13.59    -4.82     1.522       -\n"
+                    "design        tt      1.98    -15     -            -             -        -         -           no run log\n")
+    points = txsweep.read_sweep(path)
+    assert set(points) == {("tt", None, None), ("tt", 1.92, -15.0), ("tt", 1.98, -15.0)}
+    assert points[("tt", 1.92, -15.0)]["ic_shift_pct"] == pytest.approx(0.194)
+    assert points[("tt", None, None)] == {"gain_db": 15.11, "iip3_dbm": 0.38}
+    assert points[("tt", 1.98, -15.0)]["failure"] == "no run log"
