@@ -3,13 +3,13 @@
 ## 1. Design
 
 The model computes the high-gain S-parameters, noise figure and IIP3 of the LNA from the
-equations of its parts, and the collector current and gain under a TX leakage tone at
-1.95 GHz. Every part is a lumped two-terminal branch or Q1's hybrid-π, joined in one nodal
+equations of its parts, and the collector current, gain and IIP3 under a TX leakage tone
+from 1.92 to 1.98 GHz. Every part is a lumped two-terminal branch or Q1's hybrid-π, joined in one nodal
 admittance matrix at each frequency. S-parameters come from the two-port Y of rfin and
 rfout with every inner node eliminated. The noise figure sums the output noise of every
 source against that of a 50 Ω source at 290 K. IM3 follows the method of nonlinear
-currents on the same network, and the TX hold solves the hold equation of the bias network
-(section 5).
+currents on the same network. Under the TX tone, Q1's junctions of the kit's VBIC card are
+solved in the same network by harmonic balance (section 5).
 
 Q1 is a hybrid-π with rb, rπ, Cπ, Cμ, gm, re, ro and the collector-substrate branch
 (Ccs in series with Rsub). gm is held at Ic/(nf·kT/q), with nf of the kit's VBIC card,
@@ -55,6 +55,9 @@ and their sources.
 | avalanche  | avc1, avc2, pc, mc, tavc, tnom, eaic                  | read from the npn13G2 card of the PDK, never fitted               |
 | junction   | nf, nei, xis, xii, ea, eaie, ikf and rth of Q1        | read from the npn13G2 card, ikf and rth at Q1's Nx and device count from q1.sp |
 | routes     | ohm at 27 C and tc1 of every route                    | read from the routes file of the drawn core, never fitted        |
+| card       | the npn13G2 card's reverse, base-collector, substrate and epi terms for Q1's devices together | read from the card, never fitted |
+| intrinsic  | Q1's inner Vbei and Vbci, the drop across rci, rcx, the temperature rise | Q1 alone, .op, from the VBIC instance of its first device |
+| loads      | estimated wire loads, only on the schematic core      | read from benches/wire_loads.inc                                  |
 
 r_b_noise is the base resistance as its thermal noise shows. It is set so that the model
 of Q1 alone between 50 Ω terminations gives the noise factor of Q1's own .noise run at
@@ -63,6 +66,13 @@ whose noise the VBIC card gives (3.4 to 5.6 Ω). A missing file, a header that d
 match, a value that is not a number, a route that the routes file lacks or that the model
 does not place, or a hybrid-π fit worse than 5 % rms stops the bench with one line on
 stderr and exit status 1.
+
+`signoff sim signoff/lna.toml model --schematic --at schematic=1` runs the bench on the
+schematic core, as the ip3 and blocker benches do. The model then takes every route at
+0.1 mΩ, so Q1 is biased at the pins' voltages, and it adds the wire loads of
+benches/wire_loads.inc as shunt capacitors at the nodes that they name. The load at node B
+adds to the bias cell's decoupling. The eap of the substrate current is not in the card, and
+ngspice's VBIC default of 1.12 eV is used.
 
 ## 3. Figures
 
@@ -78,8 +88,8 @@ measure.noise.
 | s11_hg_max_db            | Model S11, worst of seven points from 2.11 to 2.17 GHz           | dB   |
 | nf_db                    | Model NF, worst of the same seven points                         | dB   |
 | iip3_dbm                 | Model IIP3, tones at 2.135 and 2.145 GHz, worse side             | dBm  |
-| tx_ic_shift_pct          | Model collector DC current shift under -20 dBm at 1.95 GHz, signed | %  |
-| tx_vce_peak_v            | Model Vce peak under the same tone                               | V    |
+| tx_ic_shift_pct          | Model collector DC current shift under -20 dBm at 1.95 GHz, the TX tone alone, signed | % |
+| tx_vce_peak_v            | Model Vce peak at the pins under the same tone                   | V    |
 | s21_hg_transistor_db     | Transistor S21 at 2.14 GHz                                       | dB   |
 | s11_hg_max_transistor_db | Transistor S11, worst from 2.11 to 2.17 GHz                      | dB   |
 | nf_transistor_db         | Transistor NF, worst from 2.11 to 2.17 GHz                       | dB   |
@@ -90,8 +100,9 @@ model_vce_peak of the project holds tx_vce_peak_v to the card's 1.6 V.
 ## 4. Results
 
 The table lists the figures of the model bench at each corner from `signoff sim
-signoff/lna.toml model` in the work tree at commit dc4d1e8, on the extracted core with the
-drawn routes in the netlist and the same routes in the model.
+signoff/lna.toml model` on the extracted core with the drawn routes in the netlist and the
+same routes in the model. The TX rows come from the harmonic balance of section 5, and the
+other rows are those of commit dc4d1e8, which the change left alone to the last digit.
 
 | Figure                          | tt     | slow_cold | slow_hot | fast_cold |
 |---------------------------------|--------|-----------|----------|-----------|
@@ -103,14 +114,13 @@ drawn routes in the netlist and the same routes in the model.
 | Model NF, worst (dB)            | 2.09   | 2.14      | 3.05     | 1.44      |
 | Transistor NF, worst (dB)       | 2.27   | 2.29      | 3.22     | 1.60      |
 | Model IIP3 (dBm)                | 1.5    | 1.4       | 0.9      | 1.9       |
-| Model shift at -20 dBm (%)      | 1.26   | 0.72      | 0.30     | 3.56      |
-| Model Vce peak at -20 dBm (V)   | 1.12   | 1.01      | 0.97     | 1.27      |
+| Model shift at -20 dBm (%)      | 1.45   | 1.00      | 0.37     | 3.84      |
+| Model Vce peak at -20 dBm (V)   | 1.11   | 1.00      | 0.96     | 1.27      |
 
 The model's noise figure is 0.15 to 0.18 dB below the transistors', and its S11 reads 0.7 to
 2.6 dB better. Its IIP3 is about 1.6 dB above the worst schematic figure of the ip3 bench
 (-0.7 dBm at slow_hot). The S21 error was 0.05 dB at most before the cfeed bypass got its
-3 Ω damping resistor and the core its vss_rf pin. The cause of the rise was not traced. The TX sweep table, model/tx_sweep.txt, was made
-before the routes entered the netlist and the model and has not been run again.
+3 Ω damping resistor and the core its vss_rf pin. The cause of the rise was not traced.
 
 Before the routes were drawn into the netlist, a check was made on a copy of the extracted core with the first drawing's routes
 inserted by hand at the splits of section 1 (from tests/cases/lna_core_routes.toml, tc1 of
@@ -134,68 +144,115 @@ model 0.18 dB.
 
 ## 5. TX hold
 
-Under a pure voltage drive the junction current averages I0(x) times its quiet value,
-where x is the junction amplitude over the slope voltage vt = nf·kT/q. The rise lowers the
-DC junction voltage by s·vt through the source resistance Rs at the base and through re and
-Le. If the base and collector currents rose alike, this would give the hold equation
+### 5.1 Junctions
 
-    ln(1 + δ) + k·δ = ln I0(x),   k = [Ib·(Rs + R_rb) + Ie·(re + R_re + R_Le)]/vt,
+Q1's four devices are one device with the branches of the npn13G2 card between its inner
+nodes bi, ei, ci and cx: the transfer current (If − Ir)/qb with ikf, ikr and the Early
+factor q1 of the emitter's depletion charge, the base-emitter current (ibei, iben), the
+intrinsic base-collector current (ibci, ibcn) less the weak avalanche, the extrinsic
+base-collector current (ibeip, ibenp) and the substrate transfer current (isp) from bi to
+cx, and the current in rci with the card's Kull terms (gamm, vo, hrcf). The diffusion
+charges are τF·Itzf and tr·Itzr. rb, re, rcx, ro, Cμ, Ccs and the rest of Cπ stay linear,
+and re is set so that 1/gm + re keeps its fitted value with the branches' own gm.
 
-where R_rb is the sum of the base and base_q1 routes and R_re that of emit and emit_q1.
+Every saturation current follows the card's temperature mapping at the device's
+temperature. is and ibei carry the process corner, so they are set such that the
+branches carry Q1's simulated Ic and Ib at the inner voltages of the Q1 run, and rcx is the
+drop from the collector to ci in that run less the drop across rci. Against ngspice's
+operating points of Q1 at Vbe 0.83 V and Vce from 0.8 V down to 0.03 V
+(tests/cases/q1_saturation.txt), where the base current nearly doubles, the branches give
+Ib within 0.1 % and Ic within 0.3 %. The temperature moves by Rth times the change of Q1's
+mean power.
 
-The card parts the two currents, and the model follows the card in three terms, each
-derived in the docstring of hold.tone_point:
+### 5.2 Harmonic balance
 
-- The high-injection knee (ikf) compresses the collector current. The fit holds gm at Ic/vt,
-  so the card's junction amplitude is x·(1 + 2w)/(1 + w) with w = Ic/ikf, and the
-  collector's mean is taken over the cycle through If/qb.
-- The base current has its own ideality nei, so it rectifies with x·nf/nei of the card's
-  amplitude and follows the DC shift by nf/nei. Because the knee compresses only the
-  collector, the base current rises more than the collector current, and Rs holds the
-  collector harder than the hold equation says.
-- Q1 cools under the tone, because the power that it delivers to the load comes out of its
-  dissipation. Its temperature moves by Rth·ΔP, and the card's temperature slopes of is
-  and ibei move both currents. Since the base current warms with the collector current,
-  Rs cancels most of the effect.
+At each frequency the network of section 1 is reduced to the four device nodes, with the
+50 Ω source and load. The DC row holds the changes from the quiet point through the bias
+source resistance at the base, the feed's DC resistance and Le. The node voltages over one
+period of the fundamental are found by Newton's method on the conversion matrix, with the
+step held to 50 mV.
 
-Rs is the source resistance of the injection run at the base pin, and the collector's DC
-falls by ΔIc times the whole circuit's DC resistance from the supply to the coll pin, the
-coll and coll_q1 routes, R_re and R_Le. The card's weak
-avalanche adds a current Ic(t)·avc1·vl·exp(-avc2·vl^(mc - 1)) into the base, at the
-collector-base voltage that the linear network gives at 1.95 GHz, and the collector's mean
-loses the reverse transport current If·exp(-Vce/VT) where the trough nears zero. The swing
-is that of the quiet bias, so the model does not clip the collector once Q1 saturates.
+The blocker bench adds two -30 dBm tones at 2.135 and 2.145 GHz, whose collector swing
+of about 0.1 V each deepens the trough of the TX tone. They are one carrier whose amplitude
+runs through the envelope 2A·|cos φ| at 5 MHz. The TX tone and the carrier are set on one
+fundamental f0, TX = p·f0 and carrier = q·f0 within 10 MHz of 2.14 GHz (p/q of 9/10, 10/11
+and 12/13 at 1.92, 1.95 and 1.98 GHz), with the TX tone's first five harmonics. The carrier
+is solved at eight phases of the envelope. The DC node voltages are held over the
+envelope, because R1 with the base's capacitance filters the 10 MHz beat, and are set so
+that the device currents averaged over the envelope meet the DC network.
 
-`make txsweep` runs bias_hold on the extracted core at -25, -20 and -15 dBm at every
-corner, three runs at a time, beside the model's curve from -35 to -15 dBm, and writes
-tx_sweep.txt. A run that fails stays in the table with its reason. The tone level is the
-parameter tone_emf of benches/bias_hold.sp, whose default is the -20 dBm of the bench.
-One sweep takes about 35 minutes on three cores. `make txsweep REUSE=1` reads the bias_hold
-points already in build/txsweep and reruns only the model bench, in about a minute.
+The tone gain and IM3 come from the carrier's output over the envelope. The rectified
+currents' parts at 10 and 20 MHz move the DC node voltages through the network and the
+pumped device at those frequencies, and the output's change with those voltages enters the
+envelope as well. The output's parts at ±φ are the tones, those at ±3φ the IM3.
 
-The table below compares the model with the bias_hold runs of the committed tx_sweep.txt.
+`make txsweep` runs the model bench once a corner on the schematic core, evaluates the
+model at 1.92, 1.95 and 1.98 GHz from -35 to -15 dBm and without TX, and writes
+tx_sweep.txt beside the design's rows of datasheet/blocker_sweep.txt. A shift outside 20 %
+or 0.5 percentage points of the bench's is flagged shift_off. `--bench CORNER:GHZ:DBM` runs
+up to twelve blocker points instead, two at a time. One sweep takes about 5 minutes on one
+core.
 
-| Corner    | Shift at -25 dBm, bench / model (%) | Shift at -20 dBm, bench / model (%) | Shift at -15 dBm, bench / model (%) | Vce peak at -15 dBm, bench / model (V) |
-|-----------|-------------------------------------|-------------------------------------|-------------------------------------|----------------------------------------|
-| tt        | 0.36 / 0.39                         | 1.25 / 1.29                         | 2.87 / 4.32                         | 1.411 / 1.422                          |
-| slow_cold | 0.24 / 0.22                         | 0.80 / 0.72                         | -0.22 / 1.79                        | 1.284 / 1.303                          |
-| slow_hot  | 0.09 / 0.09                         | 0.30 / 0.30                         | 0.29 / 1.00                         | 1.217 / 1.233                          |
-| fast_cold | 0.93 / 1.10                         | 3.32 / 3.71                         | 8.26 / 10.97                        | 1.614 / 1.614                          |
+### 5.3 Kull charge in ngspice
 
-At -25 and -20 dBm the model is within 18 % of the transistors at every corner. At -15 dBm it stays 1.3 to 3.5 times high. At slow_cold the transistors'
-current falls at -15 dBm, where the model's Vce trough reaches 0.07 V, and the model keeps
-the wrong sign, because it neither clips the collector nor counts the drop across the
-card's collector resistances, which saturates the internal junction earlier.
+Driven by fixed periodic voltages that take it into saturation, Q1 alone in ngspice draws
+a mean base current that grows as 1/h with the largest time step h. With Vbe
+0.805 V + 20 mV and Vce 0.30 V ± 0.25 V at 1.92 GHz it draws 10.7, 11.7, 16.9, 23.7 and
+43.5 µA with h of 5, 2, 0.5, 0.25 and 0.1 ps, which is 9.97 µA + 3.47 µA·ps/h. With the
+card's qco set to 0, or with gamm set to 0, the same run gives 9.97 µA at 0.5 ps. The
+excess is an error of ngspice's VBIC on the epi charge qco·K, not a physical current: it
+has no limit as h shrinks. The model's branches give 8.99 µA against an extrapolated 8.94 µA
+for a waveform of the tt point at -15 dBm.
 
-bias_hold takes the collector current from the supply current. Under the tone at tt and
--20 dBm the mean current in Lc rises by 1.43 % while the supply current rises by 1.25 %,
-although both carry the same DC and the decoder draws nothing. The 11.5 µA between them is
-likely the error of the gear integration on the RF current of the collector network, so
-the bench's shift should be read to about 0.2 percentage points.
+The blocker bench is therefore read low wherever Q1 saturates. Its shift at -15 dBm and
+1.92 GHz is +0.19 % at tt, and +1.85 % from a copy of the same deck with qco = 0 in a copy
+of the card. At -20 dBm, where the trough stays near 0.19 V, the two agree (1.642 % and
+1.644 %).
+
+### 5.4 Agreement
+
+The table compares the model's shift with that of the blocker bench on the kit's card and
+with copies of the bench run with qco = 0, in percent, and the gain and IIP3 of the bench on
+the kit's card with the model's. At 1.98 GHz only the copy with qco = 0 was run, and its gain
+and IIP3 are given.
+
+| Corner    | TX (GHz, dBm) | Bench    | Bench, qco = 0 | Model  | Bench gain / model (dB) | Bench IIP3 / model (dBm) |
+|-----------|---------------|----------|----------------|--------|-------------------------|--------------------------|
+| tt        | 1.92, -35     | +0.237   | -              | +0.247 | 15.10 / 15.04           | 0.39 / 1.53              |
+| tt        | 1.92, -20     | +1.642   | +1.644         | +1.700 | 14.91 / 14.90           | -1.0 / 1.5               |
+| tt        | 1.92, -15     | +0.194   | +1.854         | +1.890 | 13.81 / 13.88           | -10.8 / -10.7            |
+| tt        | 1.98, -15     | -        | +0.712         | +1.595 | 13.95 / 13.93           | -10.4 / -10.8            |
+| slow_cold | 1.92, -20     | +1.056   | -              | +1.140 | 14.66 / 14.65           | -1.5 / 0.3               |
+| slow_cold | 1.92, -15     | -3.630   | -1.205         | -1.011 | 13.35 / 13.37           | -10.3 / -9.8             |
+| slow_hot  | 1.92, -20     | +0.391   | -              | +0.412 | 13.37 / 13.38           | -1.8 / 0.2               |
+| slow_hot  | 1.92, -15     | -1.011   | -1.236         | -0.608 | 12.53 / 12.64           | -9.5 / -9.9              |
+| fast_cold | 1.92, -20     | +4.475   | -              | +4.584 | 16.14 / 16.13           | -0.1 / 3.1               |
+| fast_cold | 1.92, -15     | +4.181   | +8.145         | +8.243 | 14.74 / 14.73           | -11.1 / -10.0            |
+
+Against the bench as it runs, the model meets the rule at -35 and -20 dBm and at slow_hot at
+-15 dBm, and misses at -15 dBm at tt, slow_cold and fast_cold. Against the runs with
+qco = 0 it misses at slow_hot at -15 dBm (0.63 points) and at tt at 1.98 GHz and -15 dBm
+(0.88 points). At -15 dBm the shift turns on a trough of 0.07 to 0.08 V, where 10 mV of
+swing moves the saturation current by a third. The model's Vce peak is 10 to 35 mV below
+the bench's (1.500 V against 1.534 V at tt and 1.98 GHz), and it misses where the gap is
+largest. The wire loads added 8 to 9 mV of peak and took the shift at tt and -15 dBm from
++2.27 % to +1.89 %.
+
+The gain under the tones is within 0.15 dB of the bench's at every point. The IIP3 is within
+1.1 dB of the bench's at -15 dBm, where saturation sets it, and 1.2 to 3.2 dB above it without
+TX and at -20 dBm.
+
+The model bench's own figures (section 4) take the TX tone alone on the extracted core. At
+tt and -20 dBm the bias_hold bench gives +1.25 % from the supply current and +1.43 % from
+the mean current in Lc, against the model's +1.45 %.
 
 ## 6. Limits
 
 The switches are lumped at 2.14 GHz, so at the difference frequency and at twice the tone
 they are taken as resistances with fixed shunt capacitances. Q1's self-heating, whose
-thermal pole lies near 30 MHz, is left out of the IM3 at 10 MHz. The nonlinearity of Cμ
-and of the depletion part of Cπ is left out of the IM3.
+thermal pole lies near 30 MHz, follows only the mean power, and is left out of the IM3 at
+10 MHz. The nonlinearity of Cμ and of the depletion part of Cπ is left out of the IM3 and
+of the harmonic balance, and so is vef. The in-band carrier sits up to 10 MHz from 2.14 GHz,
+and the DC node voltages do not follow the envelope when the mean current is found. The
+model bench's own IIP3 figure still comes from the Volterra series of section 1 at the
+quiet point.
