@@ -208,8 +208,9 @@ def plot_two_tone(runs, path, corner="tt"):
 # -----------------------------------------------------------------------------
 
 TX_TABLE = Path("model/tx_sweep.txt")
-TX_COLUMNS = ("corner", "power_dbm", "bench_ic_shift_pct", "bench_vce_peak_v",
-              "model_ic_shift_pct", "model_s21_db", "flag")
+TX_GHZ   = "1.92"
+TX_COLUMNS = ("corner", "tx_ghz", "tx_dbm", "bench_shift_pct", "model_shift_pct",
+              "bench_gain_db", "model_gain_db", "flag")
 
 
 def read_tx_table(path):
@@ -231,18 +232,20 @@ def read_tx_table(path):
     return rows
 
 
-def column(rows, corner, name):
-    """Power and value of one column at one corner, points without a value left out."""
+def column(rows, corner, name, ghz=TX_GHZ):
+    """TX power and value of one column at one corner and TX frequency,
+    points without a value and the point without TX left out."""
     points = []
     for row in rows:
-        if row["corner"] == corner and row[name] != "-":
-            try:
-                points.append((float(row["power_dbm"]), float(row[name])))
-            except ValueError:
-                raise MeasureError(f"{TX_TABLE}: {name} of {corner} at "
-                                   f"{row['power_dbm']} dBm is {row[name]!r}") from None
+        if row["corner"] != corner or row["tx_ghz"] != ghz or row[name] == "-":
+            continue
+        try:
+            points.append((float(row["tx_dbm"]), float(row[name])))
+        except ValueError:
+            raise MeasureError(f"{TX_TABLE}: {name} of {corner} at "
+                               f"{row['tx_dbm']} dBm is {row[name]!r}") from None
     if not points:
-        raise MeasureError(f"{TX_TABLE}: no {name} at {corner}")
+        raise MeasureError(f"{TX_TABLE}: no {name} at {corner} and {ghz} GHz")
     return tuple(map(list, zip(*sorted(points))))
 
 
@@ -252,30 +255,27 @@ def plot_tx_leakage(runs, path, table=TX_TABLE):
     summary = []
     for corner in CORNERS:
         style = corner_style(corner)
-        power, s21 = column(rows, corner, "model_s21_db")
-        top.plot(power, s21, label=corner, **style)
-        power, shift = column(rows, corner, "model_ic_shift_pct")
-        bottom.plot(power, shift, **style)
-        bench_power, bench_shift = column(rows, corner, "bench_ic_shift_pct")
-        flagged = {float(row["power_dbm"]) for row in rows
-                   if row["corner"] == corner and row["flag"] != "-"}
-        for x, y in zip(bench_power, bench_shift):
-            bottom.plot([x], [y], marker="o", linestyle="none", color=style["color"],
-                        fillstyle="none" if x in flagged else "full")
-        at_20 = dict(zip(bench_power, bench_shift)).get(-20.0)
-        if at_20 is not None:
-            summary.append(f"{corner} {at_20:.2f} %")
+        flagged = {float(row["tx_dbm"]) for row in rows
+                   if row["corner"] == corner and row["tx_ghz"] == TX_GHZ and row["flag"] != "-"}
+        for axes, name in ((top, "gain_db"), (bottom, "shift_pct")):
+            power, model = column(rows, corner, f"model_{name}")
+            axes.plot(power, model, label=corner if axes is top else None, **style)
+            for x, y in zip(*column(rows, corner, f"bench_{name}")):
+                axes.plot([x], [y], marker="o", linestyle="none", color=style["color"],
+                          fillstyle="none" if x in flagged else "full")
+        worst = max(zip(*column(rows, corner, "bench_shift_pct")), key=lambda point: point[0])
+        summary.append(f"{corner} {worst[1]:+.2f} % at {worst[0]:g} dBm")
 
-    top.set_title("High gain under a TX tone at 1.95 GHz")
-    top.set_ylabel("Model S21 at 2.14 GHz (dB)")
+    top.set_title(f"High gain under a TX tone at {TX_GHZ} GHz")
+    top.set_ylabel("In-band gain (dB)")
     top.legend(loc="best", ncol=4)
     bottom.axhline(5, color="gray", linewidth=0.8, linestyle="--")
     bottom.set_ylabel("Collector current shift (%)")
     bottom.set_xlabel("TX tone, available power (dBm)")
-    caption = (f"{TX_TABLE} (make txsweep): lines model, dots bias_hold on the extracted core, "
-               "open dots Vce above 1.6 V; dashed 5 % limit at -20 dBm")
+    caption = (f"{TX_TABLE} (make txsweep): lines model, dots blocker bench on the schematic core, "
+               "open dots outside 20 % or 0.5 points; dashed 5 %")
     finish(figure, caption, path)
-    return f"bench shift at -20 dBm: {', '.join(summary)}"
+    return f"bench shift at the loudest point: {', '.join(summary)}"
 
 
 # -----------------------------------------------------------------------------

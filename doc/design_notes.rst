@@ -96,6 +96,11 @@ The fix gives the core a vss_rf pin, Le's ground, and returns two things to it: 
 
 The bias held Q1's current under the TX tone, but the in-band IIP3 fell further than that of a plain mirror at equal current. With two -30 dBm tones at 2.135 and 2.145 GHz beside a -15 dBm TX tone at 1.92 GHz, the IIP3 at tt was -10.8 dBm against -5.1 dBm for the mirror with R1 and R2 shorted, and even without TX it was +0.4 against +2.5 dBm (blocker bench, schematic). Two causes were found, one at every TX level and one at -15 dBm, and section 13 gives the runs. R1 left the base at about 3 kΩ at the tones' 10 MHz beat, where node B offers the plain mirror about 55 Ω, so the rectified beat swung Vbe across R1. A 6.8 pF MIM across R1 now bypasses it above a few megahertz. At -15 dBm Q1's collector saturates at every TX trough, and this stays open (section 13.3).
 
+1.14 Mean current in saturation set by the time step
+----------------------------------------------------
+
+When Q1 saturates, ngspice's VBIC draws a mean base current that grows as 1/h with the largest time step h, with no limit as h shrinks. Q1 alone, driven at 1.92 GHz into saturation (Vbe 0.805 V + 20 mV, Vce 0.30 V ± 0.25 V), drew 10.7 µA at 5 ps and 43.5 µA at 0.1 ps, which is 9.97 µA + 3.47 µA·ps/h, and 9.97 µA at 0.5 ps with the card's qco (the Kull epi charge) set to 0 in a copy of the card. Through R1 the excess lowers Q1's current. On the blocker bench at tt and -15 dBm the shift is +0.19 % as the bench runs and +1.85 % with qco = 0, while at -20 dBm, where the trough stays near 0.19 V, both give +1.64 %. With R1's bypass the -15 dBm point at tt gave -0.72, -0.72 and -0.96 % with steps of at most 10, 5 and 2.5 ps, and its IIP3 -10.69, -10.63 and -10.62 dBm, so the IIP3 is not read wrongly by this. There is no fix in the kit or the simulator here. The shifts at -15 dBm are read with this error, the benches keep the kit's card, and the model (section 9.4) is compared with both.
+
 2. Noise contributions of Q1 at slow_hot
 ========================================
 
@@ -365,24 +370,16 @@ The PDK's HBT model card holds a byte that is not UTF-8 (0xb5, a micro sign in a
 9.4 TX hold of the model
 ------------------------
 
-The first hold equation of the model gave 1.5 to 2.7 times the transistors' current shift at every corner, already at -25 dBm, where avalanche is negligible. It assumed that the base current rectifies by the same fraction as the collector current. In the PDK's card it rectifies more. The high-injection knee (ikf of 72 mA over Q1's four devices, Ic/ikf about 0.087) compresses the collector current only, and the base current has its own ideality (nei of 1.066 against nf of 1.018). R1 therefore holds the collector harder than the first equation said. A run of Q1 alone with an ideal voltage drive at tt showed the base current rectifying 1.15 times as much as the collector current.
+The first hold equation of the model gave 1.5 to 2.7 times the transistors' current shift at every corner, already at -25 dBm, where avalanche is negligible. It assumed that the base current rectifies by the same fraction as the collector current. In the PDK's card it rectifies more, because the high-injection knee (ikf of 72 mA over Q1's four devices) compresses the collector current only and the base current has its own ideality (nei of 1.066 against nf of 1.018). With the knee, the base ideality, self-heating and the feed's DC drop the equation was within 18 % of bias_hold at -25 and -20 dBm, but read 1.3 to 3.5 times high at -15 dBm and had the wrong sign at slow_cold, where Q1 saturates at the collector trough.
 
-Three attempts were recorded, each with terms of the card alone, none fitted to the bench points. The table lists the model's shift against that of bias_hold on the extracted core (in %) at -25, -20 and -15 dBm.
+The hold is now solved by harmonic balance of the card's branches (knee and Early effect, base current, forward base-collector current, substrate current, avalanche and the Kull quasi-saturation), so that the trough's saturation is in it. Four attempts were recorded against the blocker bench, in % of shift at tt and 1.92 GHz (bench +1.64 at -20 dBm and +0.19 at -15 dBm as it runs, +1.85 at -15 dBm with qco = 0, section 1.14):
 
-=========== ======================= ======================= ======================= =======================
-Corner      First equation          Knee and base ideality  With self-heating       bias_hold
-=========== ======================= ======================= ======================= =======================
-tt          0.60 / 1.94 / 6.63      0.44 / 1.45 / 4.77      0.39 / 1.29 / 4.32      0.36 / 1.25 / 2.87
-slow_cold   0.42 / 1.33 / 3.73      0.26 / 0.83 / 2.10      0.22 / 0.72 / 1.79      0.24 / 0.80 / -0.22
-slow_hot    0.24 / 0.77 / 2.40      0.10 / 0.34 / 1.11      0.09 / 0.30 / 1.00      0.09 / 0.30 / 0.29
-fast_cold   1.38 / 4.68 / 17.89     1.23 / 4.12 / 11.81     1.10 / 3.71 / 10.97     0.93 / 3.32 / 8.26
-=========== ======================= ======================= ======================= =======================
+1. Harmonic balance with the TX tone alone: +1.53 and +4.70. The collector peak was far too low (1.36 V against 1.53 V).
+2. The in-band pair added as one carrier whose amplitude follows the 10 MHz beat, with the DC voltages following the beat: +1.88 and +2.56, peak 1.506 V and trough 0.080 V (bench 0.077 V).
+3. The DC voltages held over the beat, with self-heating: +1.79 and +2.27.
+4. The schematic's wire loads added, for a like comparison with the bench: +1.70 and +1.89 (kept).
 
-The second attempt adds Q1's self-heating through the card's thermal resistance and the fall of the collector's DC level across the feed, whose DC resistance the model bench now measures. The third added the card's forward base-collector current on the linear swing and moved slow_cold at -15 dBm only from 1.79 % to 1.78 %, so it was taken out. Self-heating is a minor term: Q1 cools by 0.2 K under the -20 dBm tone at tt, and turning its self-heating off moved the transistors' shift only from 1.25 % to 1.30 %, because the base current warms with the collector current and R1 cancels most of the change.
-
-The model is kept at the second attempt. It is within 18 % of the transistors at -25 and -20 dBm at every corner. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough, it gives the wrong sign. Clipping of the collector and the drop across the card's collector resistances are not modelled. No row bounds the model's shift.
-
-The bias_hold bench takes Q1's current from the supply current. At tt and -20 dBm the mean current in Lc rose by 1.431 % while the supply current rose by 1.247 %, although both carry the same DC and the decoder draws nothing. The 11.5 µA between them is probably integration error on the collector network's RF current, which was not tested, so the bench's shift is read to about 0.2 percentage points.
+The model's README (section 5) gives the equations and the agreement at every point. ``make txsweep`` compares it with the design's rows of the blocker sweep (datasheet/blocker_sweep.txt) and writes model/tx_sweep.txt, flagging each point outside 20 % or 0.5 points.
 
 10. Mode decoder
 ================

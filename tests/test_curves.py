@@ -117,10 +117,12 @@ def test_readback_against_another_figure_fails(tmp_path, write_wrdata):
 
 TX_TABLE = """\
 # Made by make txsweep
-corner power_dbm bench_ic_shift_pct bench_vce_peak_v model_ic_shift_pct model_s21_db flag
-tt     -25       0.36               0.987            0.60               15.56        -
-tt     -20       1.25               1.144            1.94               15.59        -
-tt     -35       -                  -                0.06               15.54        -
+corner tx_ghz tx_dbm bench_shift_pct model_shift_pct bench_gain_db model_gain_db flag
+tt     none   none   -               -               15.11         15.04         -
+tt     1.92   -25    +0.36           +0.60           15.27         15.20         -
+tt     1.92   -20    +1.25           +1.94           15.12         15.10         shift_off
+tt     1.98   -20    +1.20           +1.90           15.14         15.10         -
+tt     1.92   -35    -               +0.06           -             15.04         -
 """
 
 
@@ -128,27 +130,28 @@ def test_tx_table_columns_sorted_by_power(tmp_path):
     path = tmp_path / "tx_sweep.txt"
     path.write_text(TX_TABLE)
     rows = curves.read_tx_table(path)
-    assert curves.column(rows, "tt", "bench_ic_shift_pct") == ([-25.0, -20.0], [0.36, 1.25])
-    assert curves.column(rows, "tt", "model_ic_shift_pct")[0] == [-35.0, -25.0, -20.0]
+    assert curves.column(rows, "tt", "bench_shift_pct") == ([-25.0, -20.0], [0.36, 1.25])
+    assert curves.column(rows, "tt", "model_shift_pct")[0] == [-35.0, -25.0, -20.0]
+    assert curves.column(rows, "tt", "bench_shift_pct", "1.98") == ([-20.0], [1.20])
 
 
 def test_tx_table_missing_column_fails(tmp_path):
     path = tmp_path / "tx_sweep.txt"
-    path.write_text(TX_TABLE.replace("model_s21_db", "s21"))
-    with pytest.raises(MeasureError, match="model_s21_db"):
+    path.write_text(TX_TABLE.replace("model_gain_db", "gain"))
+    with pytest.raises(MeasureError, match="model_gain_db"):
         curves.read_tx_table(path)
 
 
 def test_tx_table_short_line_fails(tmp_path):
     path = tmp_path / "tx_sweep.txt"
-    path.write_text(TX_TABLE + "tt -15 2.87\n")
+    path.write_text(TX_TABLE + "tt 1.92 -15 2.87\n")
     with pytest.raises(MeasureError, match="unreadable"):
         curves.read_tx_table(path)
 
 
 def test_tx_table_garbled_value_fails(tmp_path):
     path = tmp_path / "tx_sweep.txt"
-    path.write_text(TX_TABLE.replace("1.94", "1,94"))
+    path.write_text(TX_TABLE.replace("+1.94", "1,94"))
     rows = curves.read_tx_table(path)
     with pytest.raises(MeasureError, match="1,94"):
-        curves.column(rows, "tt", "model_ic_shift_pct")
+        curves.column(rows, "tt", "model_shift_pct")
