@@ -103,7 +103,7 @@ Each curve is drawn by datasheet/curves.py from the output of the runs that ``ma
 
 .. figure:: tx_leakage.png
 
-   Model S21 and collector current shift against the power of a TX tone at 1.95 GHz at four corners, with the bias_hold points of the extracted core (``make txsweep``, table model/tx_sweep.txt). This sweep was made on the capacitance-only netlist, before the drawn routes entered the netlist and the model.
+   In-band gain and collector current shift against the power of a TX tone at 1.92 GHz at four corners, model (lines) beside the blocker bench on the schematic core (dots), open dots outside 20 % or 0.5 points (``make txsweep``, table model/tx_sweep.txt).
 
 5. Application circuit
 ======================
@@ -136,7 +136,7 @@ Section 9 gives the ground pins, the ESD cells, the package conditions and the g
 6. Model
 ========
 
-The model computes the high-gain S-parameters, noise figure and IIP3 from the equations of the stage and its networks, and the collector current and gain under a TX leakage tone at 1.95 GHz from -35 to -15 dBm. Q1 is a hybrid-π (gm, rπ, Cπ, Cμ, rb, re) with Cbe, the coils with their Q = 10 losses, Cin, Cout, the collector feed, the two series switches and the pin returns, joined in one nodal admittance matrix. The noise sums the thermal noise of rb, re and the coil losses and the shot noise of the base and collector currents. IM3 follows from the degenerated exponential junction by nonlinear currents, with the bias network's impedance at the base at 10 MHz and at twice the tone, where the predistorter acts.
+The model computes the high-gain S-parameters, noise figure and IIP3 from the equations of the stage and its networks, and the collector current, gain and IIP3 under a TX leakage tone at 1.92 to 1.98 GHz from -35 to -15 dBm. Q1 is a hybrid-π (gm, rπ, Cπ, Cμ, rb, re) with Cbe, the coils with their Q = 10 losses, Cin, Cout, the collector feed, the two series switches and the pin returns, joined in one nodal admittance matrix. The noise sums the thermal noise of rb, re and the coil losses and the shot noise of the base and collector currents. IM3 follows from the degenerated exponential junction by nonlinear currents, with the bias network's impedance at the base at 10 MHz and at twice the tone, where the predistorter acts.
 
 Its parameters come from block simulations at the same corner in the model bench of signoff/lna.toml (benches/model.sh). Q1's four npn13G2 instances are fitted without Cbe, so the model does not count Cbe twice, and Q1, the bias cell and the attenuator are simulated from their schematic block files, because the extracted core names no devices. The same bench runs the whole circuit on the extracted core at that corner and prints the model's figures beside the transistors'. The model package carries its own description of the equations and the parameter file.
 
@@ -156,20 +156,20 @@ IIP3, model (dBm)           2.8      2.5       2.0      2.8
 IIP3, transistors (dBm)     1.1      0.7       -0.1     1.6
 =========================== ======== ========= ======== =========
 
-The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.13 to 0.16 dB below the transistors', and its IIP3 is 1.2 to 2.1 dB above. Its S11 nulls are 1.8 to 5.6 dB deeper than the transistors', where |S11| is below 0.2 and small differences in the input network move the null. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
+The model reads the drawn routes from the same file that the netlist's resistors come from. Its noise figure is 0.13 to 0.16 dB below the transistors', and its IIP3 is 1.2 to 2.1 dB above. Its S11 nulls are 1.8 to 5.6 dB deeper than the transistors', where \|S11\| is below 0.2 and small differences in the input network move the null. The IM3 of the model leaves out Q1's self-heating at 10 MHz and the nonlinearity of Cμ.
 
-Under the TX tone the model solves the hold equation ln(1 + δ) + k·δ = ln I0(x) + ⟨Iavl⟩·Rs/VT, extended by the card's high-injection knee, the base current's own ideality, Q1's self-heating and the feed's DC drop. x is the junction amplitude over VT, k the hold factor of the base and emitter resistances, and ⟨Iavl⟩ the mean weak-avalanche current of the PDK's VBIC card with its own parameters. ``make txsweep`` runs the bias_hold bench on the extracted core at -25, -20 and -15 dBm at every corner beside the model's curve and writes model/tx_sweep.txt, with the points where the collector peak passes 1.6 V flagged. The plot of section 4 is drawn from that table. The table below gives the collector current shift in % (model / bias_hold).
+Under the TX tone the model solves the hold by harmonic balance of the card's junction branches (knee, base current, forward base-collector current, substrate current, avalanche and quasi-saturation), with the two in-band tones as one carrier whose amplitude follows their beat, and it gives the current shift, the collector peak, the in-band gain and the IIP3. ``make txsweep`` runs the model bench on the schematic core with its wire loads and no routes at every corner, compares it with the design's points of the blocker sweep (section 10) and writes model/tx_sweep.txt, flagging every point outside 20 % or 0.5 points of the bench's shift. The table gives the shift in % at 1.92 GHz (model / blocker bench), from the run in the work tree at commit ad963d7.
 
-=========== ================= ================= ================= ===========================
-Corner      -25 dBm           -20 dBm           -15 dBm           Vce peak at -15 dBm (V)
-=========== ================= ================= ================= ===========================
-tt          0.39 / 0.36       1.29 / 1.25       4.32 / 2.87       1.422 / 1.411
-slow_cold   0.22 / 0.24       0.72 / 0.80       1.79 / -0.22      1.303 / 1.284
-slow_hot    0.09 / 0.09       0.30 / 0.30       1.00 / 0.29       1.233 / 1.217
-fast_cold   1.10 / 0.93       3.71 / 3.32       10.97 / 8.26      1.614 / 1.614, flagged
-=========== ================= ================= ================= ===========================
+=========== ================= ================= ================= ================= =================
+Corner      -35 dBm           -30 dBm           -25 dBm           -20 dBm           -15 dBm
+=========== ================= ================= ================= ================= =================
+tt          0.26 / 0.25       0.37 / 0.35       0.71 / 0.68       1.85 / 1.78       1.06 / -0.72
+slow_cold   0.18 / 0.17       0.25 / 0.23       0.48 / 0.45       1.21 / 1.11       -2.05 / -4.57
+slow_hot    0.07 / 0.06       0.09 / 0.09       0.18 / 0.17       0.45 / 0.42       -1.35 / -1.81
+fast_cold   0.67 / 0.64       0.94 / 0.91       1.85 / 1.80       4.96 / 4.84       7.45 / 3.25
+=========== ================= ================= ================= ================= =================
 
-The model is within 18 % of the transistors at -25 and -20 dBm. At -15 dBm it reads 1.3 to 3.5 times high, and at slow_cold, where Q1 saturates at the collector trough and the transistors' current falls, it gives the wrong sign, because collector clipping is not modelled. At fast_cold and -15 dBm the collector reaches the card's 1.6 V, and the current rises by 8.3 %. The specification's bias-hold row applies at -20 dBm. The sweep table was made on the capacitance-only netlist, before the routes, and has not been run again. With the routes the bias_hold bench gives 2.62 % at -20 dBm at fast_cold, against 3.32 % in the table, because the emitter route adds to the hold factor.
+The model meets the rule at 51 of the 60 points, every point from -35 to -20 dBm included. It misses at -15 dBm at tt, slow_cold and fast_cold, at each of the three frequencies, where Q1 saturates and the bench carries the simulator's step-dependent base current (section 10). Before R1's bypass, copies of the bench with the card's epi charge removed gave +1.85 % at tt, -1.21 % at slow_cold and +8.15 % at fast_cold at -15 dBm and 1.92 GHz, against the model's +1.89, -1.01 and +8.24 %. The in-band gain is within 0.15 dB of the bench's, and the IIP3 within 1.4 dB at -15 dBm and 1.7 to 1.9 dB high without TX. The model's README gives the equations and the attempts.
 
 7. Mode decoder
 ===============
@@ -253,3 +253,27 @@ The rule for the integrator is therefore a vss bond of 0.10 to 1.25 nH with no i
 .. figure:: ground_sweep.png
 
    Least high-gain μ over the four corners against the vss bond, one line for each shared inductance (``make ground``, extracted core with routes in the package).
+
+10. Operation beside the TX leakage
+===================================
+
+The bias holds Q1's mean current while TX leakage at 1.92 to 1.98 GHz arrives through the duplexer, and a 6.8 pF capacitor across R1 gives the base node B's low impedance at the beat of in-band signals. The rows of section 3 judge the IIP3 of two -30 dBm tones at 2.135 and 2.145 GHz beside a TX tone at 1.92 GHz (schematic transistors, -1.8 dBm or better at -20 dBm), and the current shift and collector peak at -20 dBm (extracted core). The integrator should keep the TX leakage at the LNA's input at -20 dBm or below.
+
+``make blocker`` runs the blocker bench at the four corners, at 1.92, 1.95 and 1.98 GHz and at -35 to -15 dBm, for the design and for a plain mirror, the same circuit with R1 and R2 shorted and Iref set to 0.4735 mA for the same quiet current at tt (datasheet/blocker_sweep.txt, schematic core with its estimated wire loads, circuit of commit 1f11f5f). The figure shows the IIP3, the gain of the in-band tones and the supply current's shift at 1.92 GHz. The table gives the IIP3 at 1.92 GHz, design against plain mirror, and the shift at -20 dBm.
+
+=========== =============== =============== =============== =============== =============== =====================
+Corner      no TX (dBm)     -30 dBm (dBm)   -20 dBm (dBm)   -15 dBm (dBm)   Shift -20 dBm   Shift -15 dBm
+=========== =============== =============== =============== =============== =============== =====================
+tt          1.10 / 2.52     1.00 / 2.36     -1.00 / -0.90   -10.63 / -4.82  1.8 / 5.3 %     -0.7 / 11.2 %
+slow_cold   0.73 / 1.81     0.60 / 1.67     -1.83 / -2.19   -10.05 / 1.12   1.1 / 4.6 %     -4.6 / 8.6 %
+slow_hot    -0.10 / 1.71    -0.39 / 1.08    -1.44 / -1.11   -9.68 / -6.19   0.4 / 3.9 %     -1.8 / 8.3 %
+fast_cold   1.60 / 2.32     1.58 / 2.28     -0.78 / -0.49   -10.52 / -3.32  4.8 / 7.2 %     3.2 / 15.5 %
+=========== =============== =============== =============== =============== =============== =====================
+
+The design holds the current where the plain mirror does not: at -20 dBm the plain mirror's current rises by up to 7.2 % at fast_cold, beyond the specification's 5 %, and at -15 dBm by up to 15.5 %. The design's IIP3 is at least the plain mirror's at 3 of the 60 points with TX (slow_cold at -20 dBm). Up to -20 dBm it lies 0.1 to 1.7 dB below, because R1 with its bypass still leaves the base at about 1.3 kΩ at the tones' 10 MHz beat, where node B gives the plain mirror about 55 Ω. Beside a -15 dBm TX tone Q1's collector saturates at every TX trough, the held current is pulled down, and the IIP3 falls to -9.7 to -10.8 dBm, where the plain mirror, whose current rises, keeps -7.2 to +2.4 dBm. The gain of the in-band tones stays within 0.45 dB of the plain mirror's everywhere, and is the higher one at -15 dBm. The design notes give the mechanism and the attempts, and the -15 dBm figures are open.
+
+The shifts at -15 dBm carry an error of the simulator: where Q1 saturates, ngspice's VBIC draws a base current that grows as the time step shrinks, and through R1 it lowers the current. With the card's epi charge removed in a copy, the -15 dBm point at tt and 1.92 GHz reads +0.97 % in place of -0.72 %, and its IIP3 -10.24 dBm in place of -10.63 dBm. The points at -20 dBm and below do not saturate.
+
+.. figure:: blocker_sweep.png
+
+   IIP3, in-band gain and supply current shift against the TX tone at 1.92 GHz, design (solid) and plain mirror (dashed), four corners, with tt shaded over 1.92 to 1.98 GHz (``make blocker``, schematic core).

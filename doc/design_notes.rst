@@ -99,7 +99,7 @@ The bias held Q1's current under the TX tone, but the in-band IIP3 fell further 
 1.14 Mean current in saturation set by the time step
 ----------------------------------------------------
 
-When Q1 saturates, ngspice's VBIC draws a mean base current that grows as 1/h with the largest time step h, with no limit as h shrinks. Q1 alone, driven at 1.92 GHz into saturation (Vbe 0.805 V + 20 mV, Vce 0.30 V ± 0.25 V), drew 10.7 µA at 5 ps and 43.5 µA at 0.1 ps, which is 9.97 µA + 3.47 µA·ps/h, and 9.97 µA at 0.5 ps with the card's qco (the Kull epi charge) set to 0 in a copy of the card. Through R1 the excess lowers Q1's current. On the blocker bench at tt and -15 dBm the shift is +0.19 % as the bench runs and +1.85 % with qco = 0, while at -20 dBm, where the trough stays near 0.19 V, both give +1.64 %. With R1's bypass the -15 dBm point at tt gave -0.72, -0.72 and -0.96 % with steps of at most 10, 5 and 2.5 ps, and its IIP3 -10.69, -10.63 and -10.62 dBm, so the IIP3 is not read wrongly by this. There is no fix in the kit or the simulator here. The shifts at -15 dBm are read with this error, the benches keep the kit's card, and the model (section 9.4) is compared with both.
+When Q1 saturates, ngspice's VBIC draws a mean base current that grows as 1/h with the largest time step h, with no limit as h shrinks. Q1 alone, driven at 1.92 GHz into saturation (Vbe 0.805 V + 20 mV, Vce 0.30 V ± 0.25 V), drew 10.7 µA at 5 ps and 43.5 µA at 0.1 ps, which is 9.97 µA + 3.47 µA·ps/h, and 9.97 µA at 0.5 ps with the card's qco (the Kull epi charge) set to 0 in a copy of the card. Through R1 the excess lowers Q1's current. On the blocker bench at tt and -15 dBm the shift is +0.19 % as the bench runs and +1.85 % with qco = 0, while at -20 dBm, where the trough stays near 0.19 V, both give +1.64 %. With R1's bypass the -15 dBm point at tt gave -0.72, -0.72 and -0.96 % with steps of at most 10, 5 and 2.5 ps, and its IIP3 -10.69, -10.63 and -10.62 dBm. With qco = 0 it gives +0.97 % and -10.24 dBm, so the error moves the IIP3 at -15 dBm by about 0.4 dB. There is no fix in the kit or the simulator here. The shifts at -15 dBm are read with this error, the benches keep the kit's card, and the model (section 9.4) is compared with both.
 
 2. Noise contributions of Q1 at slow_hot
 ========================================
@@ -506,8 +506,24 @@ At -15 dBm Q1's collector swings from 0.08 to 1.53 V at tt and saturates at ever
 
 The aim was a design whose IIP3 under the blocker is at least the plain mirror's at every corner and TX power of the sweep, with a current shift of at most 5 % and a collector peak of at most 1.6 V at -15 dBm at 1.92 and 1.98 GHz. Three attempts were made on the schematic at tt.
 
-1. A bypass across R1 (kept). A 6.8 pF MIM, 100 by 45 µm, lies between node B and chk, west of the bias channel, with its top plate on node B's plates. Its impedance at 10 MHz is about 2.3 kΩ, so the base's impedance at the beat falls from about 3 to 1.3 kΩ. It also grounds Lchk's cold end at RF, and Lchk's shunt at the base moves the input match. On the schematic S11 at slow_hot went from -12.9 to -17.7 dB, NF at slow_hot from 2.96 to 2.75 dB and S21 up by 0.2 dB, with K and μ unchanged. The IIP3 without TX rose from +0.38 to +0.94 dBm with 5 pF, and at -15 dBm from -10.83 to -10.62 dBm. The bias hold at -20 dBm at fast_cold went from 3.66 to 3.87 % (bias_hold, schematic). Larger bypasses do not fit beside the channel.
+1. A bypass across R1 (kept). A 6.8 pF MIM, 100 by 45 µm, lies between node B and chk, west of the bias channel, with its top plate on node B's plates. Its impedance at 10 MHz is about 2.3 kΩ, so the base's impedance at the beat falls from about 3 to 1.3 kΩ. It also grounds Lchk's cold end at RF, and Lchk's shunt at the base moves the input match. On the schematic S11 at slow_hot went from -12.9 to -17.7 dB, NF at slow_hot from 2.96 to 2.75 dB and S21 up by 0.2 dB, with K and μ unchanged. The IIP3 without TX rose from +0.38 to +0.94 dBm with 5 pF, and to +1.10 dBm with the drawn 6.8 pF (``make blocker``), and at -15 dBm from -10.83 to -10.63 dBm. The bias hold at -20 dBm at fast_cold went from 3.66 to 3.87 % (bias_hold, schematic). Larger bypasses do not fit beside the channel.
 2. More collector headroom. Rc of 45 and 30 Ω in place of 60 Ω gave -10.4 and -7.5 dBm at -15 dBm, with collector peaks of 1.62 and 1.72 V and shifts of +3.9 and +6.8 %. Both pass the 1.6 V peak at tt already, and section 1.1 gives the hold's rise at fast_cold with less feed (5.4 % with 40 Ω at -20 dBm). Not kept.
 3. More quiescent current. Iref of 0.555 mA (+11 %) gave -9.7 dBm, because saturation pulls the current under the tone back to 6.66 mA, for 11 % more power. Not kept.
 
 Narrowing the collector's TX swing by a third would need 3 to 4 dB of selectivity between 1.92 and 2.14 GHz, which Q = 10 coils at 10 % spacing cannot give, or a lower collector load, which costs about as much S21, while S21 at slow_hot is 2.4 dB over its row. The -15 dBm figures therefore stay open with the best values below.
+
+13.4 Result
+-----------
+
+With the bypass drawn, ``signoff run signoff/lna.toml --only spec`` in the work tree at commit 1f11f5f met every binding row, and ``make blocker`` on that circuit recorded the sweep of the datasheet's section 10 (no failed run). Row blocker_iip3 gives -1.83 dBm at worst (slow_cold). The best figures of the open aims are:
+
+=============================================== ===================== ====================================
+Aim                                             Limit                 Best worst case
+=============================================== ===================== ====================================
+IIP3 beside a -15 dBm TX tone at 1.92 GHz       -5 dBm                -10.63 dBm (tt)
+Shift at -15 dBm, 1.92 and 1.98 GHz             5 %                   6.77 % (fast_cold, 1.92 GHz)
+Collector peak at -15 dBm, 1.92 and 1.98 GHz    1.6 V                 1.63 V (fast_cold, 1.92 GHz)
+IIP3 at least the plain mirror's                60 points with TX     3 of 60 (slow_cold at -20 dBm)
+=============================================== ===================== ====================================
+
+The shift and peak are those of the bias_hold bench on the extracted core, and the shift there carries the step-dependent error of section 1.14. Without TX the design gives 1.10 dBm at tt against 2.52 dBm for the plain mirror, and at -20 dBm it is within 0.1 to 0.5 dB of it. The plain mirror's current rises by 7.2 % at -20 dBm at fast_cold, so it would miss the specification's hold row. Closing the rest of the gap up to -20 dBm needs a larger bypass across R1, about 20 pF, which does not fit in the core's area, and the gap at -15 dBm needs the collector headroom that section 13.2 shows to be missing.

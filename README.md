@@ -92,7 +92,7 @@ The project's own rows are listed below, from the same run.
 | Rollett K, low gain, in the package             | 1 min        | 8.0         | fast_cold  | met, extracted with routes |
 | Edwards-Sinsky μ, low gain, in the package      | 1 min        | 1.36        | slow_hot   | met, extracted with routes |
 
-The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.28 and μ 1.033 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.5 dB and the noise figure 3.19 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.25 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
+The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.28 and μ 1.033 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.5 dB and the noise figure 3.19 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.25 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The blocker rows put the ip3 bench's two tones beside a TX tone at 1.92 GHz. At -20 dBm the IIP3 holds -1.8 dBm or better. At -15 dBm Q1's collector saturates at every TX trough, and the three stretch rows there are missed and listed in signoff/pending with the design's IIP3 against a plain mirror, which `make blocker` records (datasheet, section 10). The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
 
 `signoff run signoff/lna_core.toml` in the work tree at commit 797325b gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
 

@@ -101,26 +101,25 @@ model_vce_peak of the project holds tx_vce_peak_v to the card's 1.6 V.
 
 The table lists the figures of the model bench at each corner from `signoff sim
 signoff/lna.toml model` on the extracted core with the drawn routes in the netlist and the
-same routes in the model. The TX rows come from the harmonic balance of section 5, and the
-other rows are those of commit dc4d1e8, which the change left alone to the last digit.
+same routes in the model, in the work tree at commit ad963d7 (with R1's bypass).
 
 | Figure                          | tt     | slow_cold | slow_hot | fast_cold |
 |---------------------------------|--------|-----------|----------|-----------|
-| S21 error (dB)                  | 0.096  | 0.090     | 0.067    | 0.119     |
-| Model S21 (dB)                  | 14.85  | 14.67     | 13.27    | 16.12     |
-| Transistor S21 (dB)             | 14.76  | 14.59     | 13.20    | 16.00     |
-| Model S11, worst (dB)           | -14.3  | -15.5     | -13.1    | -13.8     |
-| Transistor S11, worst (dB)      | -12.2  | -13.8     | -12.3    | -11.2     |
-| Model NF, worst (dB)            | 2.09   | 2.14      | 3.05     | 1.44      |
-| Transistor NF, worst (dB)       | 2.27   | 2.29      | 3.22     | 1.60      |
-| Model IIP3 (dBm)                | 1.5    | 1.4       | 0.9      | 1.9       |
-| Model shift at -20 dBm (%)      | 1.45   | 1.00      | 0.37     | 3.84      |
-| Model Vce peak at -20 dBm (V)   | 1.11   | 1.00      | 0.96     | 1.27      |
+| S21 error (dB)                  | 0.055  | 0.057     | 0.045    | 0.054     |
+| Model S21 (dB)                  | 15.03  | 14.82     | 13.50    | 16.25     |
+| Transistor S21 (dB)             | 14.97  | 14.76     | 13.45    | 16.20     |
+| Model S11, worst (dB)           | -21.6  | -24.6     | -18.1    | -18.2     |
+| Transistor S11, worst (dB)      | -16.1  | -19.1     | -16.3    | -14.1     |
+| Model NF, worst (dB)            | 1.96   | 1.98      | 2.83     | 1.37      |
+| Transistor NF, worst (dB)       | 2.11   | 2.11      | 2.99     | 1.51      |
+| Model IIP3 (dBm)                | 2.8    | 2.5       | 2.0      | 2.8       |
+| Model shift at -20 dBm (%)      | 1.56   | 1.06      | 0.40     | 4.06      |
+| Model Vce peak at -20 dBm (V)   | 1.12   | 1.01      | 0.97     | 1.27      |
 
-The model's noise figure is 0.15 to 0.18 dB below the transistors', and its S11 reads 0.7 to
-2.6 dB better. Its IIP3 is about 1.6 dB above the worst schematic figure of the ip3 bench
-(-0.7 dBm at slow_hot). The S21 error was 0.05 dB at most before the cfeed bypass got its
-3 Ω damping resistor and the core its vss_rf pin. The cause of the rise was not traced.
+The model's noise figure is 0.13 to 0.16 dB below the transistors', and its S11 nulls read
+1.8 to 5.6 dB deeper. Its IIP3 is 2.1 dB above the worst schematic figure of the ip3 bench
+(-0.1 dBm at slow_hot). The bias cell's fit now starts from R1 at the lowest frequency and
+1 pF across it, because with R1's bypass the old start traded R1's pole for node B's.
 
 Before the routes were drawn into the netlist, a check was made on a copy of the extracted core with the first drawing's routes
 inserted by hand at the splits of section 1 (from tests/cases/lna_core_routes.toml, tc1 of
@@ -211,7 +210,7 @@ of the card. At -20 dBm, where the trough stays near 0.19 V, the two agree (1.64
 
 ### 5.4 Agreement
 
-The table compares the model's shift with that of the blocker bench on the kit's card and
+The table was run before R1's bypass was drawn. It compares the model's shift with that of the blocker bench on the kit's card and
 with copies of the bench run with qco = 0, in percent, and the gain and IIP3 of the bench on
 the kit's card with the model's. At 1.98 GHz only the copy with qco = 0 was run, and its gain
 and IIP3 are given.
@@ -245,6 +244,13 @@ TX and at -20 dBm.
 The model bench's own figures (section 4) take the TX tone alone on the extracted core. At
 tt and -20 dBm the bias_hold bench gives +1.25 % from the supply current and +1.43 % from
 the mean current in Lc, against the model's +1.45 %.
+
+With R1's bypass, `make txsweep` compares the model with the 60 design points of
+datasheet/blocker_sweep.txt in model/tx_sweep.txt (commit ad963d7). The model meets the
+rule at 51 points, every point from -35 to -20 dBm included, and misses at -15 dBm at tt,
+slow_cold and fast_cold, where the bench reads the step-dependent base current of section 5.3.
+A copy of the bench with qco = 0 gives +0.97 % at tt, -15 dBm and 1.92 GHz, against
+-0.72 % as it runs and the model's +1.06 %.
 
 ## 6. Limits
 
