@@ -478,7 +478,7 @@ Row blocker_iip3 holds the IIP3 beside a -20 dBm TX tone at 1.92 GHz at -5 dBm o
 13.2 Mechanism
 --------------
 
-The table lists short runs of the blocker bench at tt with one part of the schematic changed. The TX tone is -15 dBm at 1.92 GHz, and "no TX" is the same deck without it. Runs with a capacitor added at R1 ran 1.2 µs in place of 700 ns, so that R1's slower hold settles before the window. The ideal parts are ngspice elements, not kit devices. The plain mirror has R1 and R2 shorted and Iref set for the design's quiet current.
+The table lists short runs of the blocker bench at tt with one part of the schematic changed, on the circuit before R1's bypass. The TX tone is -15 dBm at 1.92 GHz, and "no TX" is the same deck without it. Runs with a capacitor added at R1 ran 1.2 µs in place of 700 ns, so that R1's slower hold settles before the window. The ideal parts are ngspice elements, not kit devices. The plain mirror has R1 and R2 shorted and Iref set for the design's quiet current.
 
 =============================================== ============ ============ ========== ============ ==========
 Change                                          IIP3, no TX  IIP3         Gain       Shift        Vce peak
