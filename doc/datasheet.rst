@@ -72,7 +72,7 @@ slow_hot    ss       wcs    wcs       1.14 V           85 C
 fast_cold   ff       bcs    bcs       1.26 V           -20 C
 =========== ======== ====== ========= ================ ======
 
-The figures below come from ``signoff run signoff/lna.toml --only spec`` in the work tree at commit 1f11f5f, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3, the blocker's IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3, also beside the TX tone, is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
+The figures below come from ``signoff run signoff/lna.toml`` in ``.ci/run`` on a clean clone of commit 8a1b065, and were tabled by datasheet/characteristics.py from that run's values. Min and max are taken over the four corners, or over the 20 mismatch samples where a row says so, and typ is the tt figure (the median of the samples). Every row but IIP3, the blocker's IIP3 and the logic rows simulates the extracted core of lna_core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, and the resistance of every RF route, computed from the drawing with the metal's temperature coefficient, is inserted into that netlist by layout/extract.py. IIP3, also beside the TX tone, is judged on the schematic transistors with estimated wire loads, as the specification asks. Note that sign-off's own table marks these rows "on the schematic", because the coils and the decoder are SPICE netlists. The logic rows come from one Icarus run and one run of the stock flow, which times its own slow and fast Liberty corners. Stretch rows gate nothing.
 
 .. include:: characteristics_lna.rst
 

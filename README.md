@@ -45,7 +45,7 @@ The IP has the pins below.
 
 ## 3. Results
 
-The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml --only spec` in the work tree at commit 1f11f5f. Every row but IIP3, the blocker's IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
+The figures below are the worst over the four corners of the specification (tt, slow_cold, slow_hot and fast_cold) from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of commit 8a1b065. Every row but IIP3, the blocker's IIP3 and the logic rows was simulated on the extracted core with the lumped coils and the decoder's transistor netlist. The extraction gives capacitance only, so layout/extract.py puts the resistance of every RF route, counted from the drawing with the metal's temperature coefficient, into that netlist. IIP3 is judged on the schematic transistors with estimated wire loads, as the specification asks. Section 3 of the datasheet gives the least, typical and greatest figure of every row.
 
 | Row                                       | Limit          | Worst       | Corner     | Status                     |
 |-------------------------------------------|----------------|-------------|------------|----------------------------|
@@ -86,7 +86,7 @@ The project's own rows are listed below, from the same run.
 | μ with both paths on, nine forced states        | 1 min        | 1.07        | slow_cold  | met, extracted with routes |
 | Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted with routes |
 | Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.67 µs     | slow_cold  | met, extracted with routes |
-| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.28 V      | fast_cold  | met, model                 |
+| Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.27 V      | fast_cold  | met, model                 |
 | Rollett K, high gain, in the package            | 1 min        | 1.17        | fast_cold  | met, extracted with routes |
 | Edwards-Sinsky μ, high gain, in the package     | 1 min        | 1.057       | slow_hot   | met, extracted with routes |
 | Rollett K, low gain, in the package             | 1 min        | 8.0         | fast_cold  | met, extracted with routes |
