@@ -11,6 +11,7 @@ from pathlib import Path
 
 from measure.wrdata import MeasureError
 from model import hold, params
+from model.spice import read_printed
 
 CORNERS        = ("tt", "slow_cold", "slow_hot", "fast_cold")
 TX_GHZ         = (1.92, 1.95, 1.98)
@@ -68,16 +69,12 @@ def bench_run(runs, config, corner, ghz, dbm, reuse=False):
     """The blocker bench at one point, read back from its log."""
     out = runs / corner / f"blocker_{ghz:.2f}ghz_{dbm:.0f}dbm"
     if not reuse:
-        signoff(config, "blocker", corner, out, "--at", f"tx_dbm={dbm:g},tx_ghz={ghz:g}")
+        signoff(config, "blocker", corner, out, "--at", f"tx_dbm={dbm:g}", "--at", f"tx_ghz={ghz:g}")
     logs = glob.glob(str(out / "spec" / "blocker" / f"{corner}*" / "command.log"))
     try:
         if not logs:
             raise MeasureError(f"no blocker run in {out}")
-        figures = {}
-        for line in Path(logs[0]).read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name.strip()] = float(value)
+        figures = read_printed(logs[0])
         quiet, tone = figures["ic_quiet_ma"], figures["ic_tone_ma"]
         return {"ic_shift_pct": 100 * (tone - quiet) / quiet,
                 **{name: figures[name] for name in ("gain_db", "iip3_dbm", "vce_peak_v")}}
