@@ -11,8 +11,8 @@ run=$SIGNOFF_DIR
 power=${SIGNOFF_TX_DBM:?set the TX power with tx_dbm}
 frequency=${SIGNOFF_TX_GHZ:-1.92}
 
-# peak EMF, V = sqrt(8 Rs P)
-emf=$(python3 -c "import math; print(f'{math.sqrt(8 * 50 * 1e-3 * 10 ** ($power / 10)):.6g}')")
+source benches/schematic.sh
+emf=$(peak_emf "$power")
 
 deck=$run/blocker_tx.sp
 sed -e "s/^\.param tx_emf = .*/.param tx_emf = $emf/" \
@@ -23,7 +23,6 @@ if [ "$(grep -cE "^\.param tx_(emf = $emf|freq = ${frequency}g)$" "$deck")" -ne 
   exit 1
 fi
 
-source benches/schematic.sh
 schematic_run "$deck" blocker
 
 python3 -m measure.spectrum ip3 --f1 2.135e9 --f2 2.145e9 --window 200e-9 "$run/tones.txt"

@@ -10,8 +10,9 @@ set -euo pipefail
 run=$SIGNOFF_DIR
 pin=${SIGNOFF_PIN:?set the tone power with --at pin=DBM}
 
-# peak EMF of each tone, V = sqrt(8 Rs P)
-amplitude=$(python3 -c "import math; print(f'{math.sqrt(8 * 50 * 1e-3 * 10 ** ($pin / 10)):.6g}')")
+# peak EMF of each tone
+source benches/schematic.sh
+amplitude=$(peak_emf "$pin")
 
 # the sign-off deck with the new amplitude
 deck=$run/ip3_pin.sp

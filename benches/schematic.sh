@@ -8,6 +8,12 @@
 
 source "$(dirname "${BASH_SOURCE[0]}")/spiceinit.sh"
 
+# peak_emf DBM: peak EMF of a 50 Ω source with this available power,
+# V = sqrt(8 Rs P)
+peak_emf() {
+  python3 -c "import math; print(f'{math.sqrt(8 * 50 * 1e-3 * 10 ** ($1 / 10)):.6g}')"
+}
+
 # schematic_run DECK NAME: writes $SIGNOFF_DIR/NAME.cir and runs it there
 schematic_run() {
   local deck=$1 name=$2
