@@ -4,12 +4,15 @@ LNA whole-circuit function bench
 * ============================================================================
 * The whole circuit runs as transistors, mode decoder included. hg falls at
 * 300 ns and rises at 500 ns; the gain is read over the last 100 ns (214
-* cycles), 400 ns after the return to high gain, where the bias restart
-* has settled within 0.1 % at every corner. A 20 pF series capacitor
-* stands in for a duplexer that is open at DC, so rfin keeps only its own
-* DC return. The switch gates are written too, for the time in which both
-* paths conduct, under their net names in the extracted core (xatt_gate_si
-* for the schematic's xatt/gate_si).
+* cycles), 400 ns after the return to high gain, and is judged against the
+* gain row only, not as a settled gain. The bias restart begins with a dead
+* time while node B recharges from the clamp, and at fast_cold it is not
+* yet within 0.1 % of the settled gain in the window. A 20 pF series
+* capacitor stands in for a duplexer that is open at DC, so rfin keeps only
+* its own DC return, and the step of rfin's DC level at the restart adds a
+* slower tail through its 10 kΩ. The switch gates are written too, for the
+* time in which both paths conduct, under their net names in the extracted
+* core (xatt_gate_si for the schematic's xatt/gate_si).
 
 .include ../circuit/lna.sp
 .include supply.inc

@@ -119,9 +119,9 @@ Lc      cfeed and coll     5.5 nH       5.46 nH      output match with Cout, at 
 Lchk    chk and base       15 nH        14.95 nH     feeds the base from R1; its cold end is bypassed to node B, and its shunt is part of the input match
 ======= ================== ============ ============ ====================================================
 
-Iref is a DC current of 0.5 mA into the iref pin, set by the transceiver. The pin sits at about 0.88 V at tt and 0.93 V at slow_cold. Iref must be switched off in power-down, because the bias clamp then holds node B at about 30 mV and sinks whatever Iref supplies. With Iref present from the start of a 1 µs vcc ramp, Q1's current settles within 2 % in 0.64 µs at the slowest corner.
+Iref is a DC current of 0.5 mA into the iref pin, set by the transceiver. The pin sits at about 0.88 V at tt and 0.93 V at slow_cold. Iref must be switched off in power-down, because the bias clamp then holds node B at about 30 mV and sinks whatever Iref supplies. With Iref flowing before the ramp starts, Q1's current settles within 2 % of its final value in the start-up time of section 3, counted from the start of a 1 µs vcc ramp. Iref switched on together with the ramp settles later, because node B must charge first.
 
-The mode pins are static controls from the transceiver's control bus and need no timing of their own beyond the table below. The decoder passes a change of hg within a few nanoseconds. After low gain or power-down Q1's bias restarts through R1 and the base capacitance with a time constant of about 60 to 80 ns, and the gain is within 0.1 % of its settled value 400 ns after the return to high gain at every corner. At a change from high to low gain both paths conduct for 7.3 to 8.2 ns while the gates of Msi and Mso discharge, and the circuit is stable in every state of that change (K of 1.86 and μ of 1.13 or more).
+The mode pins are static controls from the transceiver's control bus and need no timing of their own beyond the table below. The decoder passes a change of hg within a few nanoseconds. After low gain or power-down Q1's bias restarts through R1 and the base capacitance. The restart begins with a dead time while node B recharges from the clamp's 30 mV, and then settles with a time constant of about 60 to 80 ns. At fast_cold the gain is not yet within 0.1 % of its settled value 400 ns after the return to high gain, nor 400 ns after en rises from power-down. An input that is open at DC adds a slower tail, because rfin's DC level steps at the restart and returns only through its own 10 kΩ to vss, with a time constant set by the coupling capacitance. At a change from high to low gain both paths conduct for 7.3 to 8.2 ns while the gates of Msi and Mso discharge, and the circuit is stable in every state of that change.
 
 =========== ====== ====== ======= ======= ========== ====================
 Mode        en     hg     hg_on   lg_on   bias_off   Supply current

@@ -122,10 +122,10 @@ The first simulations changed the plan in two places: a collector feed resistor 
      - Wire loads added, and Cout raised from 1.0 to 1.2 pF, which gives S22 of -10.8 dB at fast_cold.
      - sparam bench at every corner (row s22_hg).
    * - 18
-     - The bias restart after low gain has a dead time of 114 to 153 ns, and settles within 0.1 % only 304 to 356 ns after hg rises. A wait of five R1 time constants is too short.
+     - The bias restart after low gain has a dead time of 114 to 153 ns, and in the schematic of the changed circuit settled within 0.1 % only 304 to 356 ns after hg rises. A wait of five R1 time constants is too short.
      - low
-     - The function bench reads its window 400 ns after hg rises.
-     - function bench at every corner (row function).
+     - The function bench reads its window 400 ns after hg rises and judges it against the gain row only. The window does not settle within 0.1 % at fast_cold, as the datasheet's section 5 states.
+     - function bench at every corner (row function), which judges the gain and not its settling.
 
 The reviewers found sound: the Iref pin's headroom to vcc (0.19 V at slow_cold against 0.15 V), Rollett K in both modes from 10 MHz to 20 GHz (least 1.48 at 3.2 GHz at fast_cold), the Lc and cfeed resonance near 0.48 GHz, the Q2 and R2 loop (phase margin 81° at tt and 63° at fast_cold, broken at Q2's collector), the break-before-make mode decoder, and the state of about 4.5 ns in which both paths are partly on when leaving high gain (least K 1.13 at tt). The input 1 dB compression point is about -14 dBm at slow_cold, which no row bounds. IIP3, mismatch, K in power-down, supply and bond-wire impedance, and start-up from a vcc ramp were not reviewed.
 
@@ -333,3 +333,8 @@ Independent runs of the extracted core, with the ground renamed in a copy, the E
      - low
      - About 0.14 dB is noise of the supply path that the vcc bypass carries onto vss_rf, found with the bypass removed (3.36 dB) in a run of the package noise deck. The capacitor across R1 (finding 34) moved the input match, and the packaged noise figure at slow_hot is now 3.19 dB. No row judges it, and the datasheet states it.
      - package bench at every corner (nf_max_db, printed)
+   * - 51
+     - The datasheet claimed gain settling at fast_cold that is not met, gave stale K and μ for the mode change, and omitted the start-up figure's Iref condition.
+     - low
+     - Corrected in the datasheet's section 5 and the README.
+     - documents only

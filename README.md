@@ -85,7 +85,7 @@ The project's own rows are listed below, from the same run.
 | K with both paths on, nine forced states        | 1 min        | 1.61        | slow_cold  | met, extracted with routes |
 | μ with both paths on, nine forced states        | 1 min        | 1.07        | slow_cold  | met, extracted with routes |
 | Phase margin of the Q2 and R2 loop              | 45° min      | 60°         | fast_cold  | met, extracted with routes |
-| Start-up settling after a 1 µs vcc ramp         | 2 µs max     | 0.67 µs     | slow_cold  | met, extracted with routes |
+| Start-up settling after a 1 µs vcc ramp, with Iref flowing before the ramp starts | 2 µs max | 0.67 µs | slow_cold  | met, extracted with routes |
 | Model's Vce peak under the -20 dBm TX tone      | 1.6 V max    | 1.27 V      | fast_cold  | met, model                 |
 | Rollett K, high gain, in the package            | 1 min        | 1.17        | fast_cold  | met, extracted with routes |
 | Edwards-Sinsky μ, high gain, in the package     | 1 min        | 1.057       | slow_hot   | met, extracted with routes |
