@@ -16,7 +16,8 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 # rows of one run that no process corner bears on
 ROUTE_ROWS = {"input_routes", "coll_pin_route", "coll_cout_route", "mso_path_route", "vss_return_route"}
 ONE_RUN = {"logic_bench", "logic_reset", "logic_setup_slack", "logic_hold_slack", "logic_routing",
-           "cbe_loop", "lu_b", "wide_space_metal1", "wide_space_metaln", "wide_space_topmetal2"} | ROUTE_ROWS
+           "cbe_loop", "lu_b", "wide_space_metal1", "wide_space_metaln", "wide_space_topmetal2",
+           "cuts_in_metal"} | ROUTE_ROWS
 
 # source of each row's figure, where it is not the extracted core
 SOURCES = {

@@ -315,6 +315,8 @@ Where a vss stack was placed over the ring's own Via1 array, the two arrays over
 
 The drain of Mt was first taken up to the series arm's middle on a Metal1 strip that crossed Mt's own gate bar, which shorted mid to gate_t. LVS showed one net too few. The drain now rises on Metal2 from a Via1 row on the drain bar.
 
+A cut must lie wholly inside the metal below it and the metal above it. The kit's TV1.c and TV2.c measure from a cut's edge inside the metal to the metal's edge, so a cut with a part outside the metal gives no such pair. On a small layout drawn for the purpose and not kept, both of the kit's decks that sign-off runs passed TopVia1 and TopVia2 cuts wholly and partly off the metal below them, while the maximal deck flagged such Via1 to Via4 cuts under V1.c1 to V4.c1. A cut array that spans a sheet drawn in strips stands partly over the slits, which carry no metal. The TopVia1 cuts of the lna_out column, which is 24 µm wide over a Metal3 to Metal5 sheet of two 17.98 µm strips, are drawn strip by strip, from the same spans that draw the strips. layout/rules.py counts every cut of Via1 to TopVia2 with a part outside either of its metals (row cuts_in_metal, planted fault topvia1_over_slit).
+
 The north side of the vss ring first ran the whole width of the core on Metal1 and Metal2, across vcc and chk, which leave the centre region on Metal2, and across the vcc end of Rc. The ring now stops short of the centre region on the north side.
 
 The PDK's PCell library writes its preprocessed modules under one fixed name in the temporary folder and deletes them after import. Sign-off runs a command bench at several corners at once, and the runs deleted each other's files. The layout script now imports the library with a private temporary folder.

@@ -287,12 +287,8 @@ class Canvas:
     def strips(self, lower, upper, x1, y1, x2, y2, widest=SLIT_WIDTH):
         """A stack split across x into strips no wider than widest (Slt.c);
         return the summed cut counts."""
-        count = max(1, math.ceil((x2 - x1 + SLIT_GAP) / (widest + SLIT_GAP)))
-        width = snap((x2 - x1 - (count - 1) * SLIT_GAP) / count)
         counts = {}
-        for index in range(count):
-            left = x1 + index * (width + SLIT_GAP)
-            right = x2 if index == count - 1 else left + width
+        for left, right in strip_spans(x1, x2, widest):
             for via, cuts in self.stack(lower, upper, left, y1, right, y2).items():
                 counts[via] = counts.get(via, 0) + cuts
         return counts
@@ -332,6 +328,17 @@ class Canvas:
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 4)
+
+
+def strip_spans(x1, x2, widest=SLIT_WIDTH):
+    """Left and right edges of the strips that Canvas.strips draws from x1 to x2."""
+    count = max(1, math.ceil((x2 - x1 + SLIT_GAP) / (widest + SLIT_GAP)))
+    width = snap((x2 - x1 - (count - 1) * SLIT_GAP) / count)
+    spans = []
+    for index in range(count):
+        left = x1 + index * (width + SLIT_GAP)
+        spans.append((left, x2 if index == count - 1 else left + width))
+    return spans
 
 
 # -----------------------------------------------------------------------------
@@ -1106,15 +1113,18 @@ def draw_core(layout, points):
     column = draw.box("TopMetal1", sheet_box.left, cout["top"].bottom, sheet_box.left + LNA_OUT_COLUMN,
                       sheet_box.top)
     draw.box("TopMetal1", cout["top"].right - 4.0, cout["top"].bottom, column.left + 1.0, cout["top"].top)
-    overlap = db.DBox(sheet_box.left, sheet_box.bottom, min(column.right, sheet_box.left + SLIT_WIDTH),
-                      sheet_box.top)
+    # TopVia1 from the column onto each strip of the sheet under it, none
+    # over a slit, which has no Metal5 (TV1.c)
     inset = TV1_TOP_ENCLOSE
-    column_cuts = draw.cuts("TopVia1", overlap.left + inset, overlap.bottom + inset, overlap.right - inset,
-                            overlap.top - inset)
+    column_cuts = 0
+    for left, right in strip_spans(sheet_box.left, sheet_box.right):
+        x1, x2 = max(left, column.left) + inset, min(right, column.right) - inset
+        if x2 - x1 >= CUT_SIZE["TopVia1"]:
+            column_cuts += draw.cuts("TopVia1", x1, sheet_box.bottom + inset, x2, sheet_box.top - inset)
     ROUTES["lna_out"] = (cut("Vmim", cout["vmim"])
-                         + sheet("TopMetal1", overlap.center().y - cout["top"].center().y, LNA_OUT_COLUMN)
+                         + sheet("TopMetal1", sheet_box.center().y - cout["top"].center().y, LNA_OUT_COLUMN)
                          + cut("TopVia1", column_cuts) + cut_arrays(sheet_cuts) * 0.5
-                         + sheet(["Metal3", "Metal4", "Metal5"], bar.bottom - overlap.center().y, bar.width())
+                         + sheet(["Metal3", "Metal4", "Metal5"], bar.bottom - sheet_box.center().y, bar.width())
                          + source_end["comb"] + cut_arrays(source_end["cuts"]))
 
     # collector bus on to Cout's bottom plate

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# rules.py  Latch-up and wide-metal spacing counts on a GDS
+# rules.py  Latch-up, wide-metal spacing and cut counts on a GDS
 # =============================================================================
 
 import argparse
@@ -25,12 +25,19 @@ LAYERS = {
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
     "pSD":         (14, 0),
+    "Via1":        (19, 0),
     "IND":         (27, 0),
+    "Via2":        (29, 0),
     "Metal3":      (30, 0),
     "NWell":       (31, 0),
     "PWell.block": (46, 21),
+    "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "Via4":        (66, 0),
     "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
     "TopMetal2":   (134, 0),
 }
 
@@ -39,6 +46,16 @@ LAYERS = {
 # -----------------------------------------------------------------------------
 
 LU_B_REACH = 20.0
+
+# Each cut and the metals below and above it
+CUTS = {
+    "Via1":    ("Metal1", "Metal2"),
+    "Via2":    ("Metal2", "Metal3"),
+    "Via3":    ("Metal3", "Metal4"),
+    "Via4":    ("Metal4", "Metal5"),
+    "TopVia1": ("Metal5", "TopMetal1"),
+    "TopVia2": ("TopMetal1", "TopMetal2"),
+}
 CIRCLE_POINTS = 512
 
 Tier = namedtuple("Tier", "space wider run")
@@ -200,6 +217,23 @@ def wide_space_violations(regions, layers, tiers, dbu):
 
 
 # -----------------------------------------------------------------------------
+# Cuts outside their metal
+# -----------------------------------------------------------------------------
+
+# The kit's TV1.c and TV2.c measure from a cut's edge inside the metal to
+# the metal's edge, so a cut with a part outside the metal gives no such
+# pair and is not seen. Each cut of Via1 to TopVia2 with any part outside
+# the merged metal below or above it is one violation here.
+def cut_outside_metal_violations(regions):
+    count = 0
+    for cut, (lower, upper) in CUTS.items():
+        cuts = regions[cut].merged()
+        outside = cuts - (regions[lower].merged() & regions[upper].merged())
+        count += cuts.interacting(outside).count()
+    return count
+
+
+# -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
@@ -213,6 +247,7 @@ def measure(path, cell_name=None):
     figures = {"lu_b_violations": lu_b_violations(regions, dbu)}
     for figure, (layers, tiers) in WIDE_SPACE_GROUPS.items():
         figures[figure] = wide_space_violations(regions, layers, tiers, dbu)
+    figures["cut_outside_metal_violations"] = cut_outside_metal_violations(regions)
     return figures
 
 
@@ -235,7 +270,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = Parser(prog=PROG, description="Count LU.b and wide-metal spacing violations.")
+    parser = Parser(prog=PROG, description="Count LU.b, wide-metal spacing and cut-outside-metal violations.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check instead of the single top cell")
     parser.add_argument("--netlist", help="check the cell that this SPICE netlist describes")

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_layout_rules.py  LU.b and wide-metal spacing counts
+# test_layout_rules.py  LU.b, wide-metal spacing and cut counts
 # =============================================================================
 
 import os
@@ -26,11 +26,18 @@ KIT_LAYERS = {
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
     "pSD":         (14, 0),
+    "Via1":        (19, 0),
     "IND":         (27, 0),
+    "Via2":        (29, 0),
     "Metal3":      (30, 0),
     "NWell":       (31, 0),
+    "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "Via4":        (66, 0),
     "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
     "TopMetal2":   (134, 0),
     "GatPoly":     (5, 0),
 }
@@ -40,6 +47,7 @@ FIGURES = (
     "metal1_wide_space_violations",
     "metaln_wide_space_violations",
     "topmetal2_wide_space_violations",
+    "cut_outside_metal_violations",
 )
 
 
@@ -246,6 +254,46 @@ def test_single_wide_line_is_clean(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Cuts outside their metal
+# -----------------------------------------------------------------------------
+
+STACK = [("Metal1", 0, 0, 5, 5), ("Via1", 1, 1, 1.19, 1.19), ("Metal2", 0, 0, 5, 5),
+         ("Via2", 1, 1, 1.19, 1.19), ("Metal3", 0, 0, 5, 5), ("Via3", 1, 1, 1.19, 1.19),
+         ("Metal4", 0, 0, 5, 5), ("Via4", 1, 1, 1.19, 1.19), ("Metal5", 0, 0, 5, 5),
+         ("TopVia1", 1, 1, 1.42, 1.42), ("TopMetal1", 0, 0, 5, 5),
+         ("TopVia2", 2, 2, 2.9, 2.9), ("TopMetal2", 0, 0, 5, 5)]
+
+
+def test_cut_inside_both_metals_is_clean(tmp_path):
+    assert count(tmp_path, STACK, "cut_outside_metal_violations") == 0
+
+
+@pytest.mark.parametrize("left, expected", [(3.0, 0), (3.8, 1), (4.3, 1), (5.2, 0)])
+def test_topvia1_over_a_slit_of_metal5(tmp_path, left, expected):
+    # Metal5 in two strips with a 1 um slit at 4 to 5 um, TopMetal1 across both
+    shapes = [("Metal5", 0, 0, 4, 5), ("Metal5", 5, 0, 9, 5), ("TopMetal1", 0, 0, 9, 5),
+              ("TopVia1", left, 2, left + 0.42, 2.42)]
+    assert count(tmp_path, shapes, "cut_outside_metal_violations") == expected
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+def test_each_metal_of_the_stack_is_judged(tmp_path, metal):
+    # The metal cut short at 1.1 um leaves Via1 to TopVia1 partly out and
+    # TopVia2 wholly out: one cut for the lowest and highest metal, two for
+    # each metal between.
+    shapes = [shape if shape[0] != metal else (metal, 0, 0, 5, 1.1) for shape in STACK]
+    expected = {"Metal1": 1, "Metal2": 2, "Metal3": 2, "Metal4": 2, "Metal5": 2,
+                "TopMetal1": 2, "TopMetal2": 1}[metal]
+    assert count(tmp_path, shapes, "cut_outside_metal_violations") == expected
+
+
+def test_metal_in_two_touching_boxes_holds_a_cut(tmp_path):
+    shapes = [("Metal5", 0, 0, 4, 5), ("Metal5", 4, 0, 9, 5), ("TopMetal1", 0, 0, 9, 5),
+              ("TopVia1", 3.8, 2, 4.22, 2.42)]
+    assert count(tmp_path, shapes, "cut_outside_metal_violations") == 0
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -263,6 +311,7 @@ def test_combined_counts(tmp_path):
         + shifted(lines("Metal3", 0.39, 0.23, 1.2), 100, 80)
         + shifted(lines("TopMetal2", 6.0, 4.9, 51.0), 200, 0)
         + shifted(lines("TopMetal2", 6.0, 4.9, 51.0), 200, 40)
+        + [("Metal4", 300, 0, 305, 5), ("Metal5", 300, 0, 303, 5), ("Via4", 304, 1, 304.19, 1.19)]
     )
     process, figures = run_rules(draw(tmp_path / "combined.gds", shapes))
     assert process.returncode == 0, process.stderr
@@ -271,6 +320,7 @@ def test_combined_counts(tmp_path):
         "metal1_wide_space_violations": 1,
         "metaln_wide_space_violations": 2,
         "topmetal2_wide_space_violations": 2,
+        "cut_outside_metal_violations": 1,
     }
 
 
