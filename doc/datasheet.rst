@@ -76,7 +76,7 @@ The figures below come from ``signoff run signoff/lna.toml`` in ``.ci/run`` on a
 
 .. include:: characteristics_lna.rst
 
-The drawn core's own rows are computed from the drawing, not simulated, in a run of ``signoff run signoff/lna_core.toml`` in the work tree at commit 797325b, which also gave zero DRC errors and an LVS match.
+The drawn core's own rows are computed from the drawing, not simulated, in a run of ``signoff run signoff/lna_core.toml`` in the work tree at commit 8b4e8bc, which also gave zero DRC errors and an LVS match.
 
 .. include:: characteristics_core.rst
 

@@ -94,7 +94,7 @@ The project's own rows are listed below, from the same run.
 
 The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep (K 1.28 and μ 1.033 at fast_cold). The package rows hold K and μ from 0.1 to 10 GHz with pads, bond wires and the vss, vss_rf and vcc bonds of the datasheet's section 9, and the package bench prints the least μ from 10 to 20 GHz (1.015 or more) as indicative. In the package the high-gain S21 is 12.5 dB and the noise figure 3.19 dB at slow_hot, both printed and judged by no row. `make ground` sweeps the vss bond, and the datasheet's section 9.3 gives the rule: a vss bond of 0.10 to 1.25 nH with no inductance shared with vss_rf keeps high-gain μ at 1.02 or more at every corner, and shared inductance opens windows that it lists. The blocker rows put the ip3 bench's two tones beside a TX tone at 1.92 GHz. At -20 dBm the IIP3 holds -1.8 dBm or better. At -15 dBm Q1's collector saturates at every TX trough, and the three stretch rows there are missed and listed in signoff/pending with the design's IIP3 against a plain mirror, which `make blocker` records (datasheet, section 10). The function bench also prints the time in which both paths conduct at a change from high to low gain, which no row bounds. The state is held stable by the two rows with both paths on.
 
-`signoff run signoff/lna_core.toml` in the work tree at commit 797325b gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
+`signoff run signoff/lna_core.toml` in the work tree at commit 8b4e8bc gave zero DRC errors, an LVS match for the drawn core on the kit's KLayout deck, and SIGNOFF PASS. The core's area is 149,600 µm². Its own rows are computed from the drawing and measured once, not simulated, as the table lists. Each route is the metal and cut resistance at 27 C, typical sheet and cut figures.
 
 | Row                                                        | Limit      | Figure  |
 |------------------------------------------------------------|------------|---------|
@@ -108,8 +108,9 @@ The least high-gain K and μ on 50 Ω ports fall at the 10 GHz edge of the sweep
 | Metal1 wide-line spacing violations                        | 0          | 0       |
 | Metal2 to Metal5 wide-line spacing violations              | 0          | 0       |
 | TopMetal2 wide-line spacing violations                     | 0          | 0       |
+| Via1 to TopVia2 cuts with a part outside their metals      | 0          | 0       |
 
-The planted faults are listed below. In `signoff run signoff/lna.toml --only faults` in the work tree at commit a640643, the run of each of the five faults of signoff/lna.toml failed its row (that run was stopped before its clean reference had finished), and in `signoff run signoff/lna_core.toml` at commit c4a0827 both of its faults were caught. The two clamp patches were brought to the bias block's new vss_rf port.
+The planted faults are listed below. In `signoff run signoff/lna.toml --only faults` in the work tree at commit a640643, the run of each of the five faults of signoff/lna.toml failed its row (that run was stopped before its clean reference had finished), and in `signoff run signoff/lna_core.toml` in the work tree at commit 8b4e8bc its three faults were caught. The two clamp patches were brought to the bias block's new vss_rf port.
 
 | Fault                     | Slip                                                             | Caught by                   |
 |---------------------------|------------------------------------------------------------------|-----------------------------|
@@ -120,6 +121,7 @@ The planted faults are listed below. In `signoff run signoff/lna.toml --only fau
 | clamp_on_hg_on            | the bias clamp drawn and wired on hg_on, schematic and layout    | row s21_hg                  |
 | clamp_on_hg_on_schematic  | the same slip in the schematic of lna_core alone                 | LVS of lna_core             |
 | cbe_base_vias             | base via arrays of the Cbe loop over a short piece of each strap | row cbe_loop (layout)       |
+| topvia1_over_slit         | the lna_out column's TopVia1 array drawn across a Metal5 slit    | row cuts_in_metal (layout)  |
 
 The model of gain, noise and IM3 reads the same route resistances as the netlist and agrees with the transistors within 0.12 dB on high-gain S21 at every corner. Its TX sweep (model/tx_sweep.txt) was made before the routes entered the netlist. It is within 18 % of the transistors' current shift at -25 and -20 dBm, reads high at -15 dBm and misses the fall at slow_cold there, as the datasheet's section 6 states.
 
