@@ -46,6 +46,7 @@ LAYERS = {
 # -----------------------------------------------------------------------------
 
 LU_B_REACH = 20.0
+CIRCLE_POINTS = 512
 
 # Each cut and the metals below and above it
 CUTS = {
@@ -56,7 +57,6 @@ CUTS = {
     "TopVia1": ("Metal5", "TopMetal1"),
     "TopVia2": ("TopMetal1", "TopMetal2"),
 }
-CIRCLE_POINTS = 512
 
 Tier = namedtuple("Tier", "space wider run")
 
